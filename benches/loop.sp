@@ -1,0 +1,51 @@
+ALLUR clamp loop gain, broken at the OTA input
+
+.param range18 = 0
+* vout fed by a current source; the control section adds what the divider and OTA draw
+iin 0 vout dc {ishunt}
+xstore vout 0 cap_cmim w=81.6u l=81.6u
+xdiv vout 0 tap t12r t18r hys allur_divider
+xclamp vout 0 gnds t12 t18 range18 vref nbias pbias allur_clamp
+xbias vout ibias 0 nbias pbias allur_bias
+vgnds gnds 0 0
+vvref vref 0 {vref}
+iibias 0 ibias {ibias}
+vhys hys 0 0
+rr18 range18 vout {1 + (1-range18)*1e12}
+rr12 range18 0 {1 + range18*1e12}
+vrange rsel 0 {range18}
+
+* loop break: closed at DC, open at AC, test signal on both taps
+lb12 t12r t12 1g
+lb18 t18r t18 1g
+vinj inj 0 dc 0 ac 1
+cb12 inj t12 1
+cb18 inj t18 1
+
+.options method=gear reltol=1e-4
+.control
+op
+let iset = i(vgnds)
+let isx = @iin[dc]
+let iextra = isx - iset
+let inew = isx + iextra
+alter iin dc = inew
+op
+let ishunt_op_ua = i(vgnds)*1e6
+echo "ishunt_op_ua = $&ishunt_op_ua"
+let r18 = v(rsel)
+ac dec 20 1 1g
+if r18 > 0.5
+  let lg = -v(t18r)/v(t18)
+else
+  let lg = -v(t12r)/v(t12)
+end
+let lgdb = db(lg)
+let lgph = cph(lg)*180/pi
+meas ac ugf_hz when lgdb=0 fall=1
+meas ac phu find lgph at=$&ugf_hz
+let pm_deg = 180 + phu
+echo "pm_deg = $&pm_deg"
+meas ac dc_gain_db find lgdb at=1
+.endc
+.end

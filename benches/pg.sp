@@ -1,0 +1,38 @@
+ALLUR power-good thresholds on a stepped supply
+
+.param range18 = 0
+* a ramp from 0 V to 0.70 V, 5 mV steps held 5 us up to 1.10 V, a ramp to the top and back,
+* and 5 mV steps down to 0.60 V
+.param vtop = {range18 > 0.5 ? 2.05 : 1.45}
+bsup sup 0 v = {time < 20u ? 0.70*time/20u
++ : time < 420u ? 0.70 + 5m*(floor((time - 20u)/5u) + min(1, (time - 20u - floor((time - 20u)/5u)*5u)/100n))
++ : time < 440u ? 1.10 + (vtop - 1.10)*(time - 420u)/20u
++ : time < 460u ? vtop - (vtop - 1.10)*(time - 440u)/20u
++ : 1.10 - 5m*(floor((time - 460u)/5u) + min(1, (time - 460u - floor((time - 460u)/5u)*5u)/100n))}
+rsup sup vout 10
+xdiv vout 0 tap t12 t18 hys allur_divider
+xpgdet vout 0 tap vref nbias pg allur_pgdet
+xsw vout 0 pg vload hys allur_switch
+xbias vout ibias 0 nbias pbias allur_bias
+vvref vref 0 {vref}
+iibias 0 ibias {ibias}
+cpad vload 0 1p
+
+.options method=gear reltol=1e-4
+.control
+save v(vout) v(pg)
+tran 20n 960u 0 50n
+let pgx = v(pg) - 0.5*v(vout)
+meas tran trise when pgx=0 rise=1 td=1u
+meas tran tfall when pgx=0 fall=1 td=440u
+meas tran rise_v find v(vout) at=$&trise
+meas tran fall_v find v(vout) at=$&tfall
+let hyst_v = rise_v - fall_v
+echo "hyst_v = $&hyst_v"
+
+* pg must hold from the rising threshold to the top of the ramp
+let ratio = v(pg)/v(vout)
+let thold = trise + 5u
+meas tran pg_hold_ratio min ratio from=$&thold to=440u
+.endc
+.end

@@ -1,0 +1,87 @@
+# ALLUR architecture
+
+ALLUR turns 900 MHz RF power into the start-up supply of a power-management chip in IHP SG13G2. A four-stage Dickson chain of thick-oxide NMOS diodes charges the output store. Each rectifying transistor's gate is held about one threshold above its drain by a bias node that an auxiliary chain supplies through rhigh resistors, so the chain conducts at input swings well below the 0.7 V threshold of sg13_hv_nmos. A shunt clamp holds the output near 1.275 V or 1.855 V, a power-good detector watches its own divider string, and a PMOS switch hands the output to the load once power-good is high. Nothing in ALLUR is clocked, because at start-up nothing is powered to run a clock.
+
+```
+ 50 ohm     L-match (bench)          ALLUR
+ source ---[ L, Q=30 ]--+-- rf --+--> allur_rect ---------+---- vout ---[allur_switch]--- vload --> load
+          (with one C)  |        |     ^ b1..b5 (bias)    |      |             ^      |
+                       gnd       +--> allur_aux ----------+   allur_divider     |      hys (to divider)
+                                                          |   tap t12 t18       | pg
+                                 vref, nbias, pbias ----> allur_clamp (OTA + shunt to gnds)
+                                 vref, nbias -----------> allur_pgdet (comparator, inverter) --> pg
+                              ibias --> allur_bias --> nbias, pbias
+```
+
+## Blocks and ports
+
+Every block is one hand-written SPICE subcircuit in `cells/NAME.sp`, with its ports in the order below.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| allur | rf gnd gnds vout vload pg range18 vref ibias | top level, wiring only |
+| allur_rect | rf gnd vout b1 b2 b3 b4 b5 | D1 to D8 (sg13_hv_nmos, bulk on gnd), pump capacitors from rf to the odd nodes, storage on n2, n4, n6 and vout, gate resistors and capacitors, one replica diode per bias node behind its current limit |
+| allur_aux | rf gnd vout b1 b2 b3 b4 b5 | auxiliary Dickson chain of small self-compensated diodes, feeding b1 to b5 |
+| allur_divider | vout gnd tap t12 t18 hys | two rhigh strings: the detector string with the hysteresis switch, and the clamp string with the range taps |
+| allur_clamp | vout gnd gnds t12 t18 range18 vref nbias pbias | five-transistor OTA with adaptive tail, range switches, wide sg13_hv_nmos shunt from vout to gnds, compensation, weak gate pull-down, RC-triggered crowbar and static limiter |
+| allur_pgdet | vout gnd tap vref nbias pg | five-transistor comparator on one fixed tap, ratioed output inverter |
+| allur_switch | vout gnd pg vload hys | inverter driver (its output, high while pg is low, is hys) and sg13_hv_pmos switch, bulk on vout |
+| allur_bias | vout ibias gnd nbias pbias | diode-connected NMOS that sinks the 50 nA reference, and a mirrored branch that makes pbias |
+
+`range18` is a strap, tied to vout for the 1.8 V range and to gnd for 1.2 V. `gnds` is the shunt's own return, so the benches can measure shunt current alone. `vref` (0.6 V) and `ibias` (50 nA into the pin) come from the chip's nanopower reference.
+
+## Rectifier and threshold compensation
+
+Nodes run n0 = gnd, n1 (pump capacitor to rf), n2 (storage), up to n8 = vout. Transistor Dk conducts from n(k-1) to nk, so odd transistors have a DC drain and an RF source, and even ones an RF drain and a DC source. The ideal output is 8 (Vp - Vd).
+
+Bias node bk sits one replica gate-source voltage above n(2k-2), and b5 one above vout. Each replica is a diode-connected sg13_hv_nmos from bk to its DC node, fed from the auxiliary chain through a current limit, so bk tracks the threshold over process, temperature and body effect. The limit keeps each odd transistor's reverse current (width ratio times replica current) under 0.5 uA at every corner and power.
+
+The odd transistor D(2k-1) takes bk through at most 600 kohm of rhigh, with about 150 fF of cmim from its gate to n(2k-2) to hold the gate still at RF. The even transistor D(2k) takes the midpoint of bk and b(k+1) through two equal rhigh resistors, which is its drain's DC level plus one replica VGS, and its RF through a coupling capacitor from n(2k-1). Gate-network time constants stay under 60 ns at typical.
+
+The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly: about 0.7 pC for b1 to b4 within 150 ns is microamps on average. So the auxiliary stages charge the bias nodes directly, and the current limit sits only in series with each replica, bounding the reverse current without bounding the charging current. The odd-gate network (at most 600 kohm and about 150 fF) must still meet the 60 ns time constant, so its resistor or capacitor is cut to fit. The chain must start by itself. Its diodes are compensated from higher auxiliary nodes through rhigh, or are thin-oxide long-channel devices where the +10 dBm stress allows. From an empty circuit at -8 dBm every bk reaches 90% of its target at every corner, and at -6 dBm at slow_cold it settles within 150 ns.
+
+## Divider, clamp and detector
+
+The divider holds two strings of 34 equal rhigh units each (about 4 Mohm, 250 nA at 1.0 V per string), every unit a separate instance. The detector string gives `tap` at 24/34 (0.85 V falling threshold). While hys is high an NMOS shorts its bottom six units, which moves the tap to 18/28 and the rising threshold to 0.93 V. hys gives that NMOS the whole of vout as gate drive. The clamp string gives t18 at 11/34 (1.855 V) and t12 at 16/34 (1.275 V) and has no switch, so the clamp levels hold while pg is low. No switch sits in series with the comparator input.
+
+The clamp OTA has a thin-oxide PMOS input pair, a grounded NMOS mirror and a thick-oxide PMOS tail from pbias (about 500 nA). Its output swings from 0 V to the pair's source and it works from about 1.15 V of vout. A weak pull-down keeps the shunt off below that. The shunt is sized for the +10 dBm current at the slow corner (1.5 to 3 mA expected) with the OTA's gate swing, and the loop is stable from 1 uA to 5 mA.
+
+The OTA alone slews the shunt gate at well under 1 V/us, while vout moves at up to 0.2 V/ns during a +10 dBm surge or a sudden drop in power. The regulating gate cannot also serve as surge protection, because any coupling from vout strong enough to turn the shunt on within a 10 ns edge also turns it on during an ordinary start-up. Three separate paths handle the fast cases instead:
+
+- An RC-triggered crowbar, a second wide sg13_hv_nmos from vout to gnds whose gate is coupled from vout through a cmim and pulled down by rhigh with a time constant of 10 to 20 ns. Its gate sees the time constant times dV/dt, which is volts on a 0.2 V/ns edge and tens of millivolts during a start-up at 2 V/us.
+- A static limiter, a stack of diode-connected sg13_hv_nmos from vout to gnds that starts to conduct above the 1.8 V range's clamp level, for the 1 us envelope ramp that the crowbar does not see.
+- An adaptive OTA tail: a small replica of the shunt, on the same gate, draws current through a PMOS mirror into the OTA tail. The OTA then slews the gate in nanoseconds while the shunt carries milliamps, and draws nothing extra at idle. This serves the drop from +10 dBm, where the gate must fall by about 0.3 V before the store has lost 0.4 V.
+
+The loop has two near-integrators (the shunt gate and the 10 pF store), and the divider tap adds a pole against the OTA's input. Its compensation is therefore a design of its own, for example a feed-forward cmim across the upper clamp string, a series-RC zero on the gate, or a lower OTA gm. Phase margin is shown at 1 uA, mid-range and 5 mA, at every corner, with the tap pole and the adaptive tail included.
+
+The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (or thick oxide where the surge peak requires it) (at least 0.25 V of VGS at ff and 85 C) and thin-oxide PMOS loads. Its low level follows the tail, which follows the tap. In the 1.8 V range the tap is 1.31 V at 1.855 V, the low level about 1.06 V, and the inverter's PMOS has only about 0.8 V of drive. The output inverter is therefore ratioed (long NMOS, wide PMOS) so that pg stays high from the rising threshold up to 2.05 V at every corner. Every device whose terminals reach the rail holds the device-voltage budget at the surge peak. Thin-oxide devices that cannot are moved to thick oxide.
+
+## Budgets
+
+| Budget | Allocation |
+|---|---|
+| Link at -8 dBm, typical | 158 uW available, at most 1.2 dB match loss, 0.5 dB mismatch loss, at least 11 uW to load and quiescent current, so the rectifier needs about 11% |
+| Efficiency at -6 dBm, 20 uA | 251.2 uW available; 8.0% needs 1.003 V on 50 kohm; after 1.7 dB of link loss the rectifier needs 12.6% |
+| Quiescent at 1.0 V | two divider strings 500 nA, OTA 500 nA, pbias branch 50 nA, comparator 200 nA, inverters, switch and shunt leakage 100 nA: 1.35 uA against the 2.0 uA limit |
+| Power-good at -6 dBm, slow_cold | envelope and match 30 ns, bias settled by 150 ns, store and chain capacitors charged to 0.93 V at 28 uA average or more in 550 ns, detector 150 ns: 0.88 us against 1.0 us |
+| Clamp | shunt sinks the +10 dBm current at the slow corner; shunt leakage at 1.10 V at most 0.25 uA at ff and 85 C; phase margin at least 45 degrees from 1 uA to 5 mA |
+| Device voltage | thick-oxide devices at most 3.3 V across any two terminals; thin-oxide at most 1.65 V of VGS and VGD and 2.0 V of VDS |
+| Surge | +10 dBm onto an empty store with a 10 ns edge and with a 1 us envelope ramp, both ranges: no device beyond its voltage limit at any time |
+| Power drop | a step from +10 to -8 dBm (10 ns edge) with 10 uA on the load, both ranges: pg stays high |
+| CI time | each transistor transient under 4 minutes on one core, states preset with .ic where the specification allows; sens four runs side by side; the whole run aimed at 30 minutes on 8 cores and held under 45 |
+
+## Benches and rows
+
+Benches are plain ngspice decks in `benches/`, with the source, match and loads in `benches/rf_source.sp`. The source is a sine of open-circuit amplitude sqrt(400 P) behind 50 ohm, applied with a 10 ns envelope ramp. The match has one inductor with a series loss of omega L / 30 and one lossless capacitor, set once at -8 dBm, typical, 10 uA and never retuned. Loads are resistors of 1.0 V over `iload`.
+
+| Bench | What it does | Figures | Rows |
+|---|---|---|---|
+| steady | whole circuit, store and the main chain's DC nodes (n2, n4, n6, vout) preset near their settled values, auxiliary, bias and gate nodes from 0 V; averages after they settle | vload_v, vout_v, eff_pct, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all |
+| clamp | whole circuit at +10 dBm, no load, preset near the clamp level | vout_v (largest in the settled window), ishunt_ma | clamp12, clamp18 |
+| surge | whole circuit, +10 dBm onto an empty store, 10 ns edge and 1 us ramp, both ranges | vout_peak_v, largest thin- and thick-oxide device voltages | project rows |
+| drop | whole circuit clamped at +10 dBm with pg high and 10 uA on the load, then a 10 ns step to -8 dBm, both ranges | pg_min_v, vout_min_v | project row |
+| idle | divider, clamp, detector, switch and bias with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
+| loop | divider and clamp, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
+| pg | divider, detector, switch and bias (the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, then 5 mV steps held 5 us through each threshold, up to 1.45 V (2.05 V with range18 high) and back | rise_v, fall_v, hyst_v, pg_hold_v (lowest pg from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
+| start | whole circuit from an empty store at pin_dbm, 10 uA behind the switch | tpg_us, vload_v | pg_time, start rows |
+| sens | command bench, four steady runs at fixed powers side by side, the 1.0 V point interpolated between the two that bracket it | sens_dbm | sensitivity |
