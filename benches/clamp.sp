@@ -18,7 +18,9 @@ rr12 range18 0 {1 + range18*1e12}
 cpad vload 0 1p
 
 .ic v(vout)={vclamp} v(vload)={vclamp} v(xdut.xrect.n2)={vclamp/4} v(xdut.xrect.n4)={vclamp/2} v(xdut.xrect.n6)={3*vclamp/4}
-.ic v(xdut.xclamp.gate)=0.9
+* The clamp gate slews at about 10 mV/us, so it is preset near its settled level at tt
+* (0.74 V; 0.84 V at slow_cold and 0.63 V at fast_hot) to settle inside the run.
+.ic v(xdut.xclamp.gate)=0.74
 
 .options method=gear reltol=1e-4
 .control

@@ -17,7 +17,7 @@ rr18 range18 vout {1 + (1-range18)*1e12}
 rr12 range18 0 {1 + range18*1e12}
 
 .ic v(vout)={vclamp} v(vload)={vclamp} v(xdut.xrect.n2)={vclamp/4} v(xdut.xrect.n4)={vclamp/2} v(xdut.xrect.n6)={3*vclamp/4}
-.ic v(xdut.xclamp.gate)=0.9
+.ic v(xdut.xclamp.gate)=0.74
 
 .options method=gear reltol=1e-4
 .control

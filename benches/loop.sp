@@ -19,23 +19,31 @@ vrange rsel 0 {range18}
 lb12 t12r t12 1g
 lb18 t18r t18 1g
 vinj inj 0 dc 0 ac 1
+* the clamp input (range switch and one pair gate) still loads the divider side, estimated
+ctl12 t12r 0 60f
+ctl18 t18r 0 60f
 cb12 inj t12 1
 cb18 inj t18 1
 
+.nodeset v(vout)={range18 > 0.5 ? 1.86 : 1.28}
 .options method=gear reltol=1e-4
 .control
+* the limiter and divider share the source, so step its value until the shunt path carries ishunt
 op
-let iset = i(vgnds)
-let isx = @iin[dc]
-let iextra = isx - iset
-let inew = isx + iextra
-alter iin dc = inew
-op
+let itarget = @iin[dc]
+set itarget = "$&itarget"
+repeat 4
+  let isx = @iin[dc] + $itarget - i(vgnds)
+  alter iin dc = isx
+  op
+end
 let ishunt_op_ua = i(vgnds)*1e6
 echo "ishunt_op_ua = $&ishunt_op_ua"
+* the range is read before ac, whose plot has no operating point
 let r18 = v(rsel)
+set range = "$&r18"
 ac dec 20 1 1g
-if r18 > 0.5
+if $range > 0.5
   let lg = -v(t18r)/v(t18)
 else
   let lg = -v(t12r)/v(t12)

@@ -17,6 +17,9 @@ xbias vout ibias 0 nbias pbias allur_bias
 vvref vref 0 {vref}
 iibias 0 ibias {ibias}
 cpad vload 0 1p
+* pg and hys wires, as estimated in the top cell
+cw_pg pg 0 8f
+cw_hys hys 0 8f
 
 .options method=gear reltol=1e-4
 .control
@@ -34,5 +37,6 @@ echo "hyst_v = $&hyst_v"
 let ratio = v(pg)/v(vout)
 let thold = trise + 5u
 meas tran pg_hold_ratio min ratio from=$&thold to=440u
+meas tran vtop_v max v(vout)
 .endc
 .end
