@@ -38,5 +38,7 @@ let ratio = v(pg)/v(vout)
 let thold = trise + 5u
 meas tran pg_hold_ratio min ratio from=$&thold to=440u
 meas tran vtop_v max v(vout)
+
+rusage time
 .endc
 .end

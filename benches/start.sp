@@ -25,5 +25,7 @@ meas tran vload_v avg v(vload) from=3.5u to=4u
 meas tran vload_min_v min v(vload) from=3.5u to=4u
 meas tran vout_v avg v(vout) from=3.5u to=4u
 wrdata start_wave.txt v(vout) v(vload) v(pg)
+
+rusage time
 .endc
 .end

@@ -32,7 +32,7 @@ save v(vout) v(vload) v(eff) v(rf) i(vsense) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(
 + v(xdut.xrect.n1) v(xdut.xrect.n3) v(xdut.xrect.n5) v(xdut.xrect.n7)
 + v(xdut.xrect.g1) v(xdut.xrect.g3) v(xdut.xrect.g5) v(xdut.xrect.g7)
 + v(xdut.xrect.l1) v(xdut.xrect.l2) v(xdut.xrect.l3) v(xdut.xrect.l4) v(xdut.xrect.l5) i(vrref)
-tran 25p 3u 0 25p
+tran 25p 3u 0 25p uic
 
 meas tran vload_v avg v(vload) from=2.5u to=3u
 meas tran vout_v avg v(vout) from=2.5u to=3u
@@ -114,7 +114,8 @@ let amp_g7_v = (g7hi - g7lo)/2
 echo "amp_g7_v = $&amp_g7_v"
 
 * replica currents through their limits
-let rlim = -1/i(vrref)[0]
+meas tran irref avg i(vrref) from=2.5u to=3u
+let rlim = -1/irref
 let rd1 = v(xdut.b1) - v(xdut.xrect.l1)
 meas tran rv1 avg rd1 from=2.5u to=3u
 let irep1_na = 1e9*rv1/rlim
@@ -135,5 +136,7 @@ let rd5 = v(xdut.b5) - v(xdut.xrect.l5)
 meas tran rv5 avg rd5 from=2.5u to=3u
 let irep5_na = 1e9*rv5/rlim
 echo "irep5_na = $&irep5_na"
+
+rusage time
 .endc
 .end

@@ -3,10 +3,11 @@ ALLUR surge: +10 dBm onto an empty store, or as a step from -8 dBm
 .include benches/rf_source.sp
 
 .param range18 = 0
-* from_dbm below -50 means an empty store at t = 0
+* from_dbm below -50 means an empty store at t = 0; otherwise the -8 dBm state settles
+* for 0.5 us before the step
 .param empty = {from_dbm < -50 ? 1 : 0}
 .param p0 = {empty ? 10 : from_dbm}
-.param t0 = {empty ? 1 : 1.5u}
+.param t0 = {empty ? 1 : tedge + 0.5u}
 .param vpre = {empty ? 0 : 1.08}
 
 xsrc rfm 0 rf_source pin_dbm={p0} tedge={tedge} pin2_dbm=10 tstep={t0}
@@ -19,18 +20,19 @@ xstore vout 0 cap_cmim w=81.6u l=81.6u
 cpad vload 0 1p
 rr18 range18 vout {1 + (1-range18)*1e12}
 rr12 range18 0 {1 + range18*1e12}
-vrun trun 0 {empty ? 2u + 2*tedge : 3.5u + 2*tedge}
+* the run ends 1 us after the last edge
+.csparam tend = {empty ? tedge + 1u : t0 + tedge + 1u}
 
 .ic v(vout)={vpre} v(vload)={vpre} v(xdut.xrect.n2)={vpre/4} v(xdut.xrect.n4)={vpre/2} v(xdut.xrect.n6)={3*vpre/4}
 .ic v(xdut.b1)=0 v(xdut.b2)=0 v(xdut.b3)=0 v(xdut.b4)=0 v(xdut.b5)=0
 
 .options method=gear reltol=1e-4
 .control
-op
-let tend = v(trun)
-tran 25p $&tend 0 25p
+tran 25p $&tend 0 25p uic
 meas tran vout_peak_v max v(vout)
 set filetype=binary
 write surge.raw
+
+rusage time
 .endc
 .end

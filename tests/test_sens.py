@@ -1,6 +1,6 @@
 import pytest
 
-from tools.sens import SensError, crossing
+from tools.sens import SensError, crossing, read_vload
 
 
 def test_interpolates_between_bracketing_points():
@@ -42,3 +42,14 @@ def test_no_point_holds():
 def test_bad_input_fails(powers, volts):
     with pytest.raises(SensError):
         crossing(powers, volts)
+
+
+def test_reads_the_measure_line():
+    log = "vout_v = 1.2\nvload_v             =  1.194509e+00 from=  2.500000e-06 to=  3.000000e-06\n"
+    assert read_vload(log) == pytest.approx(1.194509)
+
+
+@pytest.mark.parametrize("log", ["", "vout_v = 1.2\n", "vload_v = abc\n", "vload_v = 1.0\nvload_v = 1.1\n",
+                                 "vload_v_extra = 1.0\n"])
+def test_missing_or_garbled_vload(log):
+    assert read_vload(log) is None

@@ -10,7 +10,7 @@ from pathlib import Path
 POWERS_DBM = (-14.0, -12.0, -10.0, -8.0)
 TARGET_V = 1.0
 ILOAD = 10e-6
-FIGURE = re.compile(r"^vload_v\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+FIGURE = re.compile(r"^vload_v\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
 
 
 class SensError(Exception):
@@ -41,6 +41,17 @@ def crossing(powers, volts, target=TARGET_V):
     return None
 
 
+def read_vload(log):
+    """The one vload_v figure that a steady run printed, or None."""
+    found = FIGURE.findall(log)
+    if len(found) != 1:
+        return None
+    try:
+        return float(found[0])
+    except ValueError:
+        return None
+
+
 def steady_body(root):
     lines = (root / "benches/steady.sp").read_text().splitlines()
     return "\n".join(line for line in lines[1:] if not line.lower().startswith(".include"))
@@ -69,10 +80,10 @@ def run_point(root, workdir, power):
     result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder,
                             capture_output=True, text=True)
     (folder / "point.log").write_text(result.stdout + result.stderr)
-    found = FIGURE.findall(result.stdout)
-    if result.returncode != 0 or len(found) != 1:
+    volt = read_vload(result.stdout)
+    if result.returncode != 0 or volt is None:
         raise SensError(f"steady run at {power} dBm failed, see {folder / 'point.log'}")
-    return float(found[0])
+    return volt
 
 
 def main():

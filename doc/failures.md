@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry is a failure met while building ALLUR, with its cause and the fix taken. Open ones say so.
+
+## Rectifier and auxiliary chain
+
+- **Main chain at -0.06 V.** The auxiliary diodes took their gates from the bias nodes, which start at 0 V, so nothing conducted from an empty circuit. The auxiliary diodes are now thin-oxide (threshold about 0.35 V), which conduct before any bias exists.
+- **Thick-oxide auxiliary diodes.** The same chain in thick oxide left vout at 0.44 V at slow_cold, -8 dBm. Thin oxide was kept, which costs voltage headroom at +10 dBm (see the open item below).
+- **Auxiliary nodes at 40% of the rf swing.** Diodes of 1u by 1u and 30 fF coupling capacitors loaded 20 fF pumps, and b1 stuck near 0.37 V. The diodes are now 0.5u by 0.5u with 15 fF gate capacitors and 30 to 45 fF pumps.
+- **Replica current of 2 uA.** A 1u replica behind 54 kohm took about 2 uA at tt, which the odd transistors would mirror backwards. The replicas are now 5u (width ratio 2) behind 300 kohm.
+- **Auxiliary top node at 4.8 V.** The node above b5 that biases the last gates rose to 4.8 V at +10 dBm behind a thick-oxide clamp. A long thin-oxide diode to b5 now holds it about 0.6 V above b5. Without that top stage vload fell from 1.43 V to 1.29 V at tt.
+- **b4 and b5 short at slow_cold.** Body effect on the upper thin-oxide auxiliary diodes left b4 and b5 0.25 to 0.3 V below their targets at -8 dBm. Larger pumps on auxiliary stages 3 to 6 (30 to 45 fF) lifted vload there from 1.22 V to 1.28 V, but b4 and b5 are still short. Open.
+- **+10 dBm stress.** With vout held at 1.9 V, the rf pin swings 2.8 V in the first 80 ns, before the gates are biased, and 1.46 V in steady state. The top pump node n7 then reaches 4.59 V to the bulk, gate g8 3.88 V, and the thin-oxide auxiliary diodes 3.38 V of VGS. Open: it needs an rf limiter that leaves -6 dBm at fast_hot alone, or a chain that loads the pin harder at high power.
+
+## Clamp
+
+- **Fixed zero cannot compensate the loop.** The gate and the 10 pF store are both integrators and the shunt's gm moves about 700 times from 1 uA to 5 mA, so a series-RC zero gave 5 degrees at 5 mA. Miller compensation from vout to the gate (2 pF behind 80 kohm) with 6 pF from gate to ground now gives 66 to 88 degrees.
+- **Adaptive tail too strong.** A replica at 1/50 of the shunt raised the OTA's gm with the shunt current and put the crossover on the divider's own pole (5 to 10 degrees at 5 mA). The replica is now about 1/20000 of the shunt, which gives up most of the fast response to a power drop.
+- **Nulling resistor of 1 Mohm.** Above 1/(Rz Cm) the Miller path was only a resistor (5 degrees at 5 mA). 80 kohm is used.
+- **Divider tap pole.** The clamp string's own capacitance puts a pole near 1.5 MHz at tt and 0.5 MHz at slow_cold. The crossover is kept under 100 kHz at 5 mA.
+- **Wide input pair.** A 20u by 0.5u pair on a 50 nA tail slewed the gate at 7 mV/us and left the shunt leaking 0.4 to 0.5 uA at 1.10 V, fast_hot, 40 us after a start-up ramp. A 2u by 8u pair on 100 nA leaks 30 nA.
+- **Strong gate pull-down.** 25 nA against a 50 nA tail gave 35 mV of offset and a 1.97 V clamp in the 1.8 V range. The pull-down is about 6 nA.
+- **Three-diode limiter.** It leaked 0.26 uA at 1.10 V and several uA at 1.83 V at fast_hot. Four diodes of 50u are used.
+- **Crowbar alone.** The RC-triggered crowbar let go after about 13 ns with nothing holding vout, and the peak reached 3.40 V at tt on a 10 ns edge. A mirror now hands 1/5 of the crowbar current and 1/12 of the limiter current to the shunt gate (peak 2.16 V at tt on the stand-in source), and 270 kohm across its PMOS diode keeps limiter leakage at fast_hot out of the gate.
+- **Falling-edge pull-down.** A gate pull-down triggered from the crowbar node fired only 15 ns into a power drop, when vout was already at 0.6 V. Removed.
+- **Power drop from +10 dBm.** When the input falls, the shunt keeps its 2 to 3 mA until its gate falls about 0.2 V, which the OTA does at about 10 mV/us. On the stand-in source vout falls to 0.09 V in the 1.2 V range and 0.72 V in the 1.8 V range, and the gate then sits high with no OTA headroom for about a millisecond. Open.
+- **Start-up coupling at fast_hot.** The 0.21 coupling from vout to the gate lets shunt and crowbar draw 1.05 uA during a 0.5 us ramp to 1.0 V at fast_hot. More gate capacitance fixes that but raises the 1 us surge peak at slow_cold to 3.45 V, so it was left.
+
+## Detector and switch
+
+- **pg glitch on a fast ramp.** A 20u output PMOS coupled vout into pg (0.65 V on a 20 ns ramp to 0.92 V). The PMOS is now 6u with 37 fF from pg to gnd, and the glitch is about 0.1 V.
+- **Mirror output overstressed.** The comparator's low level sits near vref minus the pair's VGS (about 0.25 V) at every vout, so the thin mirror output saw 2.25 V of VDS at 2.5 V. A thick PMOS cascode with its gate on gnd now sits between the mirror and cout.
+- **Thick mirror loads.** They left no headroom for the pair at slow_cold, and pg went high at 0.3 to 0.6 V of vout. Reverted.
+- **pg high at 0.33 V, fast_hot.** The thin input device out-pulled the thick cascode at low vout. A thick NMOS in series with the tail, its gate on vout, now keeps the tail off until vout can drive the thick devices.
+- **Slow detector.** cout carried about 100 fF on a 200 nA tail and the delay was 340 to 400 ns. Smaller mirror, cascode and output devices, a 250 nA tail and a 12 nA pull-down give 119 ns at slow_cold. A capacitor pair on the tap (384 fF to vout, 182 fF to gnd, a little under the 18/28 ratio) keeps the tap from lagging on its 4 Mohm string.
+- **Fast edge to 2.5 V.** On a 10 ns or 100 ns step of vout from 0 to 2.5 V the comparator is caught with pg low, the vref-side input turns off, and its drain rises to vout, so it sees 2.03 V of VGD and 2.31 V of VDS at slow_cold for about 0.5 us. Cascodes on the pair starved it at low vout and pg went high at 0.5 to 0.7 V. Open.
+
+## Benches
+
+- **Operating point under presets.** The steady bench's operating point with the store and n2 to n6 preset failed in gmin and source stepping, and ngspice fell back to a transient operating point without the presets (vout started at -0.15 V). The benches that preset nodes now start the transient with `uic`, so the presets hold and every other node starts at 0 V.
+- **Loop bench operating point.** With 5 mA forced from a current source, the operating point ran away at slow_cold. A nodeset on vout fixes it, and the source is stepped four times so that the shunt carries exactly the row's current (one step left 0.53 uA instead of 1 uA at fast_hot).
