@@ -24,7 +24,7 @@ cw_hys hys 0 8f
 .options method=gear reltol=1e-4
 .control
 save v(vout) v(pg)
-tran 20n 960u 0 50n
+tran 20n 960u 0 50n uic
 let pgx = v(pg) - 0.5*v(vout)
 meas tran trise when pgx=0 rise=1 td=1u
 meas tran tfall when pgx=0 fall=1 td=440u

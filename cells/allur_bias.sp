@@ -3,9 +3,13 @@
 
 * reference diode, thick oxide so every mirror on nbias matches it
 XMREF ibias ibias gnd gnd sg13_hv_nmos w=2u l=4u
-* gate filter, 40 ns, fast enough for power-good timing
-XRF ibias nbias gnd rhigh w=0.5u l=60u
-XCF nbias gnd cap_cmim w=10u l=10u
+* pin to the bias line, short
+XRF ibias nbias gnd rhigh w=0.5u l=2u
+
+* start-up kick
+* The 50 nA reference alone needs microseconds to charge the mirror gates on nbias (about
+* 0.3 pF), so 216 fF from vout charges them while vout rises and the diode takes the rest.
+XCK vout ibias cap_cmim w=12u l=12u
 
 * pbias branch, 50 nA
 XMN pbias nbias gnd gnd sg13_hv_nmos w=2u l=4u
