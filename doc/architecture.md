@@ -54,7 +54,9 @@ The OTA alone slews the shunt gate at well under 1 V/us, while vout moves at up 
 
 The loop has two near-integrators (the shunt gate and the 10 pF store), and the divider tap adds a pole against the OTA's input. Its compensation is therefore a design of its own, for example a feed-forward cmim across the upper clamp string, a series-RC zero on the gate, or a lower OTA gm. Phase margin is shown at 1 uA, mid-range and 5 mA, at every corner, with the tap pole and the adaptive tail included.
 
-The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (or thick oxide where the surge peak requires it) (at least 0.25 V of VGS at ff and 85 C) and thin-oxide PMOS loads. Its low level follows the tail, which follows the tap. In the 1.8 V range the tap is 1.31 V at 1.855 V, the low level about 1.06 V, and the inverter's PMOS has only about 0.8 V of drive. The output inverter is therefore ratioed (long NMOS, wide PMOS) so that pg stays high from the rising threshold up to 2.05 V at every corner. Every device whose terminals reach the rail holds the device-voltage budget at the surge peak. Thin-oxide devices that cannot are moved to thick oxide.
+The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (at least 0.25 V of VGS at ff and 85 C), thin-oxide PMOS mirror loads and a 250 nA tail from nbias. The output is taken at the tap-side drain (cout), whose low level sits near vref less the pair's VGS (about 0.25 V) at every vout, so the hazard in the 1.8 V range is the voltage across the mirror output, not the drive of the next stage. A thick PMOS cascode with its gate on gnd therefore sits between the mirror output and cout, and a thick NMOS with its gate on vout sits in series with the tail, so that the tail stays off until vout can drive the thick devices and pg stays low at low vout. The output stage is a 6u thick PMOS from vout to pg, driven by cout, against a 12 nA pull-down from nbias, with 37 fF on pg to hold it low on fast ramps. A capacitor pair on the tap (to vout and to gnd, a little under the 18/28 ratio) keeps the tap from lagging on its 4 Mohm string. Every device whose terminals reach the rail holds the device-voltage budget at the surge peak. Thin-oxide devices that cannot are moved to thick oxide.
+
+nbias is a single line from the 50 nA reference, and its mirror gates hold about 0.3 pF, which the reference alone would charge in microseconds. A 216 fF capacitor from vout to the line charges it while vout rises, and the reference diode takes up the rest.
 
 ## Budgets
 
@@ -62,7 +64,7 @@ The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (or thi
 |---|---|
 | Link at -8 dBm, typical | 158 uW available, at most 1.2 dB match loss, 0.5 dB mismatch loss, at least 11 uW to load and quiescent current, so the rectifier needs about 11% |
 | Efficiency at -6 dBm, 20 uA | 251.2 uW available; 8.0% needs 1.003 V on 50 kohm; after 1.7 dB of link loss the rectifier needs 12.6% |
-| Quiescent at 1.0 V | two divider strings 500 nA, OTA 500 nA, pbias branch 50 nA, comparator 200 nA, inverters, switch and shunt leakage 100 nA: 1.35 uA against the 2.0 uA limit |
+| Quiescent at 1.0 V | two divider strings 500 nA, OTA 500 nA, pbias branch 50 nA, comparator 250 nA, output stage, switch and shunt leakage 100 nA: 1.40 uA against the 2.0 uA limit |
 | Power-good at -6 dBm, slow_cold | envelope and match 30 ns, bias settled by 150 ns, store and chain capacitors charged to 0.93 V at 28 uA average or more in 550 ns, detector 150 ns: 0.88 us against 1.0 us |
 | Clamp | shunt sinks the +10 dBm current at the slow corner; shunt leakage at 1.10 V at most 0.25 uA at ff and 85 C; phase margin at least 45 degrees from 1 uA to 5 mA |
 | Device voltage | thick-oxide devices at most 3.3 V across any two terminals; thin-oxide at most 1.65 V of VGS and VGD and 2.0 V of VDS |
@@ -82,6 +84,6 @@ Benches are plain ngspice decks in `benches/`, with the source, match and loads 
 | drop | whole circuit clamped at +10 dBm with pg high and 10 uA on the load, then a 10 ns step to -8 dBm, both ranges | pg_min_v, vout_min_v | project row |
 | idle | divider, clamp, detector, switch and bias with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
 | loop | divider and clamp, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
-| pg | divider, detector, switch and bias (the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, then 5 mV steps held 5 us through each threshold, up to 1.45 V (2.05 V with range18 high) and back | rise_v, fall_v, hyst_v, pg_hold_v (lowest pg from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
+| pg | divider, detector, switch and bias (the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, then 5 mV steps held 5 us through each threshold, up to 1.45 V (2.05 V with range18 high) and back | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
 | start | whole circuit from an empty store at pin_dbm, 10 uA behind the switch | tpg_us, vload_v | pg_time, start rows |
 | sens | command bench, four steady runs at fixed powers side by side, the 1.0 V point interpolated between the two that bracket it | sens_dbm | sensitivity |
