@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 START_RUN := build/signoff/allur.sim.start/spec/start/tt_pin_dbm_-8
 
-.PHONY: test pytest signoff start sens clean
+.PHONY: test pytest signoff start pgramp cputime clean
 
 test: pytest signoff
 
@@ -15,6 +15,16 @@ signoff:
 start:
 	signoff sim signoff/allur.toml start --corner tt --at pin_dbm=-8
 	$(PYTHON) tools/plot_start.py $(START_RUN)/start_wave.txt doc/img/start_8dbm.png
+
+# pg bench on a 0.05 V/us ramp at slow_cold, against the stepped bench; results kept in runs/
+pgramp:
+	signoff sim signoff/allur.toml pg --corner slow_cold --at ramp=1 --out build/signoff/pgramp
+	mkdir -p runs/pgramp
+	cp build/signoff/pgramp/spec/table.md build/signoff/pgramp/spec/values.csv runs/pgramp/
+
+# CPU time of each bench in the last whole sign-off run
+cputime:
+	$(PYTHON) tools/cputime.py build/signoff/allur/spec
 
 clean:
 	rm -rf build

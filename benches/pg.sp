@@ -1,10 +1,18 @@
 ALLUR power-good thresholds on a stepped supply
 
 .param range18 = 0
+.param ramp = 0
+.param vtop = {range18 > 0.5 ? 2.05 : 1.45}
+
 * a ramp from 0 V to 0.70 V, 5 mV steps held 5 us up to 1.10 V, a ramp to the top and back,
 * and 5 mV steps down to 0.60 V
-.param vtop = {range18 > 0.5 ? 2.05 : 1.45}
-bsup sup 0 v = {time < 20u ? 0.70*time/20u
+* With ramp = 1 the supply instead runs up and down at 0.05 V/us, which shows how much a
+* ramp's comparator delay adds to the thresholds (make pgramp).
+.param tturn = {ramp > 0.5 ? vtop/0.05e6 : 440u}
+.csparam tturn = {tturn}
+.csparam tstop = {ramp > 0.5 ? 2*tturn + 10u : 960u}
+bsup sup 0 v = {ramp > 0.5 ? (time < tturn ? 0.05e6*time : max(0, vtop - 0.05e6*(time - tturn)))
++ : time < 20u ? 0.70*time/20u
 + : time < 420u ? 0.70 + 5m*(floor((time - 20u)/5u) + min(1, (time - 20u - floor((time - 20u)/5u)*5u)/100n))
 + : time < 440u ? 1.10 + (vtop - 1.10)*(time - 420u)/20u
 + : time < 460u ? vtop - (vtop - 1.10)*(time - 440u)/20u
@@ -24,10 +32,10 @@ cw_hys hys 0 8f
 .options method=gear reltol=1e-4
 .control
 save v(vout) v(pg)
-tran 20n 960u 0 50n uic
+tran 20n $&tstop 0 50n uic
 let pgx = v(pg) - 0.5*v(vout)
 meas tran trise when pgx=0 rise=1 td=1u
-meas tran tfall when pgx=0 fall=1 td=440u
+meas tran tfall when pgx=0 fall=1 td=$&tturn
 meas tran rise_v find v(vout) at=$&trise
 meas tran fall_v find v(vout) at=$&tfall
 let hyst_v = rise_v - fall_v
@@ -36,7 +44,7 @@ echo "hyst_v = $&hyst_v"
 * pg must hold from the rising threshold to the top of the ramp
 let ratio = v(pg)/v(vout)
 let thold = trise + 5u
-meas tran pg_hold_ratio min ratio from=$&thold to=440u
+meas tran pg_hold_ratio min ratio from=$&thold to=$&tturn
 meas tran vtop_v max v(vout)
 
 rusage time
