@@ -2,7 +2,9 @@ ALLUR clamp at full power, no load
 .include cells/allur.sp
 .include benches/rf_source.sp
 
-.param vclamp = {range18 > 0.5 ? 1.855 : 1.275}
+.param vclamp = {range18 > 0.5 ? 1.80 : 1.275}
+* shunt current at +10 dBm and the clamp level, from the whole circuit with vout held (0.19 to 0.24 mA)
+.param ipre = 0.2m
 
 xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n
 vsense rfm rf 0
@@ -17,12 +19,22 @@ rr12 range18 0 {1 + range18*1e12}
 * the open load: switch output with its pad only
 cpad vload 0 1p
 
-.ic v(vout)={vclamp} v(vload)={vclamp} v(xdut.xrect.n2)={vclamp/4} v(xdut.xrect.n4)={vclamp/2} v(xdut.xrect.n6)={3*vclamp/4}
-* The clamp gate slews at about 10 mV/us, so it is preset near its settled level at tt
-* (0.74 V; 0.84 V at slow_cold and 0.63 V at fast_hot) to settle inside the run.
-.ic v(xdut.xclamp.gate)=0.74
+* Start-up hold. The clamp gate slews at tens of mV/us and its settled level moves by 0.25 V
+* over the corners, so for the first 0.4 us we hold vout at the clamp level and the gate at
+* the level a copy of the shunt needs for ipre at this corner, then let both go. The transient
+* starts from an operating point with the hold closed, so the divider strings start settled
+* (under uic they start at 0 V and take microseconds to charge).
+vhctl hctl 0 pwl(0 1 0.4u 1 0.41u 0)
+vhold vhv 0 {vclamp}
+shv vout vhv hctl 0 swhold
+shg xdut.xclamp.gate rg hctl 0 swhold
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e13
+irep 0 rd {ipre}
+xrep rd rg 0 0 sg13_hv_nmos w=1500u l=0.45u
+brg rg 0 v = max(0, min(1.2, 0.6 + 4*(v(rd) - v(vhv))))
 
-.options method=gear reltol=1e-4
+* 1 Tohm from every node to ground lets the operating point converge in gmin stepping (about 1 pA per node)
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vout) i(vgnds) v(xdut.xclamp.gate)
 tran 25p 2u 0 25p
@@ -30,5 +42,7 @@ meas tran vout_v max v(vout) from=1.5u to=2u
 meas tran ish avg i(vgnds) from=1.5u to=2u
 let ishunt_ma = ish*1000
 echo "ishunt_ma = $&ishunt_ma"
+
+rusage time
 .endc
 .end

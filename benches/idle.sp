@@ -18,12 +18,14 @@ cpad vload 0 1p
 .options method=gear reltol=1e-4
 .control
 save i(vsup) i(vgnds) v(vout) v(pg)
-tran 10n 40u 0 10n
+tran 10n 40u 0 10n uic
 meas tran isup avg i(vsup) from=30u to=40u
 meas tran ish avg i(vgnds) from=30u to=40u
 let iq_ua = -isup*1e6
 let ishunt_ua = ish*1e6
 echo "iq_ua = $&iq_ua"
 echo "ishunt_ua = $&ishunt_ua"
+
+rusage time
 .endc
 .end

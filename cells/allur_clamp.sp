@@ -1,18 +1,17 @@
-* Shunt clamp: OTA on the range tap, Miller-compensated shunt, crowbar and limiter
+* Shunt clamp: OTA on the divider tap, Miller-compensated shunt, crowbar and limiter
 .subckt allur_clamp vout gnd gnds t12 t18 range18 vref nbias pbias
 
 * range select
-XMIP nr range18 vout vout sg13_hv_pmos w=1u l=1u
-XMIN nr range18 gnd gnd sg13_hv_nmos w=1u l=1u
-* thick oxide: nr reaches the full vout in a surge
-XMS12 tap nr t12 gnd sg13_hv_nmos w=2u l=0.45u
-XMS18 tap range18 t18 gnd sg13_hv_nmos w=2u l=0.45u
+* The OTA reads t12 directly, because a pass switch on a 0.6 V tap is nearly off at
+* slow_cold. In the 1.8 V range this device grounds t18 and moves the regulation point
+* to 1.80 V. Its gate is range18, so vout when strapped high.
+XMS18 t18 range18 gnd gnd sg13_hv_nmos w=4u l=0.45u
 
 * OTA, tail 2 x 50 nA from pbias
 XMT1 tail pbias vout vout sg13_hv_pmos w=2u l=4u
 XMT2 tail pbias vout vout sg13_hv_pmos w=2u l=4u
 * long pair: moderate inversion, more slew per unit of gm
-XM1 mir tap tail tail sg13_lv_pmos w=2u l=8u
+XM1 mir t12 tail tail sg13_lv_pmos w=2u l=8u
 XM2 gate vref tail tail sg13_lv_pmos w=2u l=8u
 XM3 mir mir gnd gnd sg13_hv_nmos w=10u l=1u
 XM4 gate mir gnd gnd sg13_hv_nmos w=10u l=1u
@@ -29,11 +28,12 @@ XMSH vout gate gnds gnd sg13_hv_nmos w=1500u l=0.45u
 XMPD gate nbias gnd gnd sg13_hv_nmos w=0.5u l=8u
 
 * compensation
-* Miller 2 pF behind 80 kohm splits the gate and store poles from 1 uA to 5 mA. The 6 pF to
-* ground holds the vout-to-gate coupling at about 0.21, so a start-up ramp leaves the shunt off.
+* Miller 2 pF behind 80 kohm splits the gate and store poles from 1 uA to 5 mA. The 3 pF to
+* ground sets the vout-to-gate coupling near 0.3, enough to release the shunt when the input
+* power drops, and little enough that a start-up ramp leaves the shunt off.
 XCC vout cz cap_cmim w=36.5u l=36.5u
 XRZ cz gate gnd rhigh w=0.5u l=29.4u
-XCG gate gnd cap_cmim w=63.2u l=63.2u
+XCG gate gnd cap_cmim w=44.7u l=44.7u
 
 * crowbar, about 13 ns from 1.9 pF and 6 kohm
 XMCB vout cx gnds gnd sg13_hv_nmos w=1000u l=0.45u
@@ -61,5 +61,4 @@ XRLM vout lm gnd rhigh w=0.5u l=100u
 cw_gate gate gnd 40f
 * cx spans the crowbar array
 cw_cx cx gnd 30f
-cw_tap tap gnd 5f
 .ends allur_clamp

@@ -41,19 +41,20 @@ XRD34 vout d33 gnd rhigh w=0.5u l=40u
 * thick oxide, as hys swings to the full vout during a surge; 8 kohm at 0.93 V, ss and -40 C, against 706 kohm shorted
 XMH d6 hys gnd gnd sg13_hv_nmos w=2u l=0.45u
 
-* clamp string, 34 units, t12 at 16/34 and t18 at 11/34; no switch, so hys leaves it alone
+* clamp string, 34 units, t12 at 16/34 (1.275 V); no switch, so hys leaves it alone
+* The clamp grounds t18, seven units up, in the 1.8 V range, and t12 then sits at 9/27 (1.80 V).
 XRC1 c1 gnd gnd rhigh w=0.5u l=40u
 XRC2 c2 c1 gnd rhigh w=0.5u l=40u
 XRC3 c3 c2 gnd rhigh w=0.5u l=40u
 XRC4 c4 c3 gnd rhigh w=0.5u l=40u
 XRC5 c5 c4 gnd rhigh w=0.5u l=40u
 XRC6 c6 c5 gnd rhigh w=0.5u l=40u
-XRC7 c7 c6 gnd rhigh w=0.5u l=40u
-XRC8 c8 c7 gnd rhigh w=0.5u l=40u
+XRC7 t18 c6 gnd rhigh w=0.5u l=40u
+XRC8 c8 t18 gnd rhigh w=0.5u l=40u
 XRC9 c9 c8 gnd rhigh w=0.5u l=40u
 XRC10 c10 c9 gnd rhigh w=0.5u l=40u
-XRC11 t18 c10 gnd rhigh w=0.5u l=40u
-XRC12 c12 t18 gnd rhigh w=0.5u l=40u
+XRC11 c11 c10 gnd rhigh w=0.5u l=40u
+XRC12 c12 c11 gnd rhigh w=0.5u l=40u
 XRC13 c13 c12 gnd rhigh w=0.5u l=40u
 XRC14 c14 c13 gnd rhigh w=0.5u l=40u
 XRC15 c15 c14 gnd rhigh w=0.5u l=40u

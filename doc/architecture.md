@@ -38,21 +38,22 @@ Bias node bk sits one replica gate-source voltage above n(2k-2), and b5 one abov
 
 The odd transistor D(2k-1) takes bk through at most 600 kohm of rhigh, with about 150 fF of cmim from its gate to n(2k-2) to hold the gate still at RF. The even transistor D(2k) takes the midpoint of bk and b(k+1) through two equal rhigh resistors, which is its drain's DC level plus one replica VGS, and its RF through a coupling capacitor from n(2k-1). Gate-network time constants stay under 60 ns at typical.
 
-The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly: about 0.7 pC for b1 to b4 within 150 ns is microamps on average. So the auxiliary stages charge the bias nodes directly, and the current limit sits only in series with each replica, bounding the reverse current without bounding the charging current. The odd-gate network (at most 600 kohm and about 150 fF) must still meet the 60 ns time constant, so its resistor or capacitor is cut to fit. The chain must start by itself. Its diodes are compensated from higher auxiliary nodes through rhigh, or are thin-oxide long-channel devices where the +10 dBm stress allows. From an empty circuit at -8 dBm every bk reaches 90% of its target at every corner, and at -6 dBm at slow_cold it settles within 150 ns.
+The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly: about 0.7 pC for b1 to b4 within 150 ns is microamps on average. So the auxiliary stages charge the bias nodes directly, and the current limit sits only in series with each replica, bounding the reverse current without bounding the charging current. The odd-gate network (at most 600 kohm and about 150 fF) must still meet the 60 ns time constant, so its resistor or capacitor is cut to fit. The chain must start by itself, so its diodes are thin-oxide (0.5u by 0.5u, threshold about 0.35 V), which conduct before any bias exists, and are compensated from their own outputs and the next node up through rhigh. It has six stages: b1 to b5 and a top node, held about 0.6 V above b5 by a long thin-oxide diode, that biases the last gates. Thin oxide does not hold the +10 dBm stress (3.4 V of VGS seen with vout at 1.9 V), which stays an open item. The main chain uses 10u by 0.45u transistors, 0.6 pF pumps and 1.2 pF storage on n2, n4 and n6, and 5u replicas behind 300 kohm. From an empty circuit at -8 dBm every bk reaches 90% of its target at every corner, and at -6 dBm at slow_cold it settles within 150 ns.
 
 ## Divider, clamp and detector
 
-The divider holds two strings of 34 equal rhigh units each (about 4 Mohm, 250 nA at 1.0 V per string), every unit a separate instance. The detector string gives `tap` at 24/34 (0.85 V falling threshold). While hys is high an NMOS shorts its bottom six units, which moves the tap to 18/28 and the rising threshold to 0.93 V. hys gives that NMOS the whole of vout as gate drive. The clamp string gives t18 at 11/34 (1.855 V) and t12 at 16/34 (1.275 V) and has no switch, so the clamp levels hold while pg is low. No switch sits in series with the comparator input.
+The divider holds two strings of 34 equal rhigh units each (about 4 Mohm, 250 nA at 1.0 V per string), every unit a separate instance. The detector string gives `tap` at 24/34 (0.85 V falling threshold). While hys is high an NMOS shorts its bottom six units, which moves the tap to 18/28 and the rising threshold to 0.93 V. hys gives that NMOS the whole of vout as gate drive. The clamp string gives t12 at 16/34 (1.275 V), which the OTA reads directly, and t18 seven units up from gnd. In the 1.8 V range a thick NMOS in the clamp, gated by range18, grounds t18, and t12 then sits at 9/27 of vout (1.80 V). The clamp string has no other switch, so hys leaves the clamp level alone, and no switch sits in series with either amplifier's input, because a pass device on a 0.6 V tap has almost no gate drive at slow_cold.
 
-The clamp OTA has a thin-oxide PMOS input pair, a grounded NMOS mirror and a thick-oxide PMOS tail from pbias (about 500 nA). Its output swings from 0 V to the pair's source and it works from about 1.15 V of vout. A weak pull-down keeps the shunt off below that. The shunt is sized for the +10 dBm current at the slow corner (1.5 to 3 mA expected) with the OTA's gate swing, and the loop is stable from 1 uA to 5 mA.
+The clamp OTA has a thin-oxide PMOS input pair (2u by 8u), a grounded NMOS mirror and a 100 nA thick-oxide PMOS tail from pbias. Its output swings from 0 V to the pair's source and it works from about 1.15 V of vout. A 6 nA pull-down keeps the shunt off below that. The rectifier gives only 0.19 to 0.25 mA at +10 dBm into the clamp level, but the shunt (1500u by 0.45u) is sized for the 5 mA of the stability row at slow_cold.
 
-The OTA alone slews the shunt gate at well under 1 V/us, while vout moves at up to 0.2 V/ns during a +10 dBm surge or a sudden drop in power. The regulating gate cannot also serve as surge protection, because any coupling from vout strong enough to turn the shunt on within a 10 ns edge also turns it on during an ordinary start-up. Three separate paths handle the fast cases instead:
+The OTA alone slews the shunt gate at about 10 mV/us, while vout moves at up to 0.2 V/ns during a +10 dBm surge or a sudden drop in power. Fast cases are handled apart from the loop:
 
-- An RC-triggered crowbar, a second wide sg13_hv_nmos from vout to gnds whose gate is coupled from vout through a cmim and pulled down by rhigh with a time constant of 10 to 20 ns. Its gate sees the time constant times dV/dt, which is volts on a 0.2 V/ns edge and tens of millivolts during a start-up at 2 V/us.
-- A static limiter, a stack of diode-connected sg13_hv_nmos from vout to gnds that starts to conduct above the 1.8 V range's clamp level, for the 1 us envelope ramp that the crowbar does not see.
-- An adaptive OTA tail: a small replica of the shunt, on the same gate, draws current through a PMOS mirror into the OTA tail. The OTA then slews the gate in nanoseconds while the shunt carries milliamps, and draws nothing extra at idle. This serves the drop from +10 dBm, where the gate must fall by about 0.3 V before the store has lost 0.4 V.
+- An RC-triggered crowbar, a second wide sg13_hv_nmos (1000u) from vout to gnds whose gate is coupled from vout through 1.9 pF and pulled down through about 6 kohm (13 ns). A start-up ramp of 2 V/us gives its gate only tens of millivolts.
+- A static limiter, a stack of four diode-connected sg13_hv_nmos from vout to gnds, for the 1 us envelope ramp that the crowbar does not see.
+- A hand-over mirror that feeds a fifth of the crowbar current and a twelfth of the limiter current into the shunt gate, so that the shunt holds vout once the crowbar lets go. 270 kohm across its PMOS diode keeps limiter leakage at fast_hot out of the gate.
+- A coupling of about 0.3 from vout to the shunt gate (the Miller capacitor against 3 pF to ground), which releases the shunt when the input power drops. A small replica of the shunt also adds tail current in proportion to the shunt's, about 1/20000 of it, which a stronger replica would trade for phase margin at 5 mA.
 
-The loop has two near-integrators (the shunt gate and the 10 pF store), and the divider tap adds a pole against the OTA's input. Its compensation is therefore a design of its own, for example a feed-forward cmim across the upper clamp string, a series-RC zero on the gate, or a lower OTA gm. Phase margin is shown at 1 uA, mid-range and 5 mA, at every corner, with the tap pole and the adaptive tail included.
+The loop has two near-integrators (the shunt gate and the 10 pF store), and the clamp string adds a distributed pole near 1.5 MHz at tt and 0.5 MHz at slow_cold. Miller compensation from vout to the gate (2 pF behind 80 kohm) splits the gate and store poles over the whole range from 1 uA to 5 mA, with the crossover kept under 100 kHz.
 
 The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (at least 0.25 V of VGS at ff and 85 C), thin-oxide PMOS mirror loads and a 250 nA tail from nbias. The output is taken at the tap-side drain (cout), whose low level sits near vref less the pair's VGS (about 0.25 V) at every vout, so the hazard in the 1.8 V range is the voltage across the mirror output, not the drive of the next stage. A thick PMOS cascode with its gate on gnd therefore sits between the mirror output and cout, and a thick NMOS with its gate on vout sits in series with the tail, so that the tail stays off until vout can drive the thick devices and pg stays low at low vout. The output stage is a 6u thick PMOS from vout to pg, driven by cout, against a 12 nA pull-down from nbias, with 37 fF on pg to hold it low on fast ramps. A capacitor pair on the tap (to vout and to gnd, a little under the 18/28 ratio) keeps the tap from lagging on its 4 Mohm string. Every device whose terminals reach the rail holds the device-voltage budget at the surge peak. Thin-oxide devices that cannot are moved to thick oxide.
 
