@@ -23,12 +23,17 @@ rr12 range18 0 {1 + range18*1e12}
 * the run ends 1 us after the last edge
 .csparam tend = {empty ? tedge + 1u : t0 + tedge + 1u}
 
-.ic v(vout)={vpre} v(vload)={vpre} v(xdut.xrect.n2)={vpre/4} v(xdut.xrect.n4)={vpre/2} v(xdut.xrect.n6)={3*vpre/4}
-.ic v(xdut.b1)=0 v(xdut.b2)=0 v(xdut.b3)=0 v(xdut.b4)=0 v(xdut.b5)=0
+* Step case: vout is held at vpre for the first 0.4 us while the -8 dBm state builds up, as
+* in the clamp bench, and the transient starts from an operating point. The empty case starts
+* from the operating point with no power, every node at 0 V.
+vhctl hctl 0 pwl(0 {1 - empty} 0.4u {1 - empty} 0.41u 0)
+vhold vhv 0 {vpre}
+shv vout vhv hctl 0 swhold
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
-tran 25p $&tend 0 25p uic
+tran 25p $&tend 0 25p
 meas tran vout_peak_v max v(vout)
 set filetype=binary
 write surge.raw

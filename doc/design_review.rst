@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before design work: once as first drawn, once more by reading alone, and again after it was amended for the second round's cases. Each reviewer had only the specification and the plan, and reported faults with a failing case. This table keeps every finding, the fix taken, and the test or run that covers it. "Now" says where each stands in the current design; figures name the run that made them (``runs/`` or the CI run of ``signoff run signoff/allur.toml``).
+The plan was reviewed three times before design work: once as first drawn, once more by reading alone, and again after it was amended for the second round's cases. The plan as built was reviewed once more, in the last table. Each reviewer had only the specification and the plan, and reported faults with a failing case. This table keeps every finding, the fix taken, and the test or run that covers it. "Now" says where each stands in the current design; figures name the run that made them (``runs/`` or the CI run of ``signoff run signoff/allur.toml``).
 
 First review
 ------------
@@ -21,61 +21,61 @@ First review
      - high
      - even gate takes the midpoint of bk and b(k+1) through two equal rhigh; b5 above vout
      - steady at tt and slow_cold prints each stage's DC step and each pump node's amplitude
-     - open
+     - met at tt: stage steps 0.33, 0.38, 0.42, 0.45 V and pump nodes 0.74 V at -8 dBm (signoff sim steady, tt); slow_cold figures in the CI run
    * - R2
      - ss, -40 C, -8 dBm: plain thick-oxide auxiliary diodes cannot lift b3 to b5 (about 1.1 V of threshold against a 0.4 to 1 V swing)
      - high
      - auxiliary diodes compensated themselves; every bk at 90% of target at every corner
      - steady prints each bk above its reference and its drift, every corner
-     - open
+     - tt: b1 to b5 0.43, 0.52, 0.62, 0.70, 0.77 V above their references, drift 10 to 17 mV over 0.5 us at -8 dBm (signoff sim steady, tt); b4 and b5 about 70% of target at slow_cold on the block bench, open
    * - R3
      - ff, 85 C, -8 dBm: an unbounded replica current is mirrored backwards by each odd transistor, up to the load current
      - high
      - replica current bounded; width ratio times replica current under 0.5 uA
      - steady at fast_hot, -8 and -6 dBm, prints each replica current
-     - open
+     - replica currents 11 to 40 nA at tt, -8 dBm (steady); fast_hot at -6 dBm in the CI run
    * - R4
      - tt, -8 dBm: odd gates behind 1 Mohm follow their RF source through Cgs and lose half the compensation
      - medium
      - about 150 fF cmim from each odd gate to n(2k-2), gate resistor at most 600 kohm
      - steady at tt prints each odd gate's 900 MHz amplitude, under 10% of Vp
-     - open
+     - met: odd-gate amplitude 23 to 34 mV against 0.74 V on the pump nodes, 3 to 5% (signoff sim steady, tt, -8 dBm)
    * - R5
      - ff, 85 C: five-transistor stages with thin NMOS inputs bottom out at 0.42 to 0.6 V, so the shunt leaks several uA at 1.10 V and the comparator's low level sits on the inverter's threshold
      - high
      - PMOS-input clamp OTA with grounded mirror and weak gate pull-down; comparator pair sized for 0.25 V of VGS; ratioed inverter
      - idle at 1.10 V and pg, both at fast_hot
-     - open
+     - shunt 0.028 uA at 1.10 V, fast_hot (signoff sim idle); comparator low level 0.25 to 0.3 V at every vout (block bench); pg bench met at fast_hot
    * - R6
      - slow_cold, 1.8 V range, +10 dBm onto an empty store: vout peaks near 2.9 V, thin-oxide devices overstressed
      - high
      - surge bench and budget; see also N1 and S2
      - surge bench at every corner, both ranges, 10 ns edge and 1 us ramp
-     - open
+     - open: thin-oxide devices reach 2.5 V of VGS and thick ones 3.8 to 5.1 V in the surge runs, every corner; peak vout 1.9 to 3.1 V (signoff sim surge)
    * - R7
      - ss, -40 C, -6 dBm: store, chain capacitors and slower gate RC give 1.02 to 1.11 us against 1.0 us
      - medium
      - budget drawn at slow_cold; gate RC under 60 ns at typical
      - pg_time at slow_cold
-     - open
+     - met: 0.77 us at slow_cold, 0.66 us at tt and fast_hot (signoff sim start)
    * - R8
      - ss, -40 C: a pass switch on a 0.6 V tap has gigaohms of resistance and the comparator cannot follow
      - medium
      - no switch in series with the comparator; hysteresis from an NMOS shorting six bottom units
      - pg bench at slow_cold; pg_time at slow_cold
-     - open
+     - stepped bench at slow_cold: rise 0.935 V, fall 0.855 V; on a 0.05 V/us ramp 0.958 V and 0.658 V (make pgramp, runs/pgramp)
    * - R9
      - tt, -6 dBm, 50 kohm at 1.000 V: 7.96%, and the rectifier needs 12.6%, not 10%
      - medium
      - budget corrected; match checked at -6 dBm and 20 uA
      - steady at -6 dBm, tt
-     - open
+     - met: 15.0% and 1.37 V at -6 dBm, 20 uA, tt (signoff sim steady); CI figure in the README
    * - R10
      - 41 to 45 RF transients at up to 4 minutes each, serial searches, 80 mismatch runs: about 170 CPU minutes
      - medium
      - states preset, sensitivity in four runs side by side, CPU time per bench recorded
      - a timed whole ``signoff run`` with per-bench CPU time in the README
-     - open
+     - CPU time per bench in the README, from the CI run
 
 Second review (reading alone)
 -----------------------------
@@ -95,31 +95,31 @@ Second review (reading alone)
      - high
      - adaptive OTA tail from a shunt replica, so the gate falls in nanoseconds while the shunt carries milliamps
      - drop bench, both ranges, project row drop_pg
-     - open
+     - met at every corner: pg stays above 0.87 V, vout falls to 0.858 V at slow_cold against a falling threshold of 0.855 V (signoff sim drop), so the margin is small
    * - S2
      - +10 dBm onto an empty store, 10 ns edge: the detector needs up to 150 ns, the hysteresis switch moves the clamp taps to 10/28 and 5/28 (1.68 V and 3.36 V), and a 500 nA OTA needs over 1 us to lift the shunt gate
      - high
      - clamp taps from a second string that hys does not touch; RC-triggered crowbar and static limiter independent of pg
      - surge bench, project rows; divider check in runs
-     - open
+     - taps fixed; the surge rows stay open (see R6)
    * - S3
      - slow_cold, -8 dBm: presetting bias and gate nodes hides an auxiliary chain that cannot start from empty
      - high
      - steady presets only the store and n2, n4, n6; auxiliary, bias and gate nodes start at 0 V
      - steady at every corner
-     - open
+     - fixed: steady starts every auxiliary, bias and gate node at 0 V; out_8dbm met at every corner (1.22 V slow_cold, 1.16 V fast_hot, signoff sim steady)
    * - S4
      - 1.8 V range at 1.855 V: the comparator's low level is about 1.06 V, the inverter's PMOS has 0.8 V of drive, and pg can fall at fast NMOS, slow PMOS, 85 C; the pg bench stopped at 1.3 V
      - medium
      - ratioed inverter sized for the 1.8 V range; pg bench ramps to 2.05 V with range18 high
      - pg bench, project row pg_hold18
-     - open
+     - fixed: pg_hold18 0.9990 at slow_cold, and 0.9986 over 80 mismatch samples (signoff sim pg)
    * - S5
      - slow_cold: a 0.05 V/us ramp adds comparator delay to rise_v and subtracts it from fall_v, so 20 mV of true hysteresis reads as about 58 mV
      - medium
      - pg bench crosses each threshold in 5 mV steps held 5 us, and takes the thresholds from the step levels
      - pg bench at every corner and over mismatch
-     - open
+     - fixed in the bench: see R8 for the ramp error it removes
 
 Review of the amended plan
 --------------------------
@@ -139,40 +139,104 @@ Review of the amended plan
      - high
      - the regulating gate gets no coupling; a separate RC-triggered crowbar (10 to 20 ns) and a static diode-stack limiter
      - surge bench, project rows
-     - open
+     - built; the surge rows stay open (see R6)
    * - N2
      - the clamp loop (gate and store both near-integrators, tap pole) has -18 degrees of margin at 1 uA
      - high
      - compensation designed on its own and shown at 1 uA, mid-range and 5 mA
      - loop bench, pm_light and pm_full at every corner
-     - open
+     - met: 75 to 91 degrees at 1 uA and 5 mA, both ranges, every corner (signoff sim loop)
    * - N3
      - a drop from +10 to -8 dBm with k = 0.27 takes vout below 0.85 V in both ranges
      - medium
      - adaptive OTA tail (as S1)
      - drop bench
-     - open
+     - met (see S1)
    * - N4
      - bias nodes charged only through a replica current limit of 50 nA need microseconds, not 150 ns; 600 kohm with 150 fF is 90 ns
      - high
      - auxiliary stages charge the bias nodes directly, the limit sits in series with each replica only; gate RC cut to fit 60 ns
      - start at -6 dBm, slow_cold (pg_time); steady drift figures
-     - open
+     - met: pg_time 0.77 us at slow_cold (signoff sim start)
    * - N5
      - with bias nodes from 0 V, the preset store droops before the bias exists and steady becomes a start-up run
      - medium
      - none beyond N4: the steady bench keeps its empty bias nodes (S3) and the bias must build up fast enough; the droop is part of what it measures
      - steady at every corner
-     - open
+     - met: out_8dbm at every corner (see S3)
    * - N6
      - CI aims at 30 minutes; a serial sensitivity search alone takes 16 minutes
      - low
      - sens runs four powers side by side
      - timed CI run
-     - open
+     - CPU time in the README
    * - N7
      - the pg bench drives a clamped output through its source and stops at 1.3 V in the 1.2 V range
      - low
      - the clamp is left out of the pg bench (it has its own string); the 1.2 V range steps up to 1.45 V
      - pg bench
      - fixed in the bench
+
+Review of the plan as built
+---------------------------
+
+The plan as built (detector output stage, bias line, clamp range strap and gate coupling, thin-oxide auxiliary chain) was read against the specification with hand calculation only. Where a simulation of the design answers a finding, the last column gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Now
+   * - B1
+     - drop from +10 to -8 dBm, 1.2 V range: about 0.2 mA in the shunt empties the store at 14 mV/ns, and the 0.3 coupling behind 80 kohm moves the gate 17 mV in the 30 ns before vout reaches 0.85 V
+     - high
+     - none beyond the 0.3 coupling; the run shows the shunt releasing in time, because its current falls with vout as well as with the gate
+     - drop bench, project row drop_pg
+     - met at every corner, with 3 mV of margin at slow_cold (see S1)
+   * - B2
+     - slow_cold: with cout low at 0.25 V the 6u output PMOS has 0.6 to 0.68 V of drive against a threshold near 0.8 V, so pg would fall near 0.93 V and the hysteresis collapse
+     - high
+     - none: the hand figures of threshold do not hold for these devices; the simulated thresholds stand
+     - pg bench at slow_cold and over mismatch at -40 C
+     - not borne out: rise 0.935 V, fall 0.855 V, hysteresis 80 mV at slow_cold and at least 75 mV over 80 mismatch samples
+   * - B3
+     - +10 dBm, either range: the thin-oxide auxiliary diodes see about 3.4 V of VGS in steady state, not only in a surge
+     - high
+     - not fixed yet: a thick-oxide chain does not start at slow_cold, -8 dBm (0.44 V); a thick diode stack capping each auxiliary node is the next candidate
+     - surge rows; clamp bench
+     - open, listed
+   * - B4
+     - +10 dBm with a 1 us ramp at slow_cold: the crowbar stays off and the four-diode limiter only starts near 3 to 3.4 V, so the gate coupling is what clamps
+     - high
+     - not fixed yet: a limiter onset set by design near 2.3 to 2.5 V
+     - surge bench, every corner
+     - open, listed: peak vout 2.5 to 3.1 V at slow_cold (signoff sim surge)
+   * - B5
+     - 1.8 V range at the clamp level: the even-gate resistor ladder returns about 0.25 uA through b1's replica, so D1's reverse current reaches 0.46 to 0.66 uA
+     - medium
+     - not run yet at the clamp level; the steady bench prints each replica current at -8 and -6 dBm
+     - steady at fast_hot; a clamp-level run is still to be added
+     - open, listed
+   * - B6
+     - -6 dBm, slow_cold: the clamp's capacitors on vout (crowbar, Miller network, junctions) take about 5 pC more than the power-good budget allows for
+     - medium
+     - budget noted; the run decides
+     - start at slow_cold, pg_time
+     - met: 0.77 us at slow_cold
+   * - B7
+     - 5 mA: with the adaptive tail the crossover reaches about 180 kHz, not under 100 kHz, and the OTA output is near its top at slow_cold
+     - low
+     - none: the loop run gives the crossover
+     - loop bench at every corner
+     - not borne out: crossover 52 to 94 kHz at 5 mA, margin 88 to 92 degrees
+   * - B8
+     - the drop and clamp benches need microseconds of 900 MHz transient to settle, close to the 4 minute limit per run
+     - low
+     - the clamp gate is preset from a copy of the shunt at the run's corner; runs are timed
+     - CPU time in the README
+     - see the README
