@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-START_RUN := build/signoff/allur.sim.start/spec/start/tt_pin_dbm_-8
+START_RUN := build/signoff/start_plot/spec/start/tt_pin_dbm_-8.0
 
 .PHONY: test pytest signoff start pgramp cputime clean
 
@@ -13,7 +13,7 @@ signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 start:
-	signoff sim signoff/allur.toml start --corner tt --at pin_dbm=-8
+	signoff sim signoff/allur.toml start --corner tt --at pin_dbm=-8 --out build/signoff/start_plot
 	$(PYTHON) tools/plot_start.py $(START_RUN)/start_wave.txt doc/img/start_8dbm.png
 
 # pg bench on a 0.05 V/us ramp at slow_cold, against the stepped bench; results kept in runs/

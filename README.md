@@ -15,7 +15,19 @@ ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF po
 
 ## Results
 
+Every figure below comes from transistor-level simulation of the schematic, with estimated wire loads, in the CI run of `signoff run signoff/allur.toml` (RUN_DATE). The rectifier is not drawn yet, so the rows that the specification asks of the extracted rectifier run on its schematic too. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
+
 RESULTS_TABLE
+
+The surge rows are the project's own device-voltage budget (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide) and are missed at every corner, mostly in the rectifier's top stage and the thin-oxide auxiliary chain at +10 dBm. The model, the rectifier layout and the planted faults are not built yet.
+
+The steady bench averages 2.5 to 3 us after a start with only the store and the main chain preset. At tt and -8 dBm the clamp has not closed by then (vload 1.36 V against the 1.275 V clamp level), so output and efficiency read above their clamped values there. The clamped output still holds every output row, and the window is on the open list.
+
+## Start-up
+
+![Start-up at -8 dBm](doc/img/start_8dbm.png)
+
+From an empty 10 pF store at -8 dBm (typical corner, 10 uA behind the switch), vout passes the rising threshold of 0.93 V, power-good rises about 0.1 us later and the load switch closes (at 0.98 us), and vout then climbs on to the clamp level of 1.275 V with the load connected. `make start` draws this plot from the start bench.
 
 ## Getting started
 

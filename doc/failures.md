@@ -24,6 +24,9 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Crowbar alone.** The RC-triggered crowbar let go after about 13 ns with nothing holding vout, and the peak reached 3.40 V at tt on a 10 ns edge. A mirror now hands 1/5 of the crowbar current and 1/12 of the limiter current to the shunt gate (peak 2.16 V at tt on the stand-in source), and 270 kohm across its PMOS diode keeps limiter leakage at fast_hot out of the gate.
 - **Falling-edge pull-down.** A gate pull-down triggered from the crowbar node fired only 15 ns into a power drop, when vout was already at 0.6 V. Removed.
 - **Power drop from +10 dBm.** When the input falls, the shunt keeps its 2 to 3 mA until its gate falls about 0.2 V, which the OTA does at about 10 mV/us. On the stand-in source vout falls to 0.09 V in the 1.2 V range and 0.72 V in the 1.8 V range, and the gate then sits high with no OTA headroom for about a millisecond. Open.
+- **Rectifier current at +10 dBm.** The shunt was sized for the 1.5 to 3 mA that the plan expected, but the matched rectifier gives only 0.19 to 0.25 mA into the clamp level. A clamp bench preset for 2.8 mA left vout at 2.1 V in its window. The bench now presets the gate from a copy of the shunt held at 0.2 mA at the run's corner.
+- **Range switch off at slow_cold.** The thick pass switch from t12 to the OTA input had 0.58 V of gate drive at 1.1 V, which is below its threshold at slow_cold, so the OTA input floated, the start-up ramp coupled it up and the OTA walked the shunt gate up (95 uA at 1.10 V with a 3 pF gate). A 2.5 nA sink on the input then broke the loop at slow_cold instead. The OTA now reads t12 directly, and the 1.8 V range grounds a node seven units up the string (9/27, 1.80 V).
+- **Power drop in the 1.2 V range.** With 6 pF on the gate the 0.21 coupling from vout released the shunt too slowly and pg fell to 0.78 V at tt. 3 pF (coupling about 0.3) holds pg above 0.86 V at every corner, once the floating input above is gone.
 - **Start-up coupling at fast_hot.** The 0.21 coupling from vout to the gate lets shunt and crowbar draw 1.05 uA during a 0.5 us ramp to 1.0 V at fast_hot. More gate capacitance fixes that but raises the 1 us surge peak at slow_cold to 3.45 V, so it was left.
 
 ## Detector and switch
@@ -35,7 +38,14 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Slow detector.** cout carried about 100 fF on a 200 nA tail and the delay was 340 to 400 ns. Smaller mirror, cascode and output devices, a 250 nA tail and a 12 nA pull-down give 119 ns at slow_cold. A capacitor pair on the tap (384 fF to vout, 182 fF to gnd, a little under the 18/28 ratio) keeps the tap from lagging on its 4 Mohm string.
 - **Fast edge to 2.5 V.** On a 10 ns or 100 ns step of vout from 0 to 2.5 V the comparator is caught with pg low, the vref-side input turns off, and its drain rises to vout, so it sees 2.03 V of VGD and 2.31 V of VDS at slow_cold for about 0.5 us. Cascodes on the pair starved it at low vout and pg went high at 0.5 to 0.7 V. Open.
 
+## Bias
+
+- **Slow bias line.** nbias carries about 0.3 pF of mirror gates and the 50 nA reference charged it in microseconds, so the detector's tail was starved and power-good came 0.57 us after vout crossed the threshold (pg_time 1.13 us at tt). A 216 fF capacitor from vout now charges the line while vout rises, and pg_time is 0.66 us at tt and 0.77 us at slow_cold.
+
 ## Benches
 
-- **Operating point under presets.** The steady bench's operating point with the store and n2 to n6 preset failed in gmin and source stepping, and ngspice fell back to a transient operating point without the presets (vout started at -0.15 V). The benches that preset nodes now start the transient with `uic`, so the presets hold and every other node starts at 0 V.
+- **Operating point under presets.** The steady bench's operating point with the store and n2 to n6 preset failed in gmin and source stepping, and ngspice fell back to a transient operating point without the presets (vout started at -0.15 V). The steady bench now starts its transient with `uic`, so the presets hold and every other node starts at 0 V.
 - **Loop bench operating point.** With 5 mA forced from a current source, the operating point ran away at slow_cold. A nodeset on vout fixes it, and the source is stepped four times so that the shunt carries exactly the row's current (one step left 0.53 uA instead of 1 uA at fast_hot).
+- **Presets under uic.** Starting the clamp, drop and surge benches with `uic` stopped at t = 0 (timestep too small), because the inner plate of each cmim starts at 0 V while the node it faces is preset. These benches start from an operating point instead, with vout held through a switch for the first 0.4 us and `rshunt=1e12` so that gmin stepping converges.
+- **Bench defaults.** A deck's own `.param range18 = 0` is written after the sign-off parameters at the top of a run, so it would hide the row's value. The sign-off command writes the row's parameters again at the end of the deck, where they win, and the defaults only serve the mismatch rows, which give no range.
+- **Sensitivity figure.** The sensitivity command read vload_v only from a line that ended after the number, and the measure line carries from= and to=, so every point failed. It now reads the number wherever the line goes on.
