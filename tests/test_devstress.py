@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from tests.helpers import assert_fails
 
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "devstress.py"
@@ -106,14 +107,6 @@ def check(found, name, value, device, time, pair=None):
     assert got_time == pytest.approx(time * NS, abs=1e-12), name
     if pair:
         assert got_pair == pair, name
-
-
-def assert_fails(result, reason):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert reason in lines[0].lower(), lines[0]
 
 
 # known answers

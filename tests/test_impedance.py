@@ -23,6 +23,7 @@ FREQ = 900e6
 
 sys.path.insert(0, str(TOOL.parent))
 import impedance  # noqa: E402
+from tests.helpers import assert_fails
 
 
 def waveform(rp, cp, periods, freq=FREQ, points_per_period=150, seed=1):
@@ -61,14 +62,6 @@ def figures(result):
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["rp_ohm", "cp_pf"]
     return float(lines[0].split(" = ")[1]), float(lines[1].split(" = ")[1]) * 1e-12
-
-
-def assert_fails(result, reason):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert reason in lines[0].lower(), lines[0]
 
 
 @pytest.mark.parametrize("rp, cp", [(5e3, 0.4e-12), (2e3, 1.2e-12)])
