@@ -21,19 +21,19 @@ First review
      - high
      - even gate takes the midpoint of bk and b(k+1) through two equal rhigh; b5 above vout
      - steady at tt and slow_cold prints each stage's DC step and each pump node's amplitude
-     - met at tt: stage steps 0.33, 0.38, 0.42, 0.45 V and pump nodes 0.74 V at -8 dBm (signoff sim steady, tt); slow_cold figures in the CI run
+     - tt, -8 dBm: stage steps 0.28, 0.37, 0.41, 0.31 V, pump nodes 0.72 V; slow_cold: 0.44, 0.43, 0.26, 0.09 V and 0.83 V, so the upper stages are weak there (CI run of 2026-12-23, commit 2956560)
    * - R2
      - ss, -40 C, -8 dBm: plain thick-oxide auxiliary diodes cannot lift b3 to b5 (about 1.1 V of threshold against a 0.4 to 1 V swing)
      - high
      - auxiliary diodes compensated themselves; every bk at 90% of target at every corner
      - steady prints each bk above its reference and its drift, every corner
-     - tt: b1 to b5 0.43, 0.52, 0.62, 0.70, 0.77 V above their references, drift 10 to 17 mV over 0.5 us at -8 dBm (signoff sim steady, tt); b4 and b5 about 70% of target at slow_cold on the block bench, open
+     - tt, -8 dBm: b1 to b5 0.42, 0.55, 0.64, 0.72, 0.63 V above their references; slow_cold: 0.52, 0.61, 0.66, 0.51, 0.50 V, b4 and b5 about 65% of target, open and listed (CI run of 2026-12-23, commit 2956560)
    * - R3
      - ff, 85 C, -8 dBm: an unbounded replica current is mirrored backwards by each odd transistor, up to the load current
      - high
      - replica current bounded; width ratio times replica current under 0.5 uA
      - steady at fast_hot, -8 and -6 dBm, prints each replica current
-     - replica currents 11 to 40 nA at tt, -8 dBm (steady); fast_hot at -6 dBm in the CI run
+     - met narrowly: at fast_hot the largest replica current is 122 nA at -8 dBm and 221 nA at -6 dBm, so 0.24 and 0.44 uA of reverse current at a width ratio of 2 (CI run of 2026-12-23, commit 2956560)
    * - R4
      - tt, -8 dBm: odd gates behind 1 Mohm follow their RF source through Cgs and lose half the compensation
      - medium
@@ -69,13 +69,13 @@ First review
      - medium
      - budget corrected; match checked at -6 dBm and 20 uA
      - steady at -6 dBm, tt
-     - met: 15.0% and 1.37 V at -6 dBm, 20 uA, tt (signoff sim steady); CI figure in the README
+     - met: 13.7% and 1.31 V at -6 dBm, 20 uA, tt (CI run of 2026-12-23, commit 2956560)
    * - R10
      - 41 to 45 RF transients at up to 4 minutes each, serial searches, 80 mismatch runs: about 170 CPU minutes
      - medium
      - states preset, sensitivity in four runs side by side, CPU time per bench recorded
      - a timed whole ``signoff run`` with per-bench CPU time in the README
-     - CPU time per bench in the README, from the CI run
+     - 26.3 minutes on 8 cores, 193.5 CPU-minutes; per-bench times in the README (CI run of 2026-12-23, commit 2956560)
 
 Second review (reading alone)
 -----------------------------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU time of each bench in a sign-off run, summed from the ngspice logs it left."""
+"""Time of each bench in a sign-off run, summed from the analysis times its ngspice logs report."""
 import argparse
 import re
 import sys
@@ -55,7 +55,7 @@ def main():
         totals = bench_seconds(args.spec_dir)
     except CpuTimeError as err:
         sys.exit(f"cputime: {err}")
-    print("| Bench | ngspice runs | CPU time (min) |")
+    print("| Bench | ngspice runs | analysis time (min) |")
     print("|---|---|---|")
     for bench, (seconds, runs) in totals.items():
         print(f"| {bench} | {runs} | {seconds / 60:.1f} |")

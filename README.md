@@ -15,9 +15,37 @@ ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF po
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematic, with estimated wire loads, in the CI run of `signoff run signoff/allur.toml` (RUN_DATE). The rectifier is not drawn yet, so the rows that the specification asks of the extracted rectifier run on its schematic too. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
+Every figure below comes from transistor-level simulation of the schematic, with estimated wire loads, in the CI run of `signoff run signoff/allur.toml` on 2026-12-23, at commit 2956560. The rectifier is not drawn yet, so the rows that the specification asks of the extracted rectifier run on its schematic too. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Worst value | Where (corner and condition) | From | Status |
+|---|---|---|---|---|---|
+| out_8dbm | at least 1 V | 1.161 V | fast_hot iload=1e-05 pin_dbm=-8 | schematic | met |
+| eff_6dbm | at least 8 % | 13.72 % | tt iload=2e-05 pin_dbm=-6 | schematic | met |
+| out_6dbm_20ua | at least 1 V | 1.313 V | tt iload=2e-05 pin_dbm=-6 | schematic | met |
+| eff_6dbm_all | at least 8 % | 10.25 % | fast_hot iload=2e-05 pin_dbm=-6 | schematic | met (stretch) |
+| sensitivity | at most -12 dBm | -10.13 dBm | tt | schematic | missed (stretch) |
+| clamp12 | at most 1.45 V | 1.308 V | fast_hot pin_dbm=10 range18=0 | schematic | met |
+| clamp18 | at most 2.05 V | 1.84 V | fast_hot pin_dbm=10 range18=1 | schematic | met |
+| shunt_leak | at most 0.5 uA | 0.02755 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
+| pm_light | at least 45 deg | 75.67 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
+| pm_full | at least 45 deg | 88.87 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
+| pg_rise | at least 0.8 V, at most 1.05 V | 0.935 V | slow_cold range18=0 | schematic | met |
+| pg_hyst | at least 0.05 V | 0.08 V | slow_cold range18=0 | schematic | met |
+| pg_rise_mc | at least 0.8 V, at most 1.05 V | 0.955 V | tt temp=-40 sample 15 | schematic | met |
+| pg_hyst_mc | at least 0.05 V | 0.08 V | tt temp=-40 sample 14 | schematic | met |
+| pg_time | at most 1 us | 0.7712 us | slow_cold pin_dbm=-6 | schematic | met |
+| start_8dbm_time | at most 2 us | 0.9762 us | tt pin_dbm=-8 | schematic | met |
+| start_8dbm_hold | at least 1 V | 1.276 V | tt pin_dbm=-8 | schematic | met |
+| start_6dbm_hold | at least 1 V | 1.103 V | fast_hot pin_dbm=-6 | schematic | met |
+| iq | at most 2 uA | 0.8612 uA | tt range18=0 vout_dc=1.0 | schematic | met |
+| model_agree | at most 50 mV | not measured | | | pending |
+| pg_hold18 | at least 0.9 of vout | 0.999 of vout | slow_cold range18=1 | schematic | met |
+| pg_hold18_mc | at least 0.9 of vout | 0.9992 of vout | tt range18=1 temp=-40 sample 16 | schematic | met |
+| surge_vout | at most 3.3 V | 3.837 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | schematic | pending |
+| surge_thick | at most 3.3 V | 5.946 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | schematic | pending |
+| surge_thin_vgs | at most 1.65 V | 2.586 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | schematic | pending |
+| surge_thin_vds | at most 2 V | 3.169 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | schematic | pending |
+| drop_pg | at least 0.8 V | 0.8687 V | slow_cold range18=0 | schematic | met |
 
 The surge rows are the project's own device-voltage budget (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide) and are missed at every corner, mostly in the rectifier's top stage and the thin-oxide auxiliary chain at +10 dBm. The model, the rectifier layout and the planted faults are not built yet.
 
@@ -50,4 +78,19 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 
 ## CPU time
 
-CPU_TABLE
+The CI run of 2026-12-23 (commit 2956560) took 26.3 minutes on 8 cores and 193.5 CPU-minutes in all, as `time` reported for `.ci/run`. Per bench, ngspice's own analysis time (its `rusage time`, summed over the runs by `make cputime`) was:
+
+| Bench | ngspice runs | analysis time (min) |
+|---|---|---|
+| clamp | 6 | 21.3 |
+| drop | 6 | 34.0 |
+| idle | 4 | 0.2 |
+| loop | 12 | 0.1 |
+| pg | 166 | 19.6 |
+| sens | 4 | 17.0 |
+| start | 4 | 17.7 |
+| steady | 6 | 28.2 |
+| surge | 24 | 71.2 |
+| all | 232 | 209.3 |
+
+The analysis times add up to a little more than the CPU total because ngspice measures them as elapsed time, and the runs shared the cores with a few others for part of the run. The surge and drop benches are the long ones: 24 and 6 runs of several microseconds of 900 MHz transient on the whole circuit.
