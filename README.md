@@ -1,6 +1,6 @@
 # ALLUR
 
-ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF power into the start-up supply of a power-management chip: a four-stage Dickson rectifier of thick-oxide NMOS, whose thresholds are compensated by bias from a small auxiliary chain, charges a 10 pF store; a shunt clamp holds the output at 1.275 V or 1.855 V (range pin); a power-good detector with hysteresis watches the output; and a PMOS load switch hands the output to the load once power-good is high. Its headline figure is sensitivity, the lowest available power at 900 MHz that holds 1.0 V into 10 uA.
+ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF power into the start-up supply of a power-management chip: a four-stage Dickson rectifier of thick-oxide NMOS, whose thresholds are compensated by bias from a small auxiliary chain, charges a 10 pF store; a shunt clamp holds the output at 1.275 V or 1.80 V (range pin); a power-good detector with hysteresis watches the output; and a PMOS load switch hands the output to the load once power-good is high. Its headline figure is sensitivity, the lowest available power at 900 MHz that holds 1.0 V into 10 uA.
 
 ```
  50 ohm     L-match (bench)          ALLUR
@@ -47,7 +47,7 @@ Every figure below comes from transistor-level simulation of the schematic, with
 | surge_thin_vds | at most 2 V | 3.169 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | schematic | pending |
 | drop_pg | at least 0.8 V | 0.8687 V | slow_cold range18=0 | schematic | met |
 
-The surge rows are the project's own device-voltage budget (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide) and are missed at every corner, mostly in the rectifier's top stage and the thin-oxide auxiliary chain at +10 dBm. The model, the rectifier layout and the planted faults are not built yet.
+The run ends in SIGNOFF OPEN: every binding row that has a bench is met, and what fails is on the open list. The surge rows are the project's own device-voltage budget (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and 3.3 V peak on vout). The device-voltage rows are missed at every corner and the peak at tt and slow_cold, mostly in the rectifier's top stage and the thin-oxide auxiliary chain at +10 dBm. The model, the rectifier layout and the planted faults are not built yet.
 
 The steady bench averages 2.5 to 3 us after a start with only the store and the main chain preset. At tt and -8 dBm the clamp has not closed by then (vload 1.36 V against the 1.275 V clamp level), so output and efficiency read above their clamped values there. The clamped output still holds every output row, and the window is on the open list.
 

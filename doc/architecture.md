@@ -1,6 +1,6 @@
 # ALLUR architecture
 
-ALLUR turns 900 MHz RF power into the start-up supply of a power-management chip in IHP SG13G2. A four-stage Dickson chain of thick-oxide NMOS diodes charges the output store. Each rectifying transistor's gate is held about one threshold above its drain by a bias node that an auxiliary chain supplies through rhigh resistors, so the chain conducts at input swings well below the 0.7 V threshold of sg13_hv_nmos. A shunt clamp holds the output near 1.275 V or 1.855 V, a power-good detector watches its own divider string, and a PMOS switch hands the output to the load once power-good is high. Nothing in ALLUR is clocked, because at start-up nothing is powered to run a clock.
+ALLUR turns 900 MHz RF power into the start-up supply of a power-management chip in IHP SG13G2. A four-stage Dickson chain of thick-oxide NMOS diodes charges the output store. Each rectifying transistor's gate is held about one threshold above its drain by a bias node that an auxiliary chain supplies through rhigh resistors, so the chain conducts at input swings well below the 0.7 V threshold of sg13_hv_nmos. A shunt clamp holds the output near 1.275 V or 1.80 V, a power-good detector watches its own divider string, and a PMOS switch hands the output to the load once power-good is high. Nothing in ALLUR is clocked, because at start-up nothing is powered to run a clock.
 
 ```
  50 ohm     L-match (bench)          ALLUR
@@ -28,7 +28,7 @@ Every block is one hand-written SPICE subcircuit in `cells/NAME.sp`, with its po
 | allur_switch | vout gnd pg vload hys | inverter driver (its output, high while pg is low, is hys) and sg13_hv_pmos switch, bulk on vout |
 | allur_bias | vout ibias gnd nbias pbias | diode-connected NMOS that sinks the 50 nA reference, and a mirrored branch that makes pbias |
 
-`range18` is a strap, tied to vout for the 1.8 V range and to gnd for 1.2 V. `gnds` is the shunt's own return, so the benches can measure shunt current alone. `vref` (0.6 V) and `ibias` (50 nA into the pin) come from the chip's nanopower reference.
+`range18` is a strap, tied to vout for the 1.8 V range and to gnd for 1.2 V. `gnds` is the return of every path in the clamp that sinks current from vout (shunt, crowbar, limiter and the small replica), so the benches measure the clamp's sink current apart from the quiescent current. `vref` (0.6 V) and `ibias` (50 nA into the pin) come from the chip's nanopower reference.
 
 ## Rectifier and threshold compensation
 
