@@ -1,14 +1,15 @@
 # ALLUR architecture
 
-ALLUR turns 900 MHz RF power into the start-up supply of a power-management chip in IHP SG13G2. A four-stage Dickson chain of thick-oxide NMOS diodes charges the output store. Each rectifying transistor's gate is held about one threshold above its drain by a bias node that an auxiliary chain supplies through rhigh resistors, so the chain conducts at input swings well below the 0.7 V threshold of sg13_hv_nmos. A shunt clamp holds the output near 1.275 V or 1.80 V, a power-good detector watches its own divider string, and a PMOS switch hands the output to the load once power-good is high. Nothing in ALLUR is clocked, because at start-up nothing is powered to run a clock.
+ALLUR turns 900 MHz RF power into the start-up supply of a power-management chip in IHP SG13G2. A four-stage Dickson chain of thick-oxide NMOS diodes charges the output store. Each rectifying transistor's gate is held about one threshold above its drain by a bias node that an auxiliary chain supplies through rhigh resistors, so the chain conducts at input swings well below the 0.7 V threshold of sg13_hv_nmos. A shunt clamp holds the output near 1.275 V or 1.80 V, an RF limiter at the input pin keeps the pin swing, and with it every device voltage, inside the budget at high power, a power-good detector watches its own divider string, and a PMOS switch hands the output to the load once power-good is high. Nothing in ALLUR is clocked, because at start-up nothing is powered to run a clock.
 
 ```
  50 ohm     L-match (bench)          ALLUR
  source ---[ L, Q=30 ]--+-- rf --+--> allur_rect ---------+---- vout ---[allur_switch]--- vload --> load
           (with one C)  |        |     ^ b1..b5 (bias)    |      |             ^      |
                        gnd       +--> allur_aux ----------+   allur_divider     |      hys (to divider)
-                                                          |   tap t12 t18       | pg
-                                 vref, nbias, pbias ----> allur_clamp (OTA + shunt to gnds)
+                                 |                        |   tap t12 t18       | pg
+                                 +--> allur_limit         allur_clamp (OTA + shunt to gnds)
+                                        (detuner)           vref, nbias, pbias
                                  vref, nbias -----------> allur_pgdet (comparator, inverter) --> pg
                               ibias --> allur_bias --> nbias, pbias
 ```
@@ -21,14 +22,15 @@ Every block is one hand-written SPICE subcircuit in `cells/NAME.sp`, with its po
 |---|---|---|
 | allur | rf gnd gnds vout vload pg range18 vref ibias | top level, wiring only |
 | allur_rect | rf gnd vout b1 b2 b3 b4 b5 | D1 to D8 (sg13_hv_nmos, bulk on gnd), pump capacitors from rf to the odd nodes, storage on n2, n4, n6 and vout, gate resistors and capacitors, one replica diode per bias node behind its current limit |
-| allur_aux | rf gnd vout b1 b2 b3 b4 b5 | auxiliary Dickson chain of small self-compensated diodes, feeding b1 to b5 |
-| allur_divider | vout gnd tap t12 t18 hys | two rhigh strings: the detector string with the hysteresis switch, and the clamp string with the range taps |
-| allur_clamp | vout gnd gnds t12 t18 range18 vref nbias pbias | five-transistor OTA with adaptive tail, range switches, wide sg13_hv_nmos shunt from vout to gnds, compensation, weak gate pull-down, RC-triggered crowbar and static limiter |
+| allur_aux | rf gnd vout b1 b2 b3 b4 b5 | auxiliary Dickson chain of small self-compensated thin-oxide diodes, feeding b1 to b5 |
+| allur_divider | vout gnd tap t12 t18 hys | two rhigh strings, the detector string with the hysteresis switch and the clamp string with the range taps; capacitors across the clamp string's sections make its taps follow vout at all frequencies |
+| allur_clamp | vout gnd gnds t12 t18 range18 vref nbias pbias hys | five-transistor OTA with an adaptive tail, range switch, wide sg13_hv_nmos shunt from vout to gnds, compensation, gate hold while pg is low |
+| allur_limit | rf gnd vout vref nbias range18 | RF limiter: a detuning capacitor to gnd through a thick NMOS switch, its driver and a vref-referenced amplitude detector |
 | allur_pgdet | vout gnd tap vref nbias pg | five-transistor comparator on one fixed tap, ratioed output inverter |
 | allur_switch | vout gnd pg vload hys | inverter driver (its output, high while pg is low, is hys) and sg13_hv_pmos switch, bulk on vout |
-| allur_bias | vout ibias gnd nbias pbias | diode-connected NMOS that sinks the 50 nA reference, and a mirrored branch that makes pbias |
+| allur_bias | vout ibias gnd nbias pbias pg | diode-connected NMOS that sinks the 50 nA reference, a mirrored branch that makes pbias, and the start-up kick |
 
-`range18` is a strap, tied to vout for the 1.8 V range and to gnd for 1.2 V. `gnds` is the return of every path in the clamp that sinks current from vout (shunt, crowbar, limiter and the small replica), so the benches measure the clamp's sink current apart from the quiescent current. `vref` (0.6 V) and `ibias` (50 nA into the pin) come from the chip's nanopower reference.
+`range18` is a strap, tied to vout for the 1.8 V range and to gnd for 1.2 V. `gnds` is the return of the shunt, so the benches measure the clamp's sink current apart from the quiescent current. `vref` (0.6 V) and `ibias` (50 nA into the pin) come from the chip's nanopower reference. nbias exists whenever ibias flows, so it is there from the first nanosecond of a surge even with an empty store.
 
 ## Rectifier and threshold compensation
 
@@ -38,53 +40,72 @@ Bias node bk sits one replica gate-source voltage above n(2k-2), and b5 one abov
 
 The odd transistor D(2k-1) takes bk through at most 600 kohm of rhigh, with about 150 fF of cmim from its gate to n(2k-2) to hold the gate still at RF. The even transistor D(2k) takes the midpoint of bk and b(k+1) through two equal rhigh resistors, which is its drain's DC level plus one replica VGS, and its RF through a coupling capacitor from n(2k-1). Gate-network time constants stay under 60 ns at typical.
 
-The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly: about 0.7 pC for b1 to b4 within 150 ns is microamps on average. So the auxiliary stages charge the bias nodes directly, and the current limit sits only in series with each replica, bounding the reverse current without bounding the charging current. The odd-gate network (at most 600 kohm and about 150 fF) must still meet the 60 ns time constant, so its resistor or capacitor is cut to fit. The chain must start by itself, so its diodes are thin-oxide (0.5u by 0.5u, threshold about 0.35 V), which conduct before any bias exists, and are compensated from their own outputs and the next node up through rhigh. It has six stages: b1 to b5 and a top node, held about 0.6 V above b5 by a long thin-oxide diode, that biases the last gates. Thin oxide does not hold the +10 dBm stress (3.4 V of VGS seen with vout at 1.9 V), which stays an open item. The main chain uses 10u by 0.45u transistors, 0.6 pF pumps and 1.2 pF storage on n2, n4 and n6, and 5u replicas behind 300 kohm. From an empty circuit at -8 dBm every bk reaches 90% of its target at every corner, and at -6 dBm at slow_cold it settles within 150 ns.
+The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly. Its diodes are thin-oxide (0.5u by 0.5u), which conduct before any bias exists, and are compensated from their own outputs and the next node up through rhigh. It has six stages: b1 to b5 and a top node, held about 0.6 V above b5 by a long thin-oxide diode, that biases the last gates. The main chain uses 10u by 0.45u transistors, 0.6 pF pumps and 1.2 pF storage on n2, n4 and n6, and 5u replicas behind 300 kohm.
+
+The thin-oxide auxiliary diodes set the largest pin swing that ALLUR can take. Runs with the output held by an ideal clamp and the pin clipped by an ideal limiter (scratch runs, not kept) give their worst |VDS| as about 1.3 (fast_hot), 1.45 (tt) and 1.6 (slow_cold) times the pin amplitude, so the amplitude must stay under about 1.25 V at slow_cold, 1.38 V at tt and 1.54 V at fast_hot. The top even transistor D8 sets the second limit. Its gate rides one body-affected threshold above vout plus its forward drop, so its gate-to-bulk voltage is about vout plus its VGS at the conduction peak. In the 1.8 V range at slow_cold this reaches 3.3 V once the chain carries a few hundred microamps, so the rectifier's current at the clamp level must be small. Unlimited, the pin swings 2.1 V within the 10 ns edge of a +10 dBm surge, the thin-oxide diodes see 2.0 V of VGS in the same 10 ns, and in steady state at +10 dBm with vout held the pin still swings 1.1 to 1.6 V.
+
+## RF limiter
+
+The limiter is an AC shunt at the pin. A cmim from rf to a node y, and a thick NMOS switch (about 200u) from y to gnd, add capacitance to the pin when the switch closes, which detunes the L-match and reflects most of the incident power. When the switch is open, y self-biases to about the pin amplitude through the switch's junction, so the open branch costs only its junction capacitance, which the match absorbs. Nothing of the limiter touches rf with a diffusion, because an n+ region on rf would forward-bias each time the pin swings below -0.6 V, which the pin does at -8 dBm.
+
+The switch gate det is pulled up by a PMOS from vout when a detector node dn is pulled down, and pulled down by a resistor. The detector is referenced to vref. A capacitive divider puts x = vref + k times the pin voltage, with its DC set from vref through about 0.5 Mohm. A thick NMOS with its gate on a filtered copy of nbias and its source on x is built from copies of the bias diode's geometry (2u by 4u), so it conducts a known multiple of the diode's 50 nA density exactly when x reaches gnd, that is when k times the amplitude reaches vref. A scratch run of that detector alone with k = 0.55 pulled its drain down by the same amount at tt, slow_cold and fast_hot for every amplitude from 0.9 to 1.3 V, so the threshold is set by vref and k, not by a threshold voltage. A threshold of about 1.1 V in the 1.2 V range leaves the -6 dBm operating swing (0.74 to 0.87 V) alone and keeps every corner under its thin-oxide limit. The detector is sized to sink microamps just above its threshold, so that dn and det move in nanoseconds, and its gate capacitance is counted in the divider. The limiter is a local amplitude regulator: it holds the pin near its threshold, and at high power the clamp's shunt takes whatever the rectifier then delivers. If the top transistor's gate-to-bulk voltage in the 1.8 V range needs it, the threshold is lowered in that range by a capacitor that range18 switches into the divider.
+
+The limiter runs from vout, so with an empty store it cannot act until vout is up. A small RF-powered supply can stand in for vout at the start of a surge, but at slow_cold a thick-oxide pump gives too little gate drive below about 1.6 V of pin amplitude, so the first nanoseconds of a +10 dBm surge with a 10 ns edge onto an empty store may stay beyond the thin-oxide limits. The surge bench decides, and what it shows is recorded. With no RF nothing in the limiter draws current. The detector's average current returns to vref through the divider's bias resistor; it is zero below the threshold, and the clamp bench prints it at +10 dBm.
 
 ## Divider, clamp and detector
 
-The divider holds two strings of 34 equal rhigh units each (about 4 Mohm, 250 nA at 1.0 V per string), every unit a separate instance. The detector string gives `tap` at 24/34 (0.85 V falling threshold). While hys is high an NMOS shorts its bottom six units, which moves the tap to 18/28 and the rising threshold to 0.93 V. hys gives that NMOS the whole of vout as gate drive. The clamp string gives t12 at 16/34 (1.275 V), which the OTA reads directly, and t18 seven units up from gnd. In the 1.8 V range a thick NMOS in the clamp, gated by range18, grounds t18, and t12 then sits at 9/27 of vout (1.80 V). The clamp string has no other switch, so hys leaves the clamp level alone, and no switch sits in series with either amplifier's input, because a pass device on a 0.6 V tap has almost no gate drive at slow_cold.
+The divider holds two strings of 34 equal rhigh units each (about 4 Mohm, 250 nA at 1.0 V per string), every unit a separate instance. The detector string gives `tap` at 24/34 (0.85 V falling threshold). While hys is high an NMOS shorts its bottom six units, which moves the tap to 18/28 and the rising threshold to 0.93 V. hys gives that NMOS the whole of vout as gate drive. The clamp string gives t12 at 16/34 (1.275 V), which the OTA reads directly, and t18 seven units up from gnd. In the 1.8 V range a thick NMOS in the clamp, gated by range18, grounds t18, and t12 then sits at 9/27 of vout (1.80 V). Capacitors across the clamp string's three sections (vout to t12, t12 to t18, t18 to gnd) in inverse proportion to their resistance make the taps follow vout at every frequency in both ranges, which removes the string's distributed pole (0.5 to 1.5 MHz) from the clamp loop and lets the OTA see a fast rise of vout at once.
 
-The clamp OTA has a thin-oxide PMOS input pair (2u by 8u), a grounded NMOS mirror and a 100 nA thick-oxide PMOS tail from pbias. Its output swings from 0 V to the pair's source and it works from about 1.15 V of vout. A 6 nA pull-down keeps the shunt off below that. The rectifier gives only 0.19 to 0.25 mA at +10 dBm into the clamp level, but the shunt (1500u by 0.45u) is sized for the 5 mA of the stability row at slow_cold.
+The clamp OTA has a thin-oxide PMOS input pair, a grounded NMOS mirror and a thick-oxide PMOS tail from pbias. Its output swings from 0 V to the pair's source and it works from about 1.15 V of vout. A class-A OTA in weak inversion slews at no more than its unity-gain frequency times 2nUT, which with the light-load stability of the loop is well under 1 V/us, while a start-up at -6 dBm needs the shunt to carry about 12 uA within about 140 ns of vout crossing the clamp level to stay under 1.45 V, and a surge needs 100 to 160 uA within tens of nanoseconds to keep vout under about 2.0 V (the top transistor's gate-to-bulk budget in the 1.8 V range). So the tail has two adaptive parts on top of its 100 nA:
 
-The OTA alone slews the shunt gate at about 10 mV/us, while vout moves at up to 0.2 V/ns during a +10 dBm surge or a sudden drop in power. Fast cases are handled apart from the loop:
+- A second, small input pair on the same taps senses the input difference, and mirrors add a large multiple of the imbalance to the tail. Upward it acts whenever vout is above its level. Downward it acts only while the shunt conducts, through a device in series whose gate is the shunt gate, so that below the clamp level (the quiescent row at 1.0 V, the efficiency rows near 1.0 V) it is off.
+- A small copy of the shunt adds a fixed fraction of the shunt current to the tail, so that the loop's unity-gain frequency follows the second pole, which the shunt's own transconductance sets. At light load the loop stays stable, and at the hundreds of microamps of +10 dBm it settles in well under a microsecond. The compensated taps remove the string's pole that made such a tail unstable before.
 
-- An RC-triggered crowbar, a second wide sg13_hv_nmos (1000u) from vout to gnds whose gate is coupled from vout through 1.9 pF and pulled down through about 6 kohm (13 ns). A start-up ramp of 2 V/us gives its gate only tens of millivolts.
-- A static limiter, a stack of four diode-connected sg13_hv_nmos from vout to gnds, for the 1 us envelope ramp that the crowbar does not see.
-- A hand-over mirror that feeds a fifth of the crowbar current and a twelfth of the limiter current into the shunt gate, so that the shunt holds vout once the crowbar lets go. 270 kohm across its PMOS diode keeps limiter leakage at fast_hot out of the gate.
-- A coupling of about 0.3 from vout to the shunt gate (the Miller capacitor against 3 pF to ground), which releases the shunt when the input power drops. A small replica of the shunt also adds tail current in proportion to the shunt's, about 1/20000 of it, which a stronger replica would trade for phase margin at 5 mA.
+At balance both parts are small, so the small-signal loop and the quiescent current are those of the class-A OTA. While pg is low, a small NMOS driven by hys holds the shunt gate at gnd, so that the vout ramp of a start-up cannot couple the gate up through the Miller capacitor before the OTA works. The shunt (1500u by 0.45u) is sized for the 5 mA of the stability row at slow_cold. The compensation is a Miller network from vout to the shunt gate, chosen by the loop bench at 1 uA and 5 mA in both ranges.
 
-The loop has two near-integrators (the shunt gate and the 10 pF store), and the clamp string adds a distributed pole near 1.5 MHz at tt and 0.5 MHz at slow_cold. Miller compensation from vout to the gate (2 pF behind 80 kohm) splits the gate and store poles over the whole range from 1 uA to 5 mA, with the crossover kept under 100 kHz.
+The earlier fast-case elements are removed: the RC-triggered crowbar, the four-diode limiter, the hand-over mirror and the 3 pF gate capacitor. The crowbar's trigger cannot see the first 10 ns of a surge, and the limiter and hand-over either never acted or cost phase margin.
 
-The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (at least 0.25 V of VGS at ff and 85 C), thin-oxide PMOS mirror loads and a 250 nA tail from nbias. The output is taken at the tap-side drain (cout), whose low level sits near vref less the pair's VGS (about 0.25 V) at every vout, so the hazard in the 1.8 V range is the voltage across the mirror output, not the drive of the next stage. A thick PMOS cascode with its gate on gnd therefore sits between the mirror output and cout, and a thick NMOS with its gate on vout sits in series with the tail, so that the tail stays off until vout can drive the thick devices and pg stays low at low vout. The output stage is a 6u thick PMOS from vout to pg, driven by cout, against a 12 nA pull-down from nbias, with 37 fF on pg to hold it low on fast ramps. A capacitor pair on the tap (to vout and to gnd, a little under the 18/28 ratio) keeps the tap from lagging on its 4 Mohm string. Every device whose terminals reach the rail holds the device-voltage budget at the surge peak. Thin-oxide devices that cannot are moved to thick oxide.
+The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (at least 0.25 V of VGS at ff and 85 C), thin-oxide PMOS mirror loads and a 250 nA tail from nbias. The output is taken at the tap-side drain (cout), whose low level sits near vref less the pair's VGS (about 0.25 V) at every vout. A thick PMOS cascode with its gate on gnd sits between the mirror output and cout, and a thick NMOS with its gate on vout sits in series with the tail, so that the tail stays off until vout can drive the thick devices and pg stays low at low vout. The output stage is a 6u thick PMOS from vout to pg, driven by cout, against a 12 nA pull-down from nbias, with 37 fF on pg to hold it low on fast ramps. A capacitor pair on the tap (to vout and to gnd, a little under the 18/28 ratio) keeps the tap from lagging on its 4 Mohm string.
 
-nbias is a single line from the 50 nA reference, and its mirror gates hold about 0.3 pF, which the reference alone would charge in microseconds. A 216 fF capacitor from vout to the line charges it while vout rises, and the reference diode takes up the rest.
+nbias is a single line from the 50 nA reference, and its mirror gates hold about 0.3 pF, which the reference alone would charge in microseconds. A 216 fF capacitor from vout charges the line while vout rises during start-up, through a PMOS switch that pg opens. After power-good the capacitor is off the line, so that a falling vout (a power drop) cannot pull nbias down and starve every tail at the moment the shunt must let go.
 
 ## Budgets
 
 | Budget | Allocation |
 |---|---|
-| Link at -8 dBm, typical | 158 uW available, at most 1.2 dB match loss, 0.5 dB mismatch loss, at least 11 uW to load and quiescent current, so the rectifier needs about 11% |
+| Link at -8 dBm, typical | 158 uW available, at most 1.2 dB match loss, 0.5 dB mismatch loss, at least 11 uW to load and quiescent current, so the rectifier needs about 11%; the open limiter's junction capacitance is absorbed by the match, which is set once more at -8 dBm, tt, 10 uA |
 | Efficiency at -6 dBm, 20 uA | 251.2 uW available; 8.0% needs 1.003 V on 50 kohm; after 1.7 dB of link loss the rectifier needs 12.6% |
-| Quiescent at 1.0 V | two divider strings 500 nA, OTA 500 nA, pbias branch 50 nA, comparator 250 nA, output stage, switch and shunt leakage 100 nA: 1.40 uA against the 2.0 uA limit |
+| Quiescent at 1.0 V | two divider strings 500 nA, OTA and its sensing pair 150 nA, pbias branch 50 nA, comparator 250 nA, output stage, switch and shunt leakage 100 nA, adaptive parts and limiter 0: 1.05 uA against the 2.0 uA limit |
 | Power-good at -6 dBm, slow_cold | envelope and match 30 ns, bias settled by 150 ns, store and chain capacitors charged to 0.93 V at 28 uA average or more in 550 ns, detector 150 ns: 0.88 us against 1.0 us |
-| Clamp | shunt sinks the +10 dBm current at the slow corner; shunt leakage at 1.10 V at most 0.25 uA at ff and 85 C; phase margin at least 45 degrees from 1 uA to 5 mA |
-| Device voltage | thick-oxide devices at most 3.3 V across any two terminals; thin-oxide at most 1.65 V of VGS and VGD and 2.0 V of VDS |
-| Surge | +10 dBm onto an empty store with a 10 ns edge and with a 1 us envelope ramp, both ranges: no device beyond its voltage limit at any time |
-| Power drop | a step from +10 to -8 dBm (10 ns edge) with 10 uA on the load, both ranges: pg stays high |
-| CI time | each transistor transient under 4 minutes on one core, states preset with .ic where the specification allows; sens four runs side by side; the whole run aimed at 30 minutes on 8 cores and held under 45 |
+| Clamp | shunt sinks 5 mA at slow_cold; shunt leakage at 1.10 V at most 0.25 uA at ff and 85 C; phase margin at least 45 degrees from 1 uA to 5 mA; vout under 1.45 V throughout a start-up at -6 and -8 dBm |
+| Limiter | amplitude threshold about 1.1 V at every corner; no measurable loss at -6 dBm; vref carries under 0.5 uA at +10 dBm |
+| Device voltage | thick-oxide devices at most 3.3 V across any two terminals; thin-oxide at most 1.65 V of VGS and VGD and 2.0 V of VDS; at all times in a surge and in steady state at +10 dBm |
+| Surge | +10 dBm onto an empty store and as a step from -8 dBm, with a 10 ns edge and with a 1 us envelope ramp, both ranges: vout at most 3.3 V and no device beyond its voltage limit at any time; the device limits bind first, near 2.0 V of vout in the 1.8 V range |
+| Power drop | a step from +10 to -8 dBm (10 ns edge) with 10 uA on the load, both ranges: pg stays high, and vout's minimum stays at least 30 mV above the falling threshold |
+| CI time | each transistor transient under 4 minutes on one core, presets by an operating point where the specification allows; the whole run at most 30 minutes on 8 cores, with no more CPU time than the run before |
 
 ## Benches and rows
 
-Benches are plain ngspice decks in `benches/`, with the source, match and loads in `benches/rf_source.sp`. The source is a sine of open-circuit amplitude sqrt(400 P) behind 50 ohm, applied with a 10 ns envelope ramp. The match has one inductor with a series loss of omega L / 30 and one lossless capacitor, set once at -8 dBm, typical, 10 uA and never retuned. Loads are resistors of 1.0 V over `iload`.
+Benches are plain ngspice decks in `benches/`, with the source, match and loads in `benches/rf_source.sp`. The source is a sine of open-circuit amplitude sqrt(400 P) behind 50 ohm, applied with a 10 ns envelope ramp. The match has one inductor with a series loss of omega L / 30 and one lossless capacitor, set once at -8 dBm, typical, 10 uA and never retuned for a corner or power. Loads are resistors of 1.0 V over `iload`.
+
+Presets are charged for real. The steady, clamp and drop benches preset only the store (vout) and the main chain's DC nodes (n2, n4, n6) through an operating point with `.ic`, so every capacitor starts consistent with them and every other node starts from its DC state with no RF. No bench element touches an inner node. Every steady figure is read after it has settled: each bench prints the drift of its main figure over its window, and a drift over 5 mV fails a project row.
 
 | Bench | What it does | Figures | Rows |
 |---|---|---|---|
-| steady | whole circuit, store and the main chain's DC nodes (n2, n4, n6, vout) preset near their settled values, auxiliary, bias and gate nodes from 0 V; averages after they settle | vload_v, vout_v, eff_pct, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all |
-| clamp | whole circuit at +10 dBm, no load, preset near the clamp level | vout_v (largest in the settled window), ishunt_ma | clamp12, clamp18 |
-| surge | whole circuit, +10 dBm onto an empty store, 10 ns edge and 1 us ramp, both ranges | vout_peak_v, largest thin- and thick-oxide device voltages | project rows |
-| drop | whole circuit clamped at +10 dBm with pg high and 10 uA on the load, then a 10 ns step to -8 dBm, both ranges | pg_min_v, vout_min_v | project row |
+| steady | whole circuit, store and main chain preset, averages after they settle | vload_v, vout_v, eff_pct and drift, stage steps, bias above reference, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, drift rows |
+| clamp | whole circuit at +10 dBm, no load, store preset a little under the clamp level with the shunt off | vout_v (largest in the settled window) and drift, ishunt_ma, device voltages and replica currents in the settled window | clamp12, clamp18, project rows on device voltage and replica current |
+| surge | whole circuit, +10 dBm onto an empty store and as a step from -8 dBm, 10 ns edge and 1 us ramp, both ranges | vout_peak_v, largest thin- and thick-oxide device voltages | project rows |
+| drop | whole circuit clamped at +10 dBm with pg high and 10 uA on the load, then a 10 ns step to -8 dBm, both ranges | pg_min_v, vout_min_v, end drift | project rows |
 | idle | divider, clamp, detector, switch and bias with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
 | loop | divider and clamp, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
-| pg | divider, detector, switch and bias (the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, then 5 mV steps held 5 us through each threshold, up to 1.45 V (2.05 V with range18 high) and back | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
-| start | whole circuit from an empty store at pin_dbm, 10 uA behind the switch | tpg_us, vload_v | pg_time, start rows |
-| sens | command bench, four steady runs at fixed powers side by side, the 1.0 V point interpolated between the two that bracket it | sens_dbm | sensitivity |
+| pg | divider, detector, switch and bias; vout stepped through each threshold in 5 mV steps held 5 us, up to 1.45 V (2.05 V with range18 high) and back | rise_v, fall_v, hyst_v, pg_hold_ratio | pg_rise, pg_hyst, their mismatch rows, project row |
+| start | whole circuit from an empty store at pin_dbm, 10 uA behind the switch | tpg_us, vload_v and drift, vout's largest value | pg_time, start rows, project rows |
+| sens | command bench, steady runs searched to 0.25 dB near 1.0 V, each point counted only when settled | sens_dbm and its bracket | sensitivity |
+
+## Corners and crossings
+
+Three corners: typical (tt, 27 C), slow and cold (ss, -40 C, resistors and capacitors wcs) and fast and hot (ff, 85 C, bcs). Mismatch runs 40 fixed seeds at -40 C and 85 C on the power-good rows. Outside CI, `make crossings` runs each block's shortest bench at ss and 85 C, ff and -40 C, sf, fs, and ss and ff with passives at the opposite corner.
+
+## Layout
+
+`layout/rect.py` draws allur_rect with klayout.db and the kit's PCells. The four stages are identical tiles in a row, with rf on a wide top-metal spine along one side and vout at the end. Each replica sits beside the transistor it tracks, in the same orientation. The drawn cell has a configuration of kind analog with drc, lvs and one row on it, and its entry in `signoff/allur.toml` points at the layout, so the rows on allur_rect run on its extracted netlist.
