@@ -1,15 +1,24 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 START_RUN := build/signoff/start_plot/spec/start/tt_pin_dbm_-8.0
 
-.PHONY: test pytest signoff start pgramp cputime clean
+.PHONY: test pytest layout layout-png signoff start pgramp cputime clean
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the rectifier's GDS, always redrawn (a few seconds), so a patched script is never skipped
+layout:
+	$(KLAYOUT) -r layout/rect.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
+
+signoff: layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 start:
