@@ -1,0 +1,36 @@
+ALLUR rectifier alone: DC output into 100 kohm from a preset store
+.include cells/allur_rect.sp
+.include cells/allur_aux.sp
+.include benches/rf_source.sp
+
+* Start values near the settled state at slow_cold, the slowest corner, where the top
+* auxiliary stage takes microseconds to charge. The operating point holds them, then lets go.
+.param vset = 1.45
+.param n2set = 0.40 n4set = 0.85 n6set = 1.20
+.param b1set = 0.50 b2set = 1.00 b3set = 1.55 b4set = 1.90 b5set = 2.10 topset = 2.20
+
+xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n
+vsense rfm rf 0
+xrect rf 0 vout b1 b2 b3 b4 b5 allur_rect
+xaux rf 0 vout b1 b2 b3 b4 b5 allur_aux
+xstore vout 0 cap_cmim w=81.6u l=81.6u
+xload vout 0 rload iload=10u
+
+.ic v(vout)={vset} v(xrect.n2)={n2set} v(xrect.n4)={n4set} v(xrect.n6)={n6set}
+.ic v(b1)={b1set} v(b2)={b2set} v(b3)={b3set} v(b4)={b4set} v(b5)={b5set} v(xaux.top)={topset}
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+save v(vout)
+tran 25p 3u
+
+* the preset must hold through the operating point
+meas tran start_v avg v(vout) from=0 to=2n
+meas tran vout_v avg v(vout) from=2.5u to=3u
+meas tran first avg v(vout) from=2.5u to=2.6u
+meas tran last avg v(vout) from=2.9u to=3u
+let drift_mv = 1000*abs(last - first)
+echo "drift_mv = $&drift_mv"
+
+rusage time
+.endc
+.end
