@@ -2,9 +2,19 @@ ALLUR clamp at full power, no load
 .include cells/allur.sp
 .include benches/rf_source.sp
 
-.param vclamp = {range18 > 0.5 ? 1.80 : 1.275}
-* shunt current at +10 dBm and the clamp level, from the whole circuit with vout held (0.19 to 0.24 mA)
-.param ipre = 0.2m
+.param range18 = 0
+
+* store 2% under the clamp level
+* At the operating point the amplifier then holds the shunt gate off, which is its state with
+* no power. At or above the level it would drive the gate to its top rail against the forced
+* store, and the shunt would empty the store at t = 0.
+.param vset = {range18 > 0.5 ? 1.765 : 1.25}
+.csparam vset = {vset}
+.param tstop = 2u
+.csparam tstop = {tstop}
+.csparam tw0 = {tstop - 0.5u}
+.csparam tw1 = {tstop - 0.4u}
+.csparam tw9 = {tstop - 0.1u}
 
 xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n
 vsense rfm rf 0
@@ -18,30 +28,74 @@ rr18 range18 vout {1 + (1-range18)*1e12}
 rr12 range18 0 {1 + range18*1e12}
 * the open load: switch output with its pad only
 cpad vload 0 1p
+* a copy of the replica current limit, to read its resistance at this corner
+xrref rref 0 0 rhigh w=0.5u l=110u
+vrref rref 0 1
 
-* Start-up hold. The clamp gate slews at tens of mV/us and its settled level moves by 0.25 V
-* over the corners, so for the first 0.4 us we hold vout at the clamp level and the gate at
-* the level a copy of the shunt needs for ipre at this corner, then let both go. The transient
-* starts from an operating point with the hold closed, so the divider strings start settled
-* (under uic they start at 0 V and take microseconds to charge).
-vhctl hctl 0 pwl(0 1 0.4u 1 0.41u 0)
-vhold vhv 0 {vclamp}
-shv vout vhv hctl 0 swhold
-shg xdut.xclamp.gate rg hctl 0 swhold
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e13
-irep 0 rd {ipre}
-xrep rd rg 0 0 sg13_hv_nmos w=1500u l=0.45u
-brg rg 0 v = max(0, min(1.2, 0.6 + 4*(v(rd) - v(vhv))))
+* presets: store and main chain only, as in the steady bench
+.ic v(vout)={vset} v(xdut.xrect.n2)={vset/4} v(xdut.xrect.n4)={vset/2} v(xdut.xrect.n6)={3*vset/4}
 
-* 1 Tohm from every node to ground lets the operating point converge in gmin stepping (about 1 pA per node)
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
-save v(vout) i(vgnds) v(xdut.xclamp.gate)
-tran 25p 2u 0 25p
-meas tran vout_v max v(vout) from=1.5u to=2u
-meas tran ish avg i(vgnds) from=1.5u to=2u
+* presets after 1 ns
+* A 2 ns run from the same operating point, because the main run keeps only its window.
+tran 25p 2n 0 25p
+meas tran vout_start_v find v(vout) at=1n
+meas tran n2_start find v(xdut.xrect.n2) at=1n
+meas tran n4_start find v(xdut.xrect.n4) at=1n
+meas tran n6_start find v(xdut.xrect.n6) at=1n
+let preset_err = abs(vout_start_v - vset)
+let preset_err = max(preset_err, abs(n2_start - vset/4))
+let preset_err = max(preset_err, abs(n4_start - vset/2))
+let preset_err = max(preset_err, abs(n6_start - 3*vset/4))
+let preset_err_mv = 1000*preset_err
+echo "preset_err_mv = $&preset_err_mv"
+
+* main run, every node kept over the last 0.5 us only, for tools/devstress.py
+tran 25p $&tstop $&tw0 25p
+meas tran vout_v max v(vout)
+meas tran ish avg i(vgnds)
 let ishunt_ma = ish*1000
 echo "ishunt_ma = $&ishunt_ma"
+
+* drift of vout over the window: mean of its last 0.1 us less that of its first
+meas tran vout_first avg v(vout) from=$&tw0 to=$&tw1
+meas tran vout_last avg v(vout) from=$&tw9 to=$&tstop
+let vout_drift_mv = 1000*abs(vout_last - vout_first)
+echo "vout_drift_mv = $&vout_drift_mv"
+
+* replica currents through their limits
+* In the 1.8 V range the even-gate ladder can return current through b1's replica.
+meas tran irref avg i(vrref)
+let rlim = -1/irref
+let rd1 = v(xdut.b1) - v(xdut.xrect.l1)
+meas tran rv1 avg rd1
+let irep1_na = 1e9*rv1/rlim
+echo "irep1_na = $&irep1_na"
+let rd2 = v(xdut.b2) - v(xdut.xrect.l2)
+meas tran rv2 avg rd2
+let irep2_na = 1e9*rv2/rlim
+echo "irep2_na = $&irep2_na"
+let rd3 = v(xdut.b3) - v(xdut.xrect.l3)
+meas tran rv3 avg rd3
+let irep3_na = 1e9*rv3/rlim
+echo "irep3_na = $&irep3_na"
+let rd4 = v(xdut.b4) - v(xdut.xrect.l4)
+meas tran rv4 avg rd4
+let irep4_na = 1e9*rv4/rlim
+echo "irep4_na = $&irep4_na"
+let rd5 = v(xdut.b5) - v(xdut.xrect.l5)
+meas tran rv5 avg rd5
+let irep5_na = 1e9*rv5/rlim
+echo "irep5_na = $&irep5_na"
+let irep_max = max(abs(irep1_na), abs(irep2_na))
+let irep_max = max(irep_max, abs(irep3_na))
+let irep_max = max(irep_max, abs(irep4_na))
+let irep_max_na = max(irep_max, abs(irep5_na))
+echo "irep_max_na = $&irep_max_na"
+
+set filetype=binary
+write clamp.raw
 
 rusage time
 .endc

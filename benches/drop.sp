@@ -3,12 +3,24 @@ ALLUR power drop from +10 dBm to -8 dBm with the load on
 .include benches/rf_source.sp
 
 .param range18 = 0
-.param vclamp = {range18 > 0.5 ? 1.80 : 1.275}
-* shunt current at +10 dBm and the clamp level, from the whole circuit with vout held (0.19 to 0.24 mA),
-* less the 10 uA load
-.param ipre = 0.19m
 
-xsrc rfm 0 rf_source pin_dbm=10 tedge=10n pin2_dbm=-8 tstep=1u
+* store 2% under the clamp level, as in the clamp bench
+.param vset = {range18 > 0.5 ? 1.765 : 1.25}
+.csparam vset = {vset}
+
+* +10 dBm for 1 us, then a 10 ns step down; the last 0.5 us is the end window
+.param tstep = 1u
+.param tstop = 3u
+.csparam tstep = {tstep}
+.csparam tpre = {tstep - 0.5u}
+.csparam tpre1 = {tstep - 0.4u}
+.csparam tpre9 = {tstep - 0.1u}
+.csparam tstop = {tstop}
+.csparam tw0 = {tstop - 0.5u}
+.csparam tw1 = {tstop - 0.4u}
+.csparam tw9 = {tstop - 0.1u}
+
+xsrc rfm 0 rf_source pin_dbm=10 tedge=10n pin2_dbm=-8 tstep={tstep}
 vsense rfm rf 0
 xdut rf 0 gnds vout vload pg range18 vref ibias allur
 vgnds gnds 0 0
@@ -19,26 +31,44 @@ xload vload 0 rload iload=10u
 rr18 range18 vout {1 + (1-range18)*1e12}
 rr12 range18 0 {1 + range18*1e12}
 
-* Start-up hold, as in the clamp bench: vout at the clamp level and the clamp gate at the
-* level a copy of the shunt needs for ipre at this corner, released at 0.4 us.
-vhctl hctl 0 pwl(0 1 0.4u 1 0.41u 0)
-vhold vhv 0 {vclamp}
-shv vout vhv hctl 0 swhold
-shg xdut.xclamp.gate rg hctl 0 swhold
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e13
-irep 0 rd {ipre}
-xrep rd rg 0 0 sg13_hv_nmos w=1500u l=0.45u
-brg rg 0 v = max(0, min(1.2, 0.6 + 4*(v(rd) - v(vhv))))
+* presets: store and main chain only, as in the steady bench
+.ic v(vout)={vset} v(xdut.xrect.n2)={vset/4} v(xdut.xrect.n4)={vset/2} v(xdut.xrect.n6)={3*vset/4}
 
-* 1 Tohm from every node to ground lets the operating point converge in gmin stepping (about 1 pA per node)
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
-save v(vout) v(vload) v(pg) i(vgnds) v(xdut.xclamp.gate)
-tran 25p 5u 0 25p
-meas tran pg_min_v min v(pg) from=1u to=5u
-meas tran vout_min_v min v(vout) from=1u to=5u
-meas tran vload_min_v min v(vload) from=1u to=5u
-meas tran vload_end_v avg v(vload) from=4.5u to=5u
+save v(vout) v(vload) v(pg) i(vgnds) v(xdut.xclamp.gate) v(xdut.xrect.n2) v(xdut.xrect.n4) v(xdut.xrect.n6)
+tran 25p $&tstop 0 25p
+
+* presets after 1 ns
+meas tran vout_start_v find v(vout) at=1n
+meas tran n2_start find v(xdut.xrect.n2) at=1n
+meas tran n4_start find v(xdut.xrect.n4) at=1n
+meas tran n6_start find v(xdut.xrect.n6) at=1n
+let preset_err = abs(vout_start_v - vset)
+let preset_err = max(preset_err, abs(n2_start - vset/4))
+let preset_err = max(preset_err, abs(n4_start - vset/2))
+let preset_err = max(preset_err, abs(n6_start - 3*vset/4))
+let preset_err_mv = 1000*preset_err
+echo "preset_err_mv = $&preset_err_mv"
+
+* state before the step: vout and its drift over the last 0.5 us at +10 dBm
+meas tran vout_pre_v avg v(vout) from=$&tpre to=$&tstep
+meas tran pre_first avg v(vout) from=$&tpre to=$&tpre1
+meas tran pre_last avg v(vout) from=$&tpre9 to=$&tstep
+let vout_pre_drift_mv = 1000*abs(pre_last - pre_first)
+echo "vout_pre_drift_mv = $&vout_pre_drift_mv"
+
+* after the step
+meas tran pg_min_v min v(pg) from=$&tstep to=$&tstop
+meas tran vout_min_v min v(vout) from=$&tstep to=$&tstop
+meas tran vload_min_v min v(vload) from=$&tstep to=$&tstop
+
+* end window
+meas tran vload_end_v avg v(vload) from=$&tw0 to=$&tstop
+meas tran end_first avg v(vload) from=$&tw0 to=$&tw1
+meas tran end_last avg v(vload) from=$&tw9 to=$&tstop
+let vload_drift_mv = 1000*abs(end_last - end_first)
+echo "vload_drift_mv = $&vload_drift_mv"
 
 rusage time
 .endc

@@ -2,9 +2,10 @@
 
 * 900 MHz source behind 50 ohm, open-circuit amplitude sqrt(400 P), then the L-match.
 * The envelope ramps from 0 to pin_dbm over tedge, and at tstep ramps again to pin2_dbm
-* over tedge (pin2_dbm below -200 means no step).
-.subckt rf_source rf gnd pin_dbm=-8 tedge=10n pin2_dbm=-999 tstep=1
+* over tedge2, or over tedge when tedge2 is 0 (pin2_dbm below -200 means no step).
+.subckt rf_source rf gnd pin_dbm=-8 tedge=10n pin2_dbm=-999 tstep=1 tedge2=0
 .param freq = 900e6
+.param tramp2 = {tedge2 > 0 ? tedge2 : tedge}
 .param amp1 = {sqrt(400*1e-3*pwr(10, pin_dbm/10))}
 .param amp2 = {pin2_dbm < -200 ? amp1 : sqrt(400*1e-3*pwr(10, pin2_dbm/10))}
 .param lmatch = 68.0n
@@ -13,7 +14,7 @@
 * rp_ohm = 2406 and cp_pf = 0.214 (impedance.py on v(rf) and i(vsense), last 0.4 us of 3 us).
 * At -6 dBm and 20 uA the pin gives 1598 ohm and 0.222 pF, and the values are kept.
 bsrc open gnd v = {amp1}*min(1, time/{tedge})*sin(2*pi*{freq}*time)
-+ + ({amp2} - {amp1})*max(0, min(1, (time - {tstep})/{tedge}))*sin(2*pi*{freq}*time)
++ + ({amp2} - {amp1})*max(0, min(1, (time - {tstep})/{tramp2}))*sin(2*pi*{freq}*time)
 rsrc open a 50
 * inductor with Q = 30 at 900 MHz
 lm a b {lmatch}

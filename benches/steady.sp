@@ -1,10 +1,19 @@
-ALLUR steady state from a pre-charged store
+ALLUR steady state from a charged store
 .include cells/allur.sp
 .include benches/rf_source.sp
 
 .param pav = {1e-3*pwr(10, pin_dbm/10)}
-* settled levels from the typical corner, used only as start values
-.param vset = {pin_dbm > -7 ? 1.10 : 1.08}
+
+* start values and run length
+* The store starts 2% under the 1.275 V clamp level, so that the clamp amplifier holds the
+* shunt gate off at the operating point.
+.param vset = 1.25
+.param tstop = 3u
+.csparam vset = {vset}
+.csparam tstop = {tstop}
+.csparam tw0 = {tstop - 0.5u}
+.csparam tw1 = {tstop - 0.4u}
+.csparam tw9 = {tstop - 0.1u}
 
 xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n
 vsense rfm rf 0
@@ -21,31 +30,62 @@ vrref rref 0 1
 * efficiency: load power over available power, in percent
 beff eff 0 v = {100*iload/pav}*v(vload)*v(vload)
 
-* store and main DC nodes only; auxiliary, bias and gate nodes start empty
-.ic v(vout)={vset} v(vload)={vset} v(xdut.xrect.n2)={vset/4} v(xdut.xrect.n4)={vset/2} v(xdut.xrect.n6)={3*vset/4}
-.ic v(xdut.b1)=0 v(xdut.b2)=0 v(xdut.b3)=0 v(xdut.b4)=0 v(xdut.b5)=0
+* Presets on the store and the main chain's DC nodes only, held during the operating point so
+* that the capacitors' inner plates charge too; every other node starts from its DC state with
+* no RF. Under uic the kit's cap_cmim shares a preset on its outer node into its empty inner
+* plate within a picosecond.
+.ic v(vout)={vset} v(xdut.xrect.n2)={vset/4} v(xdut.xrect.n4)={vset/2} v(xdut.xrect.n6)={3*vset/4}
 
-.options method=gear reltol=1e-4
+* 100 Gohm from every node to gnd lets the operating point converge with the presets (about
+* 10 pA per node). With 1 Tohm it fell back to a transient operating point at tt.
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
 save v(vout) v(vload) v(eff) v(rf) i(vsense) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5)
 + v(xdut.xrect.n2) v(xdut.xrect.n4) v(xdut.xrect.n6)
 + v(xdut.xrect.n1) v(xdut.xrect.n3) v(xdut.xrect.n5) v(xdut.xrect.n7)
 + v(xdut.xrect.g1) v(xdut.xrect.g3) v(xdut.xrect.g5) v(xdut.xrect.g7)
 + v(xdut.xrect.l1) v(xdut.xrect.l2) v(xdut.xrect.l3) v(xdut.xrect.l4) v(xdut.xrect.l5) i(vrref)
-tran 25p 3u 0 25p uic
++ v(xdut.xclamp.gate)
+tran 25p $&tstop 0 25p
 
-meas tran vload_v avg v(vload) from=2.5u to=3u
-meas tran vout_v avg v(vout) from=2.5u to=3u
-meas tran eff_pct avg v(eff) from=2.5u to=3u
+* presets after 1 ns
+* A failed operating point falls back to a transient one without the presets, which shows here.
+meas tran vout_start_v find v(vout) at=1n
+meas tran n2_start find v(xdut.xrect.n2) at=1n
+meas tran n4_start find v(xdut.xrect.n4) at=1n
+meas tran n6_start find v(xdut.xrect.n6) at=1n
+let preset_err = abs(vout_start_v - vset)
+let preset_err = max(preset_err, abs(n2_start - vset/4))
+let preset_err = max(preset_err, abs(n4_start - vset/2))
+let preset_err = max(preset_err, abs(n6_start - 3*vset/4))
+let preset_err_mv = 1000*preset_err
+echo "preset_err_mv = $&preset_err_mv"
+
+* output and efficiency over the last 0.5 us
+meas tran vload_v avg v(vload) from=$&tw0 to=$&tstop
+meas tran vout_v avg v(vout) from=$&tw0 to=$&tstop
+meas tran eff_pct avg v(eff) from=$&tw0 to=$&tstop
+
+* drift of vload over the window: mean of its last 0.1 us less that of its first
+meas tran vload_first avg v(vload) from=$&tw0 to=$&tw1
+meas tran vload_last avg v(vload) from=$&tw9 to=$&tstop
+let vload_drift_mv = 1000*abs(vload_last - vload_first)
+echo "vload_drift_mv = $&vload_drift_mv"
+
+* The clamp gate can creep while vload looks still, so its drift is printed too.
+meas tran gate_first avg v(xdut.xclamp.gate) from=$&tw0 to=$&tw1
+meas tran gate_last avg v(xdut.xclamp.gate) from=$&tw9 to=$&tstop
+let gate_drift_mv = 1000*(gate_last - gate_first)
+echo "gate_drift_mv = $&gate_drift_mv"
 
 * stage steps
-meas tran step1_v avg v(xdut.xrect.n2) from=2.5u to=3u
+meas tran step1_v avg v(xdut.xrect.n2) from=$&tw0 to=$&tstop
 let d2 = v(xdut.xrect.n4) - v(xdut.xrect.n2)
 let d3 = v(xdut.xrect.n6) - v(xdut.xrect.n4)
 let d4 = v(vout) - v(xdut.xrect.n6)
-meas tran step2_v avg d2 from=2.5u to=3u
-meas tran step3_v avg d3 from=2.5u to=3u
-meas tran step4_v avg d4 from=2.5u to=3u
+meas tran step2_v avg d2 from=$&tw0 to=$&tstop
+meas tran step3_v avg d3 from=$&tw0 to=$&tstop
+meas tran step4_v avg d4 from=$&tw0 to=$&tstop
 
 * bias above reference, and drift over the window
 let o1 = v(xdut.b1)
@@ -53,21 +93,21 @@ let o2 = v(xdut.b2) - v(xdut.xrect.n2)
 let o3 = v(xdut.b3) - v(xdut.xrect.n4)
 let o4 = v(xdut.b4) - v(xdut.xrect.n6)
 let o5 = v(xdut.b5) - v(vout)
-meas tran bias1_v avg o1 from=2.5u to=3u
-meas tran bias2_v avg o2 from=2.5u to=3u
-meas tran bias3_v avg o3 from=2.5u to=3u
-meas tran bias4_v avg o4 from=2.5u to=3u
-meas tran bias5_v avg o5 from=2.5u to=3u
-meas tran b1e avg o1 from=2.9u to=3u
-meas tran b1s avg o1 from=2.5u to=2.6u
-meas tran b2e avg o2 from=2.9u to=3u
-meas tran b2s avg o2 from=2.5u to=2.6u
-meas tran b3e avg o3 from=2.9u to=3u
-meas tran b3s avg o3 from=2.5u to=2.6u
-meas tran b4e avg o4 from=2.9u to=3u
-meas tran b4s avg o4 from=2.5u to=2.6u
-meas tran b5e avg o5 from=2.9u to=3u
-meas tran b5s avg o5 from=2.5u to=2.6u
+meas tran bias1_v avg o1 from=$&tw0 to=$&tstop
+meas tran bias2_v avg o2 from=$&tw0 to=$&tstop
+meas tran bias3_v avg o3 from=$&tw0 to=$&tstop
+meas tran bias4_v avg o4 from=$&tw0 to=$&tstop
+meas tran bias5_v avg o5 from=$&tw0 to=$&tstop
+meas tran b1e avg o1 from=$&tw9 to=$&tstop
+meas tran b1s avg o1 from=$&tw0 to=$&tw1
+meas tran b2e avg o2 from=$&tw9 to=$&tstop
+meas tran b2s avg o2 from=$&tw0 to=$&tw1
+meas tran b3e avg o3 from=$&tw9 to=$&tstop
+meas tran b3s avg o3 from=$&tw0 to=$&tw1
+meas tran b4e avg o4 from=$&tw9 to=$&tstop
+meas tran b4s avg o4 from=$&tw0 to=$&tw1
+meas tran b5e avg o5 from=$&tw9 to=$&tstop
+meas tran b5s avg o5 from=$&tw0 to=$&tw1
 let dr1 = 1000*(b1e - b1s)
 let dr2 = 1000*(b2e - b2s)
 let dr3 = 1000*(b3e - b3s)
@@ -80,60 +120,60 @@ echo "drift4_mv = $&dr4"
 echo "drift5_mv = $&dr5"
 
 * pump node and odd gate amplitudes at 900 MHz
-meas tran n1hi max v(xdut.xrect.n1) from=2.9u to=3u
-meas tran n1lo min v(xdut.xrect.n1) from=2.9u to=3u
+meas tran n1hi max v(xdut.xrect.n1) from=$&tw9 to=$&tstop
+meas tran n1lo min v(xdut.xrect.n1) from=$&tw9 to=$&tstop
 let amp_n1_v = (n1hi - n1lo)/2
 echo "amp_n1_v = $&amp_n1_v"
-meas tran n3hi max v(xdut.xrect.n3) from=2.9u to=3u
-meas tran n3lo min v(xdut.xrect.n3) from=2.9u to=3u
+meas tran n3hi max v(xdut.xrect.n3) from=$&tw9 to=$&tstop
+meas tran n3lo min v(xdut.xrect.n3) from=$&tw9 to=$&tstop
 let amp_n3_v = (n3hi - n3lo)/2
 echo "amp_n3_v = $&amp_n3_v"
-meas tran n5hi max v(xdut.xrect.n5) from=2.9u to=3u
-meas tran n5lo min v(xdut.xrect.n5) from=2.9u to=3u
+meas tran n5hi max v(xdut.xrect.n5) from=$&tw9 to=$&tstop
+meas tran n5lo min v(xdut.xrect.n5) from=$&tw9 to=$&tstop
 let amp_n5_v = (n5hi - n5lo)/2
 echo "amp_n5_v = $&amp_n5_v"
-meas tran n7hi max v(xdut.xrect.n7) from=2.9u to=3u
-meas tran n7lo min v(xdut.xrect.n7) from=2.9u to=3u
+meas tran n7hi max v(xdut.xrect.n7) from=$&tw9 to=$&tstop
+meas tran n7lo min v(xdut.xrect.n7) from=$&tw9 to=$&tstop
 let amp_n7_v = (n7hi - n7lo)/2
 echo "amp_n7_v = $&amp_n7_v"
-meas tran g1hi max v(xdut.xrect.g1) from=2.9u to=3u
-meas tran g1lo min v(xdut.xrect.g1) from=2.9u to=3u
+meas tran g1hi max v(xdut.xrect.g1) from=$&tw9 to=$&tstop
+meas tran g1lo min v(xdut.xrect.g1) from=$&tw9 to=$&tstop
 let amp_g1_v = (g1hi - g1lo)/2
 echo "amp_g1_v = $&amp_g1_v"
-meas tran g3hi max v(xdut.xrect.g3) from=2.9u to=3u
-meas tran g3lo min v(xdut.xrect.g3) from=2.9u to=3u
+meas tran g3hi max v(xdut.xrect.g3) from=$&tw9 to=$&tstop
+meas tran g3lo min v(xdut.xrect.g3) from=$&tw9 to=$&tstop
 let amp_g3_v = (g3hi - g3lo)/2
 echo "amp_g3_v = $&amp_g3_v"
-meas tran g5hi max v(xdut.xrect.g5) from=2.9u to=3u
-meas tran g5lo min v(xdut.xrect.g5) from=2.9u to=3u
+meas tran g5hi max v(xdut.xrect.g5) from=$&tw9 to=$&tstop
+meas tran g5lo min v(xdut.xrect.g5) from=$&tw9 to=$&tstop
 let amp_g5_v = (g5hi - g5lo)/2
 echo "amp_g5_v = $&amp_g5_v"
-meas tran g7hi max v(xdut.xrect.g7) from=2.9u to=3u
-meas tran g7lo min v(xdut.xrect.g7) from=2.9u to=3u
+meas tran g7hi max v(xdut.xrect.g7) from=$&tw9 to=$&tstop
+meas tran g7lo min v(xdut.xrect.g7) from=$&tw9 to=$&tstop
 let amp_g7_v = (g7hi - g7lo)/2
 echo "amp_g7_v = $&amp_g7_v"
 
 * replica currents through their limits
-meas tran irref avg i(vrref) from=2.5u to=3u
+meas tran irref avg i(vrref) from=$&tw0 to=$&tstop
 let rlim = -1/irref
 let rd1 = v(xdut.b1) - v(xdut.xrect.l1)
-meas tran rv1 avg rd1 from=2.5u to=3u
+meas tran rv1 avg rd1 from=$&tw0 to=$&tstop
 let irep1_na = 1e9*rv1/rlim
 echo "irep1_na = $&irep1_na"
 let rd2 = v(xdut.b2) - v(xdut.xrect.l2)
-meas tran rv2 avg rd2 from=2.5u to=3u
+meas tran rv2 avg rd2 from=$&tw0 to=$&tstop
 let irep2_na = 1e9*rv2/rlim
 echo "irep2_na = $&irep2_na"
 let rd3 = v(xdut.b3) - v(xdut.xrect.l3)
-meas tran rv3 avg rd3 from=2.5u to=3u
+meas tran rv3 avg rd3 from=$&tw0 to=$&tstop
 let irep3_na = 1e9*rv3/rlim
 echo "irep3_na = $&irep3_na"
 let rd4 = v(xdut.b4) - v(xdut.xrect.l4)
-meas tran rv4 avg rd4 from=2.5u to=3u
+meas tran rv4 avg rd4 from=$&tw0 to=$&tstop
 let irep4_na = 1e9*rv4/rlim
 echo "irep4_na = $&irep4_na"
 let rd5 = v(xdut.b5) - v(xdut.xrect.l5)
-meas tran rv5 avg rd5 from=2.5u to=3u
+meas tran rv5 avg rd5 from=$&tw0 to=$&tstop
 let irep5_na = 1e9*rv5/rlim
 echo "irep5_na = $&irep5_na"
 

@@ -3,14 +3,18 @@ ALLUR surge: +10 dBm onto an empty store, or as a step from -8 dBm
 .include benches/rf_source.sp
 
 .param range18 = 0
-* from_dbm below -50 means an empty store at t = 0; otherwise the -8 dBm state settles
-* for 0.5 us before the step
+
+* from_dbm below -50 means an empty store at t = 0; otherwise -8 dBm comes up over 10 ns and
+* runs for 1 us, long enough for the bias nodes to build up, before the surge edge
 .param empty = {from_dbm < -50 ? 1 : 0}
 .param p0 = {empty ? 10 : from_dbm}
-.param t0 = {empty ? 1 : tedge + 0.5u}
-.param vpre = {empty ? 0 : 1.08}
+.param tedge0 = {empty ? tedge : 10n}
+.param t0 = {empty ? 0 : 10n + 1u}
+.param vpre = {empty ? 0 : 1.25}
+.csparam vpre = {vpre}
+.csparam t0 = {t0}
 
-xsrc rfm 0 rf_source pin_dbm={p0} tedge={tedge} pin2_dbm=10 tstep={t0}
+xsrc rfm 0 rf_source pin_dbm={p0} tedge={tedge0} pin2_dbm=10 tstep={empty ? 1 : t0} tedge2={tedge}
 vsense rfm rf 0
 xdut rf 0 gnds vout vload pg range18 vref ibias allur
 vgnds gnds 0 0
@@ -20,20 +24,31 @@ xstore vout 0 cap_cmim w=81.6u l=81.6u
 cpad vload 0 1p
 rr18 range18 vout {1 + (1-range18)*1e12}
 rr12 range18 0 {1 + range18*1e12}
-* the run ends 1 us after the last edge
-.csparam tend = {empty ? tedge + 1u : t0 + tedge + 1u}
+* the run ends 1 us after the surge edge
+.csparam tend = {t0 + tedge + 1u}
 
-* Step case: vout is held at vpre for the first 0.4 us while the -8 dBm state builds up, as
-* in the clamp bench, and the transient starts from an operating point. The empty case starts
-* from the operating point with no power, every node at 0 V.
-vhctl hctl 0 pwl(0 {1 - empty} 0.4u {1 - empty} 0.41u 0)
-vhold vhv 0 {vpre}
-shv vout vhv hctl 0 swhold
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e13
+* Presets for the step case: store and main chain only, as in the steady bench, 2% under the
+* 1.2 V range's clamp level so the shunt gate starts off. The empty case presets them to 0 V,
+* their state with no power.
+.ic v(vout)={vpre} v(xdut.xrect.n2)={vpre/4} v(xdut.xrect.n4)={vpre/2} v(xdut.xrect.n6)={3*vpre/4}
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
-tran 25p $&tend 0 25p
+* presets after 1 ns, from a 2 ns run of the same operating point
+tran 25p 2n 0 25p
+meas tran vout_start_v find v(vout) at=1n
+meas tran n2_start find v(xdut.xrect.n2) at=1n
+meas tran n4_start find v(xdut.xrect.n4) at=1n
+meas tran n6_start find v(xdut.xrect.n6) at=1n
+let preset_err = abs(vout_start_v - vpre)
+let preset_err = max(preset_err, abs(n2_start - vpre/4))
+let preset_err = max(preset_err, abs(n4_start - vpre/2))
+let preset_err = max(preset_err, abs(n6_start - 3*vpre/4))
+let preset_err_mv = 1000*preset_err
+echo "preset_err_mv = $&preset_err_mv"
+
+* main run, every node kept from the surge edge on, for tools/devstress.py
+tran 25p $&tend $&t0 25p
 meas tran vout_peak_v max v(vout)
 set filetype=binary
 write surge.raw
