@@ -1,55 +1,167 @@
+from pathlib import Path
+
 import pytest
 
-from tools.sens import SensError, crossing, read_vload
+from tools import sens
+from tools.sens import Point, SensError, next_powers, read_point, search, verdict
+
+CASES = Path(__file__).resolve().parent / "cases" / "sens"
 
 
-def test_interpolates_between_bracketing_points():
-    power, exact = crossing([-14, -12, -10, -8], [0.70, 0.90, 1.10, 1.30])
-    assert exact
-    assert power == pytest.approx(-11.0, abs=1e-9)
+def linear_circuit(crossing_dbm, slope=0.08, drift_mv=0.0):
+    """A fake simulator whose settled vload rises by slope V per dB through 1.0 V at crossing_dbm."""
+    runs = []
+
+    def run(powers):
+        runs.append(tuple(powers))
+        return [Point(power, 1.0 + slope * (power - crossing_dbm), drift_mv) for power in powers]
+
+    return run, runs
 
 
-def test_order_of_points_does_not_matter():
-    power, _ = crossing([-8, -12, -10, -14], [1.30, 0.90, 1.10, 0.70])
-    assert power == pytest.approx(-11.0, abs=1e-9)
+# search on a known signal
+
+def test_finds_the_crossing_inside_the_first_round():
+    run, runs = linear_circuit(-10.6)
+    figure, bracket = verdict(search(run))
+    assert (figure, bracket) == (-10.5, -10.75)
+    assert runs == [(-11.0, -10.5, -10.0), (-10.75,)]
 
 
-def test_uneven_points_pick_the_right_pair():
-    # a factor of 2 in the slope or the wrong pair would land elsewhere
-    power, _ = crossing([-14, -12, -10, -8], [0.50, 0.80, 1.00 + 0.4, 1.60])
-    assert power == pytest.approx(-12 + 2 * 0.2 / 0.6, abs=1e-9)
+def test_goes_down_when_every_first_point_holds():
+    run, runs = linear_circuit(-13.3)
+    figure, bracket = verdict(search(run))
+    assert (figure, bracket) == (-13.25, -13.5)
+    assert runs[1:] == [(-12.5, -12.0, -11.5), (-14.0, -13.5, -13.0), (-13.25,)]
 
 
-def test_non_monotonic_dip_above_the_crossing_is_not_hidden():
-    # 1.0 V is reached at -12 dBm but lost again at -10 dBm: the held point is higher
-    power, _ = crossing([-14, -12, -10, -8], [0.80, 1.05, 0.95, 1.20])
-    assert power == pytest.approx(-10 + 2 * 0.05 / 0.25, abs=1e-9)
+def test_goes_up_when_no_first_point_holds():
+    run, runs = linear_circuit(-8.6)
+    figure, bracket = verdict(search(run))
+    assert (figure, bracket) == (-8.5, -8.75)
+    assert runs[1:] == [(-9.5, -9.0, -8.5), (-8.75,)]
 
 
-def test_all_points_hold():
-    assert crossing([-14, -12, -10, -8], [1.2, 1.3, 1.4, 1.5]) == (-14, False)
+def test_a_steeper_signal_gives_the_same_grid_point():
+    # twice the slope moves vload at each point but not which side of 1.0 V it lies
+    run, _ = linear_circuit(-10.6, slope=0.16)
+    assert verdict(search(run)) == (-10.5, -10.75)
 
 
-def test_no_point_holds():
-    assert crossing([-14, -12, -10, -8], [0.2, 0.3, 0.4, 0.9]) is None
+def test_unsettled_points_never_hold():
+    run, _ = linear_circuit(-10.6, drift_mv=5.01)
+    with pytest.raises(SensError, match="no power up to"):
+        search(run)
 
 
-@pytest.mark.parametrize("powers, volts", [
-    ([-14, -12], [0.9]),
-    ([-14], [0.9]),
-    ([-12, -12, -8], [0.9, 0.95, 1.1]),
+def test_round_limit_fails():
+    run, runs = linear_circuit(20.0)
+    with pytest.raises(SensError, match="after 5 rounds"):
+        search(run)
+    assert len(runs) == sens.ROUNDS
+
+
+# holding
+
+@pytest.mark.parametrize("vload, drift_mv, holds", [
+    (1.0, 0.0, True),
+    (0.9999, 0.0, False),
+    (1.2, 5.0, True),
+    (1.2, 5.01, False),
+    (0.9, 6.0, False),
 ])
-def test_bad_input_fails(powers, volts):
+def test_hold_rule(vload, drift_mv, holds):
+    assert Point(-10.0, vload, drift_mv).holds is holds
+
+
+# figure and bracket
+
+def points_of(table):
+    return [Point(power, vload, drift) for power, vload, drift in table]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figure_is_the_lowest_held_and_bracket_the_highest_failed(order):
+    table = [(-12, 0.80, 0), (-11.5, 0.95, 0), (-11, 1.02, 0), (-10, 1.10, 0)]
+    assert verdict(points_of(table[::order])) == (-11, -11.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_dip_above_a_held_point_moves_the_figure_up(order):
+    table = [(-12, 1.01, 0), (-11, 0.97, 0), (-10, 1.05, 0), (-9, 1.20, 0)]
+    assert verdict(points_of(table[::order])) == (-10, -11)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_moving_point_is_a_failure_even_above_the_target(order):
+    table = [(-12, 0.90, 0), (-11, 1.03, 8.0), (-10, 1.10, 1.0)]
+    assert verdict(points_of(table[::order])) == (-10, -11)
+
+
+def test_no_failure_gives_no_bracket():
+    assert verdict(points_of([(-12, 1.1, 0), (-11, 1.2, 0)])) == (-12, None)
+
+
+def test_no_hold_gives_no_figure():
+    assert verdict(points_of([(-12, 0.8, 0), (-11, 0.9, 0)])) == (None, -11)
+
+
+def test_a_power_run_twice_fails():
     with pytest.raises(SensError):
-        crossing(powers, volts)
+        verdict(points_of([(-12, 0.8, 0), (-12, 1.1, 0)]))
 
 
-def test_reads_the_measure_line():
-    log = "vout_v = 1.2\nvload_v             =  1.194509e+00 from=  2.500000e-06 to=  3.000000e-06\n"
-    assert read_vload(log) == pytest.approx(1.194509)
+# next round
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_round_quarters_a_bracket_of_1_db(order):
+    table = [(-12, 0.90, 0), (-11, 0.98, 0), (-10, 1.05, 0)]
+    assert next_powers(points_of(table[::order])) == (-10.75, -10.5, -10.25)
 
 
-@pytest.mark.parametrize("log", ["", "vout_v = 1.2\n", "vload_v = abc\n", "vload_v = 1.0\nvload_v = 1.1\n",
-                                 "vload_v_extra = 1.0\n"])
-def test_missing_or_garbled_vload(log):
-    assert read_vload(log) is None
+@pytest.mark.parametrize("order", [1, -1])
+def test_next_round_takes_two_powers_in_a_bracket_of_0_75_db(order):
+    table = [(-11.5, 0.98, 0), (-10.75, 1.01, 0)]
+    assert next_powers(points_of(table[::order])) == (-11.25, -11.0)
+
+
+def test_next_round_takes_one_power_in_a_bracket_of_0_5_db():
+    assert next_powers(points_of([(-11, 0.98, 0), (-10.5, 1.01, 0)])) == (-10.75,)
+
+
+def test_a_wide_bracket_takes_three_powers():
+    assert next_powers(points_of([(-14, 0.5, 0), (-10, 1.2, 0)])) == (-13.0, -12.0, -11.0)
+
+
+def test_bracket_at_resolution_ends_the_search():
+    table = [(-10.75, 0.99, 0), (-10.5, 1.01, 0)]
+    assert next_powers(points_of(table)) == ()
+
+
+# reading a point's log
+
+def test_reads_a_point():
+    point = read_point(-10.5, (CASES / "good.log").read_text())
+    assert point == Point(-10.5, pytest.approx(1.012345), pytest.approx(3.334))
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("empty.log", "0 lines of vload_v"),
+    ("no_drift.log", "0 lines of vload_drift_mv"),
+    ("renamed_vload.log", "0 lines of vload_v"),
+    ("twice_drift.log", "2 lines of vload_drift_mv"),
+    ("garbled_vload.log", "not a number"),
+    ("nan_drift.log", "vload_drift_mv is nan"),
+    ("preset_lost.log", "operating point failed"),
+])
+def test_missing_or_garbled_point_fails(case, reason):
+    with pytest.raises(SensError, match=reason):
+        read_point(-10.5, (CASES / case).read_text())
+
+
+def test_point_deck_body_is_the_steady_bench_without_includes_or_end():
+    body = sens.steady_body(Path(__file__).resolve().parents[1])
+    lines = [line.strip().lower() for line in body.splitlines()]
+    assert ".end" not in lines
+    assert not any(line.startswith(".include") for line in lines)
+    assert any(line.startswith(".ic ") for line in lines)

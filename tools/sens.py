@@ -1,60 +1,143 @@
 #!/usr/bin/env python3
-"""Sensitivity: the lowest available power that holds 1.0 V into 10 uA."""
+"""Sensitivity: the lowest available power that holds 1.0 V into 10 uA, from settled steady runs."""
+import math
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-POWERS_DBM = (-14.0, -12.0, -10.0, -8.0)
 TARGET_V = 1.0
+DRIFT_MV = 5.0
 ILOAD = 10e-6
-FIGURE = re.compile(r"^vload_v\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.M)
+
+# A preset that did not hold means the operating point failed and the run started empty.
+PRESET_MV = 20.0
+
+# The store starts at the target, so that points near the figure have the least to settle.
+PRESET_V = 1.0
+
+# Near 1.0 V the bias chain creeps on for microseconds: at tt vload still rises 15 mV per
+# 0.4 us at 3 us and under 5 mV only from about 5.5 us. Each point therefore runs 6 us, twice
+# the steady bench, and is read over its last 0.5 us.
+RUN_US = 6.0
+
+FIRST_DBM = (-11.0, -10.5, -10.0)
+STEP_DB = 0.5
+RESOLUTION_DB = 0.25
+ROUNDS = 5
+POINTS_AT_ONCE = 3
+
+NUMBER = r"([^\s]+)"
+FIGURES = ("vload_v", "vload_drift_mv", "preset_err_mv")
 
 
 class SensError(Exception):
     pass
 
 
-def crossing(powers, volts, target=TARGET_V):
-    """Lowest power at which vload reaches target, interpolated linearly in dBm.
+@dataclass(frozen=True)
+class Point:
+    power: float
+    vload: float
+    drift_mv: float
 
-    Returns (power, exact) where exact is False when even the lowest power
-    holds the target (the true figure lies below the range that was run).
-    Returns None when no power reaches it.
+    @property
+    def holds(self):
+        # A point whose vload still moves counts as not holding, even above the target: a rising
+        # vload could still be read too early and a falling one may yet drop below. We give it no
+        # longer run, so an unsettled circuit moves the figure up, never down.
+        return self.vload >= TARGET_V and self.drift_mv <= DRIFT_MV
+
+
+def verdict(points):
+    """(figure, bracket) of a set of points.
+
+    The figure is the lowest power above which every point holds, and the bracket the highest
+    power that did not hold. Either is None when no point lies on its side.
     """
-    if len(powers) != len(volts) or len(powers) < 2:
-        raise SensError("need a vload figure for every power")
-    pairs = sorted(zip(powers, volts))
-    if len({p for p, _ in pairs}) != len(pairs):
-        raise SensError("powers repeat")
-    if pairs[0][1] >= target:
-        return pairs[0][0], False
-
-    # the lowest power above which every point holds the target
-    for k in range(len(pairs) - 1, 0, -1):
-        if pairs[k - 1][1] < target <= pairs[k][1]:
-            (p0, v0), (p1, v1) = pairs[k - 1], pairs[k]
-            if all(v >= target for _, v in pairs[k:]):
-                return p0 + (target - v0) * (p1 - p0) / (v1 - v0), True
-    return None
+    powers = [point.power for point in points]
+    if len(set(powers)) != len(powers):
+        raise SensError("a power was run twice")
+    failed = [point.power for point in points if not point.holds]
+    bracket = max(failed) if failed else None
+    held = [point.power for point in points
+            if point.holds and (bracket is None or point.power > bracket)]
+    figure = min(held) if held else None
+    return figure, bracket
 
 
-def read_vload(log):
-    """The one vload_v figure that a steady run printed, or None."""
-    found = FIGURE.findall(log)
-    if len(found) != 1:
-        return None
-    try:
-        return float(found[0])
-    except ValueError:
-        return None
+def next_powers(points):
+    """Powers of the next round, or () once the bracket is within RESOLUTION_DB.
+
+    Past either end of the points run so far the round steps out by STEP_DB. Inside the
+    bracket it takes as few evenly spaced powers, at most POINTS_AT_ONCE, as bring the
+    bracket within RESOLUTION_DB.
+    """
+    figure, bracket = verdict(points)
+    powers = [point.power for point in points]
+    if figure is None:
+        top = max(powers)
+        return tuple(round(top + STEP_DB * k, 4) for k in range(1, POINTS_AT_ONCE + 1))
+    if bracket is None:
+        bottom = min(powers)
+        return tuple(round(bottom - STEP_DB * k, 4) for k in range(POINTS_AT_ONCE, 0, -1))
+    width = figure - bracket
+    if width <= RESOLUTION_DB + 1e-9:
+        return ()
+    count = min(POINTS_AT_ONCE, math.ceil(width / RESOLUTION_DB - 1e-9) - 1)
+    return tuple(round(bracket + width * k / (count + 1), 4) for k in range(1, count + 1))
+
+
+def search(run):
+    """Every point of the search; run(powers) simulates one round and returns its points."""
+    points = list(run(FIRST_DBM))
+    for _ in range(ROUNDS - 1):
+        powers = next_powers(points)
+        if not powers:
+            return points
+        points += run(powers)
+    if not next_powers(points):
+        return points
+    figure, bracket = verdict(points)
+    if figure is None:
+        raise SensError(f"no power up to {max(p.power for p in points):g} dBm holds after {ROUNDS} rounds")
+    if bracket is None:
+        raise SensError(f"every power down to {min(p.power for p in points):g} dBm holds after {ROUNDS} rounds")
+    raise SensError(f"the bracket is still {figure - bracket:g} dB wide after {ROUNDS} rounds")
+
+
+def read_point(power, log):
+    """The point that one steady run printed; every figure must be there once, as a number."""
+    values = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name}\s*=\s*{NUMBER}", log, re.M)
+        if len(found) != 1:
+            raise SensError(f"{power:g} dBm: {len(found)} lines of {name}, expected one")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise SensError(f"{power:g} dBm: {name} is '{found[0]}', not a number")
+        if not math.isfinite(value):
+            raise SensError(f"{power:g} dBm: {name} is {found[0]}")
+        values[name] = value
+    if values["preset_err_mv"] > PRESET_MV:
+        raise SensError(f"{power:g} dBm: presets off by {values['preset_err_mv']:.1f} mV, "
+                        f"so the operating point failed")
+    return Point(power, values["vload_v"], values["vload_drift_mv"])
 
 
 def steady_body(root):
-    lines = (root / "benches/steady.sp").read_text().splitlines()
-    return "\n".join(line for line in lines[1:] if not line.lower().startswith(".include"))
+    """The steady bench without its title, includes and .end, which the point deck supplies."""
+    lines = (root / "benches/steady.sp").read_text().splitlines()[1:]
+    body = [line for line in lines if not line.lower().startswith(".include")]
+    while body and not body[-1].strip():
+        body.pop()
+    if not body or body[-1].strip().lower() != ".end":
+        raise SensError("benches/steady.sp does not end in .end")
+    return "\n".join(body[:-1])
 
 
 def spiceinit():
@@ -64,46 +147,49 @@ def spiceinit():
 
 
 def run_point(root, workdir, power):
-    folder = workdir / f"p{power:+.0f}"
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = workdir / f"p{power:+.2f}"
+    folder.mkdir(parents=True, exist_ok=False)
     (folder / ".spiceinit").write_text(spiceinit())
+
+    # the point's own parameters come last, where they win over the bench's
     deck = "\n".join([
-        f"ALLUR sensitivity point at {power} dBm",
+        f"ALLUR sensitivity point at {power:g} dBm",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {root / 'cells/allur.sp'}",
         f".include {root / 'benches/rf_source.sp'}",
         f".param pin_dbm={power} iload={ILOAD}",
         steady_body(root),
+        f".param pin_dbm={power} iload={ILOAD} vset={PRESET_V} tstop={RUN_US}u",
+        ".end",
     ])
     (folder / "point.sp").write_text(deck + "\n")
-    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder,
-                            capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "point.log").write_text(result.stdout + result.stderr)
-    volt = read_vload(result.stdout)
-    if result.returncode != 0 or volt is None:
-        raise SensError(f"steady run at {power} dBm failed, see {folder / 'point.log'}")
-    return volt
+    if result.returncode != 0:
+        raise SensError(f"ngspice failed at {power:g} dBm, see {folder / 'point.log'}")
+    return read_point(power, result.stdout)
 
 
 def main():
     root = Path.cwd()
     workdir = Path(os.environ["SIGNOFF_DIR"])
+
+    def run(powers):
+        with ThreadPoolExecutor(max_workers=POINTS_AT_ONCE) as pool:
+            points = list(pool.map(lambda power: run_point(root, workdir, power), powers))
+        for point in points:
+            state = "holds" if point.holds else "does not hold"
+            print(f"{point.power:+.2f} dBm: vload {point.vload:.4f} V, drift {point.drift_mv:.2f} mV, {state}")
+        return points
+
     try:
-        with ThreadPoolExecutor(max_workers=len(POWERS_DBM)) as pool:
-            volts = list(pool.map(lambda p: run_point(root, workdir, p), POWERS_DBM))
-        for power, volt in zip(POWERS_DBM, volts):
-            print(f"vload at {power:g} dBm: {volt:.4f} V")
-        found = crossing(POWERS_DBM, volts)
+        points = search(run)
+        figure, bracket = verdict(points)
     except SensError as err:
         sys.exit(f"sens: {err}")
-    if found is None:
-        print(f"sensitivity lies above {max(POWERS_DBM):g} dBm, no figure")
-        return
-    power, exact = found
-    if not exact:
-        print(f"even {power:g} dBm holds {TARGET_V} V; the figure is the lowest power run")
-    print(f"sens_dbm = {power:.3f}")
+    print(f"sens_dbm = {figure:.3f}")
+    print(f"sens_bracket_dbm = {bracket:.3f}")
 
 
 if __name__ == "__main__":
