@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 START_RUN := build/signoff/start_plot/spec/start/tt_pin_dbm_-8.0
 
-.PHONY: test pytest signoff start pgramp cputime clean
+.PHONY: test pytest signoff start pgramp presets crossings cputime clean
 
 test: pytest signoff
 
@@ -21,6 +21,25 @@ pgramp:
 	signoff sim signoff/allur.toml pg --corner slow_cold --at ramp=1 --out build/signoff/pgramp
 	mkdir -p runs/pgramp
 	cp build/signoff/pgramp/spec/table.md build/signoff/pgramp/spec/values.csv runs/pgramp/
+
+# the old preset (uic, .ic on the outer nodes) against the operating point, first 2 ns
+# signoff sim exits 1 on a missed row, which these records are meant to show; a run that
+# cannot start leaves no table, and the copy then fails
+presets:
+	-signoff sim benches/records.toml presets -j 2 --out build/signoff/presets
+	mkdir -p runs/presets
+	cp build/signoff/presets/spec/table.md build/signoff/presets/spec/values.csv runs/presets/
+
+# each block's shortest bench once at the six crossings of benches/records.toml
+CROSSINGS := ss_hot,ff_cold,sf,fs,ss_cold_fast_passives,ff_hot_slow_passives
+crossings:
+	-signoff sim benches/records.toml idle loop pg clamp --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossings/blocks
+	-signoff sim benches/records.toml start --corner $(CROSSINGS) --at pin_dbm=-6 -j 3 --out build/signoff/crossings/start
+	-signoff sim benches/records.toml steady --corner $(CROSSINGS) --at pin_dbm=-8 --at iload=1e-5 -j 3 --out build/signoff/crossings/steady
+	for part in blocks start steady; do \
+	  mkdir -p runs/crossings/$$part; \
+	  cp build/signoff/crossings/$$part/spec/table.md build/signoff/crossings/$$part/spec/values.csv runs/crossings/$$part/; \
+	done
 
 # CPU time of each bench in the last whole sign-off run
 cputime:
