@@ -71,7 +71,7 @@ nbias is a single line from the 50 nA reference, and its mirror gates hold about
 | Device voltage | thick-oxide devices at most 3.3 V across any two terminals; thin-oxide at most 1.65 V of VGS and VGD and 2.0 V of VDS |
 | Surge | +10 dBm onto an empty store with a 10 ns edge and with a 1 us envelope ramp, both ranges: no device beyond its voltage limit at any time |
 | Power drop | a step from +10 to -8 dBm (10 ns edge) with 10 uA on the load, both ranges: pg stays high |
-| CI time | each transistor transient under 4 minutes on one core, states preset with .ic where the specification allows; sens four runs side by side; the whole run aimed at 30 minutes on 8 cores and held under 45 |
+| CI time | each transistor transient under about 4 minutes on one core, states preset with .ic where the specification allows; sens three runs side by side per round, about 17 CPU-minutes; the whole run aimed at 30 minutes on 8 cores and held under 45 |
 
 ## Benches and rows
 
@@ -79,12 +79,18 @@ Benches are plain ngspice decks in `benches/`, with the source, match and loads 
 
 | Bench | What it does | Figures | Rows |
 |---|---|---|---|
-| steady | whole circuit, store and the main chain's DC nodes (n2, n4, n6, vout) preset near their settled values, auxiliary, bias and gate nodes from 0 V; averages after they settle | vload_v, vout_v, eff_pct, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all |
-| clamp | whole circuit at +10 dBm, no load, preset near the clamp level | vout_v (largest in the settled window), ishunt_ma | clamp12, clamp18 |
-| surge | whole circuit, +10 dBm onto an empty store, 10 ns edge and 1 us ramp, both ranges | vout_peak_v, largest thin- and thick-oxide device voltages | project rows |
-| drop | whole circuit clamped at +10 dBm with pg high and 10 uA on the load, then a 10 ns step to -8 dBm, both ranges | pg_min_v, vout_min_v | project row |
+| steady | whole circuit at pin_dbm and iload for 3 us; the store and the main chain's DC nodes (vout, n2, n4, n6) are held at 1.25 V and its quarters during the operating point, every other node starts from its DC state with no RF; averages over the last 0.5 us | vload_v, vout_v, eff_pct, vload_drift_mv, gate_drift_mv, preset_err_mv, vout_start_v, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, project rows |
+| clamp | whole circuit at +10 dBm (10 ns edge), no load, both ranges, for 2 us; store and chain preset 2% under the clamp level, so the shunt gate starts off; keeps every node over the last 0.5 us for `tools/devstress.py` | vout_v (largest in the window), vout_drift_mv, ishunt_ma, replica currents and the largest (irep_max_na), device voltages, preset_err_mv | clamp12, clamp18, project rows |
+| surge | whole circuit, +10 dBm onto an empty store, or after 1 us at -8 dBm from the steady presets, 10 ns edge and 1 us ramp, both ranges; keeps every node from the surge edge on | vout_peak_v, largest thin- and thick-oxide device voltages, preset_err_mv | project rows |
+| drop | whole circuit at +10 dBm for 1 us from the clamp bench's presets with 10 uA on the load, then a 10 ns step to -8 dBm, both ranges, 2 us more | pg_min_v, vout_min_v, vload_end_v, vload_drift_mv, vout_pre_drift_mv (before the step), preset_err_mv | project rows |
 | idle | divider, clamp, detector, switch and bias with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
 | loop | divider and clamp, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
 | pg | divider, detector, switch and bias (the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, then 5 mV steps held 5 us through each threshold, up to 1.45 V (2.05 V with range18 high) and back | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
-| start | whole circuit from an empty store at pin_dbm, 10 uA behind the switch | tpg_us, vload_v | pg_time, start rows |
-| sens | command bench, four steady runs at fixed powers side by side, the 1.0 V point interpolated between the two that bracket it | sens_dbm | sensitivity |
+| start | whole circuit from an empty store at pin_dbm for 4 us, 10 uA behind the switch | tpg_us, vload_v and vload_drift_mv over the last 0.5 us, vout_max_v over the run | pg_time, start rows, project rows |
+| sens | command bench: steady runs with the store preset to 1.0 V, three powers side by side per round, from -12, -11 and -10 dBm down to a 0.25 dB bracket | sens_dbm (lowest power that held), sens_bracket_dbm (highest that did not) | sensitivity |
+
+Every steady figure is read over a window of 0.5 us at the end of its run, and the bench also prints how far the main figure moved over that window (the mean of its last 0.1 us less that of its first 0.1 us, in mV). Project rows hold that drift to 5 mV at every corner, at the same conditions as the rows it guards, so a figure read while the circuit still moves fails. A sensitivity point holds only if its vload is at least 1.0 V and its drift is within 5 mV, and a point that still moves counts as not holding.
+
+Presets are made at the operating point: `.ic` on the preset nodes without `uic`, so each capacitor, inner plates included, is charged for real and every other node starts from its own DC state. `.options rshunt=1e11` (about 10 pA per node at 1 V) lets gmin stepping converge with the presets held. An operating point that fails falls back to a transient one without the presets, so each bench prints preset_err_mv, the largest distance of vout, n2, n4 and n6 from their presets 1 ns into the run, and a project row holds it to 20 mV. Only the store and n2, n4, n6 are preset, which are net names that stay when the rectifier is extracted, and no bench element touches an inner node. The start bench and the empty-store surge case start with every node at 0 V.
+
+Runs kept out of CI (the crossings and the preset check) use `benches/records.toml`, which adds their corners to the sign-off configuration.
