@@ -44,8 +44,20 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 
 ## Benches
 
-- **Operating point under presets.** The steady bench's operating point with the store and n2 to n6 preset failed in gmin and source stepping, and ngspice fell back to a transient operating point without the presets (vout started at -0.15 V). The steady bench now starts its transient with `uic`, so the presets hold and every other node starts at 0 V.
+- **Operating point under presets.** The steady bench's operating point with the store and n2 to n6 preset failed in gmin and source stepping, and ngspice fell back to a transient operating point without the presets (vout started at -0.15 V). For a while the bench started its transient with `uic` instead (see the next entry). With `.options rshunt=1e11` (about 10 pA per node at 1 V) the operating point converges with the presets held at every corner and crossing, where 1e12 still failed in 7 of 90 preset cases at tt. Every preset bench prints preset_err_mv, and a project row holds it to 20 mV.
+- **Presets shared away under uic.** The kit's cap_cmim has 55 mohm in front of an inner plate node, which starts at 0 V under `uic`, so `.ic v(vout)=1.08` was shared into the empty 10 pF store within a picosecond (0.06 to 0.07 V after 1 ps, runs/presets). The steady and sensitivity figures were start-up runs read at 2.5 to 3 us. The presets are now held during the operating point, so inner plates charge too.
+- **`op` ignores `.ic`.** A bare `op` does not show whether the presets held, so the presets are checked 1 ns into the transient.
+- **Sensitivity points not settled.** At 3 us no point from -12 to -7 dBm was settled (7.8 to 17.4 mV of drift), because the bias chain creeps for microseconds, so the search never found a point that held. Points now run 6 us, and a point that still moves counts as not holding.
+- **Longer time steps.** Maximum steps of 40 and 50 ps ran slower than 25 ps and moved vout by 5 mV. 25 ps is kept.
 - **Loop bench operating point.** With 5 mA forced from a current source, the operating point ran away at slow_cold. A nodeset on vout fixes it, and the source is stepped four times so that the shunt carries exactly the row's current (one step left 0.53 uA instead of 1 uA at fast_hot).
-- **Presets under uic.** Starting the clamp, drop and surge benches with `uic` stopped at t = 0 (timestep too small), because the inner plate of each cmim starts at 0 V while the node it faces is preset. These benches start from an operating point instead, with vout held through a switch for the first 0.4 us and `rshunt=1e12` so that gmin stepping converges.
+- **Presets under uic.** Starting the clamp, drop and surge benches with `uic` stopped at t = 0 (timestep too small), because the inner plate of each cmim starts at 0 V while the node it faces is preset. These benches then started from an operating point with vout held through a bench switch for the first 0.4 us, and the clamp gate through a second switch and a servo. Both switches are gone: the operating point holds the store and n2, n4, n6 only.
 - **Bench defaults.** A deck's own `.param range18 = 0` is written after the sign-off parameters at the top of a run, so it would hide the row's value. The sign-off command writes the row's parameters again at the end of the deck, where they win, and the defaults only serve the mismatch rows, which give no range.
 - **Sensitivity figure.** The sensitivity command read vload_v only from a line that ended after the number, and the measure line carries from= and to=, so every point failed. It now reads the number wherever the line goes on.
+
+## Layout
+
+- **Straight rhigh bars.** Gate resistors of 110 and 220 um drawn straight would have set the tile height. They are bent PCells, and the schematic gives the PCell's own l and b (21.46u with b=4, 23.84u with b=8), which the kit model gives within 0.01% of the straight values.
+- **Preset of the rectifier bench.** With vout alone held, n2 to n6 and the bias nodes started empty and vout sagged to about 1.03 V, still drifting 63 to 67 mV. The bench holds n2, n4, n6, b1 to b5 and the auxiliary top node near their settled values at slow_cold during the operating point.
+- **Layout picture.** A standalone LayoutView zooms to a default viewport, which left a square picture with white margins. The picture is saved with the cell's bounding box.
+- **Stale fault patch.** After the tile placement was rewritten, the patch's context lines no longer matched `layout/rect.py`. It was regenerated, and must be whenever those lines change.
+- **Plate order of the pump capacitors.** Moving the bottom plate's 4.5 fF from each pump node to rf lowered the rectifier's output from 1.5095 V to 1.5065 V at tt, because the input match is fixed, so rf stays on the top plate.
