@@ -4,10 +4,10 @@ ALLUR quiescent current and shunt leakage, no RF
 vsup sup 0 pwl(0 0 2u {vout_dc})
 rsup sup vout 10
 xdiv vout 0 tap t12 t18 hys allur_divider
-xclamp vout 0 gnds t12 t18 range18 vref nbias pbias allur_clamp
+xclamp vout 0 gnds t12 t18 range18 vref nbias pbias hys allur_clamp
 xpgdet vout 0 tap vref nbias pg allur_pgdet
 xsw vout 0 pg vload hys allur_switch
-xbias vout ibias 0 nbias pbias allur_bias
+xbias vout ibias 0 nbias pbias pg allur_bias
 vgnds gnds 0 0
 vvref vref 0 {vref}
 iibias 0 ibias {ibias}

@@ -5,8 +5,8 @@ ALLUR clamp loop gain, broken at the OTA input
 iin 0 vout dc {ishunt}
 xstore vout 0 cap_cmim w=81.6u l=81.6u
 xdiv vout 0 tap t12r t18 hys allur_divider
-xclamp vout 0 gnds t12 t18 range18 vref nbias pbias allur_clamp
-xbias vout ibias 0 nbias pbias allur_bias
+xclamp vout 0 gnds t12 t18 range18 vref nbias pbias hys allur_clamp
+xbias vout ibias 0 nbias pbias vout allur_bias
 vgnds gnds 0 0
 vvref vref 0 {vref}
 iibias 0 ibias {ibias}

@@ -21,7 +21,7 @@ rsup sup vout 10
 xdiv vout 0 tap t12 t18 hys allur_divider
 xpgdet vout 0 tap vref nbias pg allur_pgdet
 xsw vout 0 pg vload hys allur_switch
-xbias vout ibias 0 nbias pbias allur_bias
+xbias vout ibias 0 nbias pbias pg allur_bias
 vvref vref 0 {vref}
 iibias 0 ibias {ibias}
 cpad vload 0 1p

@@ -7,11 +7,12 @@
 .param freq = 900e6
 .param amp1 = {sqrt(400*1e-3*pwr(10, pin_dbm/10))}
 .param amp2 = {pin2_dbm < -200 ? amp1 : sqrt(400*1e-3*pwr(10, pin2_dbm/10))}
-.param lmatch = 68.0n
-.param cmatch = 0.234p
-* Conjugate match to the rf pin at -8 dBm, tt, 10 uA on vload, where the pin measured
-* rp_ohm = 2406 and cp_pf = 0.214 (impedance.py on v(rf) and i(vsense), last 0.4 us of 3 us).
-* At -6 dBm and 20 uA the pin gives 1598 ohm and 0.222 pF, and the values are kept.
+.param lmatch = 51.2n
+.param cmatch = 0.233p
+* Conjugate match to the rf pin at -8 dBm, tt, 10 uA on vload, with the limiter in the chip:
+* the pin measured rp_ohm = 2117 and cp_pf = 0.366 (impedance.py on v(rf) and i(vsense), last
+* 0.4 us of the 3 us steady run), and L and C solve 50 ohm at the source with the coil's own
+* series loss. The earlier 68.0 nH and 0.234 pF matched the pin without the limiter.
 bsrc open gnd v = {amp1}*min(1, time/{tedge})*sin(2*pi*{freq}*time)
 + + ({amp2} - {amp1})*max(0, min(1, (time - {tstep})/{tedge}))*sin(2*pi*{freq}*time)
 rsrc open a 50

@@ -3,16 +3,17 @@
 xrect rf gnd vout b1 b2 b3 b4 b5 allur_rect
 xaux rf gnd vout b1 b2 b3 b4 b5 allur_aux
 xdiv vout gnd tap t12 t18 hys allur_divider
-xclamp vout gnd gnds t12 t18 range18 vref nbias pbias allur_clamp
+xclamp vout gnd gnds t12 t18 range18 vref nbias pbias hys allur_clamp
 xpgdet vout gnd tap vref nbias pg allur_pgdet
 xsw vout gnd pg vload hys allur_switch
-xbias vout ibias gnd nbias pbias allur_bias
+xbias vout ibias gnd nbias pbias pg allur_bias
+xlim rf gnd vout vref nbias range18 allur_limit
 
 * wire loads, estimated until the top is drawn
 * vout runs along all six blocks, about 400 um of wide metal
 cw_vout vout gnd 60f
-* rf spine to both chains, about 250 um of top metal
-cw_rf rf gnd 25f
+* rf spine to both chains and the limiter, about 300 um of top metal
+cw_rf rf gnd 30f
 * b1..b5 from the aux chain to the rectifier tiles, about 150 um each
 cw_b1 b1 gnd 10f
 cw_b2 b2 gnd 10f

@@ -1,64 +1,58 @@
-* Shunt clamp: OTA on the divider tap, Miller-compensated shunt, crowbar and limiter
-.subckt allur_clamp vout gnd gnds t12 t18 range18 vref nbias pbias
+* Shunt clamp: OTA on the divider tap, adaptive tail, level boost, Miller-compensated shunt
+.subckt allur_clamp vout gnd gnds t12 t18 range18 vref nbias pbias hys
 
 * range select
-* The OTA reads t12 directly, because a pass switch on a 0.6 V tap is nearly off at
-* slow_cold. In the 1.8 V range this device grounds t18 and moves the regulation point
-* to 1.80 V. Its gate is range18, so vout when strapped high.
-XMS18 t18 range18 gnd gnd sg13_hv_nmos w=4u l=0.45u $ 4u, well under 1 kohm against the 820 kohm it shorts
+XMS18 t18 range18 gnd gnd sg13_hv_nmos w=4u l=0.45u $ well under 1 kohm against the 820 kohm it shorts
+* The OTA and boost gates put about 80 fF on t12, which the tap compensation in the divider can
+* absorb in one range only. This capacitor restores the 9/27 ratio at high frequency in the 1.8 V range.
+XCE t12 ce cap_cmim w=8.2u l=8.2u $ 100 fF
+XME ce range18 gnd gnd sg13_hv_nmos w=1u l=0.45u $ switch for a 100 fF load, size irrelevant
 
-* OTA, tail 2 x 50 nA from pbias
-XMT1 tail pbias vout vout sg13_hv_pmos w=2u l=4u $ 50 nA copy of the pbias branch
-XMT2 tail pbias vout vout sg13_hv_pmos w=2u l=4u $ second 50 nA unit, tail 100 nA
-* long pair: moderate inversion, more slew per unit of gm
-XM1 mir t12 tail tail sg13_lv_pmos w=2u l=8u $ long thin pair, low offset, input down to 0 V
-XM2 gate vref tail tail sg13_lv_pmos w=2u l=8u $ matches XM1
+* OTA
+XMT tail pbias vout vout sg13_hv_pmos w=2u l=4u $ 50 nA copy of the pbias branch, sets the light-load crossover
+XM1 mir t12 tail tail sg13_lv_pmos w=4u l=1u $ small gate: the tail swings 0.3 V with the adaptive tail and couples into t12
+XM2 gate vref tail tail sg13_lv_pmos w=4u l=1u $ matches XM1, W/L of 4 passes 15 uA of tail
 XM3 mir mir gnd gnd sg13_hv_nmos w=10u l=1u $ wide mirror, little headroom taken from the gate
 XM4 gate mir gnd gnd sg13_hv_nmos w=10u l=1u $ matches XM3, pulls the gate to 0 V
 
-* adaptive tail, about 1/20000 of the shunt current
-XMR rep gate gnds gnd sg13_hv_nmos w=0.3u l=2u $ 1/20000 of the shunt, more costs margin at 5 mA
-XMRD rep rep vout vout sg13_hv_pmos w=10u l=0.5u $ mirror diode for the replica current
-XMRT tail rep vout vout sg13_hv_pmos w=10u l=0.5u $ adds the replica current to the tail
+* adaptive tail, a tenth of the shunt current
+* It keeps the crossover near the shunt's own pole at every load and gives the OTA microamps to
+* pull the gate down when the input power drops. It is off whenever the shunt is off.
+XMR rep gate gnd gnd sg13_hv_nmos w=150u l=0.45u $ 1/10 of the shunt
+XMRD rep rep vout vout sg13_hv_pmos w=2u l=0.5u $ short, so the mirror follows a fast gate
+XMRT tail rep vout vout sg13_hv_pmos w=2u l=0.5u $ matches XMRD
 
-* shunt, 5 mA at 0.9 V of gate at slow_cold
-XMSH vout gate gnds gnd sg13_hv_nmos w=1500u l=0.45u $ 5 mA at about 0.9 V of gate, slow_cold
+* level boost
+* A flipped follower holds w one VGS below vref, so XFS carries 270 nA at balance and about
+* e-fold more for every 35 mV that t12 rises above vref. Past the 540 nA of XZ1 to XZ6 the excess
+* is mirrored 20 times into the gate. The sources are short units, 90 nA each, so that they load
+* the pbias line with 5 um2 of gate instead of 120 um2.
+XFB1 fx pbias vout vout sg13_hv_pmos w=0.5u l=1u $ 90 nA each, 270 nA into the follower
+XFB2 fx pbias vout vout sg13_hv_pmos w=0.5u l=1u
+XFB3 fx pbias vout vout sg13_hv_pmos w=0.5u l=1u
+XF1 fx vref w gnd sg13_lv_nmos w=2u l=4u $ long, its drain voltage sets XFS's current little
+XF2 w fx gnd gnd sg13_hv_nmos w=4u l=1u $ sinks whatever XFS draws, keeps w still
+XFS pb t12 w gnd sg13_lv_nmos w=2u l=4u $ matches XF1
+XZ1 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u $ 90 nA each, 540 nA dead zone, twice the balance current
+XZ2 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
+XZ3 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
+XZ4 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
+XZ5 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
+XZ6 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
+XPB pb pb vout vout sg13_hv_pmos w=2u l=0.45u $ small, its gate charge is what a recovering pb pumps into the gate
+XPBB gate pb vout vout sg13_hv_pmos w=40u l=0.45u $ 20 times XPB
 
-* weak pull-down, about 6 nA, so the OTA offset stays under 10 mV
-XMPD gate nbias gnd gnd sg13_hv_nmos w=0.5u l=8u $ about 6 nA, OTA offset under 10 mV
+* gate hold while pg is low
+XMH gate hys gnd gnd sg13_hv_nmos w=1u l=0.45u $ sinks the Miller current of a start-up ramp, loses to the boost
+
+* shunt
+XMSH vout gate gnds gnd sg13_hv_nmos w=1500u l=0.45u $ 5 mA at 0.9 V of gate, slow_cold
 
 * compensation
-* Miller 2 pF behind 80 kohm splits the gate and store poles from 1 uA to 5 mA. The 3 pF to
-* ground sets the vout-to-gate coupling near 0.3, enough to release the shunt when the input
-* power drops, and little enough that a start-up ramp leaves the shunt off.
 XCC vout cz cap_cmim w=36.5u l=36.5u $ 2 pF Miller capacitor
-XRZ cz gate gnd rhigh w=0.5u l=29.4u $ 80 kohm nulling resistor
-XCG gate gnd cap_cmim w=44.7u l=44.7u $ 3 pF, coupling from vout near 0.3
-
-* crowbar, about 13 ns from 1.9 pF and 6 kohm
-XMCB vout cx gnds gnd sg13_hv_nmos w=1000u l=0.45u $ crowbar, takes a +10 dBm edge for 13 ns
-XCX vout cx cap_cmim w=36u l=36u $ 1.9 pF trigger
-XRX cx gnd gnd rhigh w=1u l=4.41u $ about 6 kohm, 13 ns with XCX
-
-* limiter, four diodes, bulk on gnd for body effect
-XML1 vout vout l1 gnd sg13_hv_nmos w=50u l=0.45u $ limiter diode, four in series
-XML2 l1 l1 l2 gnd sg13_hv_nmos w=50u l=0.45u $ same as XML1
-XML3 l2 l2 l3 gnd sg13_hv_nmos w=50u l=0.45u $ same as XML1
-XML4 l3 l3 gnds gnd sg13_hv_nmos w=50u l=0.45u $ same as XML1, its gate drives XMLM
-
-* hand-over to the shunt gate
-* The crowbar only delays a surge and the OTA slews at about 10 mV/us, so we mirror 1/5 of the
-* crowbar and 1/12 of the limiter current into the gate and let the shunt hold vout after them.
-XMLM lm l3 gnds gnd sg13_hv_nmos w=4u l=0.45u $ 1/12 of the limiter current
-XMCM lm cx gnds gnd sg13_hv_nmos w=200u l=0.45u $ 1/5 of the crowbar current
-XMLP lm lm vout vout sg13_hv_pmos w=40u l=0.45u $ hand-over mirror diode
-XMLG gate lm vout vout sg13_hv_pmos w=40u l=0.45u $ hand-over output onto the gate
-* The resistor takes the first 1 to 2 uA, so limiter leakage at ff and 85 C never reaches the gate.
-XRLM vout lm gnd rhigh w=0.5u l=100u $ 270 kohm, absorbs the first 1 to 2 uA
+XRZ cz gate gnd rhigh w=0.5u l=10u $ 30 kohm, near 1/gm of the shunt at 1 uA
 
 * wire loads, estimated until the clamp is drawn
-* gate runs along the 1500 um shunt and the 1000 um crowbar neighbour, about 300 um of metal
+* gate runs along the 1500 um shunt and its replica, about 300 um of metal
 cw_gate gate gnd 40f
-* cx spans the crowbar array
-cw_cx cx gnd 30f
 .ends allur_clamp

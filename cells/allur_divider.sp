@@ -78,6 +78,13 @@ XRC32 c32 c31 gnd rhigh w=0.5u l=40u
 XRC33 c33 c32 gnd rhigh w=0.5u l=40u
 XRC34 vout c33 gnd rhigh w=0.5u l=40u
 
+* compensated clamp taps
+* The capacitors follow the sections' resistance inversely, trimmed in an AC run so that t12 stays
+* within 0.3% of its DC ratio up to 1 MHz with the OTA gates and the rhigh parasitics included.
+XCT vout t12 cap_cmim w=19.56u l=19.56u $ 0.57 pF across 18 units
+XCM t12 t18 cap_cmim w=24.7u l=24.7u $ 0.92 pF across 9 units
+XCB t18 gnd cap_cmim w=27.9u l=27.9u $ 1.17 pF across 7 units, 9/7 of XCM
+
 * wire loads: each string folds into about 300 um of track
 cw_tap tap gnd 5f
 cw_t12 t12 gnd 5f

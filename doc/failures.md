@@ -29,6 +29,21 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Power drop in the 1.2 V range.** With 6 pF on the gate the 0.21 coupling from vout released the shunt too slowly and pg fell to 0.78 V at tt. 3 pF (coupling about 0.3) holds pg above 0.86 V at every corner, once the floating input above is gone.
 - **Start-up coupling at fast_hot.** The 0.21 coupling from vout to the gate lets shunt and crowbar draw 1.05 uA during a 0.5 us ramp to 1.0 V at fast_hot. More gate capacitance fixes that but raises the 1 us surge peak at slow_cold to 3.45 V, so it was left.
 
+- **Class-A OTA after an overshoot.** With a 100 nA tail the Miller capacitor lets vout approach the level at the OTA's output current over 2 pF, about 0.2 V/us, and vout was still 1.36 V at 1 us on a 150 uA step. A replica of the shunt at a tenth of its width now adds a tenth of the shunt current to the tail, so the OTA has microamps whenever the shunt carries current, and nothing when it is off.
+- **Sensing-pair boost.** A separate 50 nA pair on t12 and vref, mirrored up 160 to 400 times into the tail, gave at most 2 uA, and its 40u output mirror took about a microsecond to move at those currents. vout still reached 2.2 V on a 150 uA step at tt. It is replaced by a flipped follower that holds w one VGS below vref and a thin NMOS on t12 whose current grows e-fold per 35 mV above vref. The part above a dead zone of twice the follower current is mirrored 20 times straight into the shunt gate, which brings the same step to 1.73 V on the current-fed test.
+- **Boost recovery pumped the gate.** With a 1u diode and a 50 times output mirror, the diode node fell to 0.1 V during the boost and recharged slowly through the diode itself, and the mirror copied that recharge into the gate (about 3 pC), so vout fell to 0.69 V after a 150 uA step. A 2u diode with a 20 times output keeps the recharge small.
+- **Boost on at balance.** A dead zone of 1.2 times the follower current let the boost conduct at balance, because the sensing device sits at a higher drain voltage and carries 1.3 to 1.6 times the follower's current there. The light-load phase margin fell to 17 degrees at fast_hot in the 1.8 V range. Twice the follower current gives 84 to 89 degrees.
+- **Tap creep after an overshoot.** The 8u by 2u input device's gate sits on t12, and its tail moves 0.3 V when the adaptive tail turns on, so the tap kept 1 to 2% of charge error that the 4 Mohm string took microseconds to remove. vout drifted 4 to 11 mV in the settled window. The pair is 4u by 1u, and the tap capacitors were trimmed in an AC run until the high-frequency ratio stays within 0.3% of the DC ratio in both ranges, with a range-switched 100 fF on t12 for the 1.8 V range.
+- **Slow pbias line.** The tail gates tie pbias to vout, so on a start-up ramp the line sat near vout and the 50 nA branch needed microseconds at slow_cold to pull it down. The clamp then had no tail, and vout rose to 1.67 V at -6 dBm before the clamp acted. The boost's sources are short units (5 um2 of gate instead of 120 um2), and 200 fF from pbias to gnd holds the line low on a ramp, so the diode sets it within nanoseconds.
+
+## Limiter
+
+- **Detector that never tripped.** A 40u by 4u detector's gate capacitance sat across the lower divider capacitor and k fell from 0.55 to about 0.14. Four copies of the 2u by 4u bias diode give k = 0.73 with 250 fF and 80 fF, measured on the divider alone.
+- **Switch too weak.** An 80u switch with a 5 times mirror reached only 0.64 V of gate at +10 dBm. A 200u switch with an 8 times mirror and 400 kohm holds the negative peak near 1.0 V at tt in the 1.2 V range.
+- **One threshold for both ranges.** With k = 0.73 the rectifier delivered 120 uA into 1.8 V at tt, and the top rectifier transistor's gate-to-bulk voltage follows that current. A 60 fF leg of the lower divider capacitor is grounded only in the 1.2 V range, so k is 0.86 in the 1.8 V range and the current there is about 45 uA.
+- **Filtered detector gate slowed power-good.** A 2 Mohm and 0.5 pF filter from nbias to the detector gates drew about 0.3 pC from the 50 nA line during start-up. Power-good came 0.33 us after vout crossed its threshold instead of 0.14 us, and the held clamp let vout reach 1.66 V at -6 dBm. The detector gates sit on nbias directly.
+- **10 ns edge.** The detector, its mirror and the 0.3 pF switch gate need 6 to 8 ns from the threshold to close the switch, while the pin rises about 0.2 V/ns during a 10 ns edge, so the pin reaches about 2.0 V before the limiter acts. Three faster detector and driver variants gave 1.97 to 2.00 V. Open.
+
 ## Detector and switch
 
 - **pg glitch on a fast ramp.** A 20u output PMOS coupled vout into pg (0.65 V on a 20 ns ramp to 0.92 V). The PMOS is now 6u with 37 fF from pg to gnd, and the glitch is about 0.1 V.
@@ -40,6 +55,7 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 
 ## Bias
 
+- **Kick switch well.** The kick switch had its well on the kick node, which is reset to 0 V after power-good while ibias sits near 0.55 V, so the drain junction forward-biased into the reference. The well is on vout.
 - **Slow bias line.** nbias carries about 0.3 pF of mirror gates and the 50 nA reference charged it in microseconds, so the detector's tail was starved and power-good came 0.57 us after vout crossed the threshold (pg_time 1.13 us at tt). A 216 fF capacitor from vout now charges the line while vout rises, and pg_time is 0.66 us at tt and 0.77 us at slow_cold.
 
 ## Benches
@@ -48,4 +64,6 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Loop bench operating point.** With 5 mA forced from a current source, the operating point ran away at slow_cold. A nodeset on vout fixes it, and the source is stepped four times so that the shunt carries exactly the row's current (one step left 0.53 uA instead of 1 uA at fast_hot).
 - **Presets under uic.** Starting the clamp, drop and surge benches with `uic` stopped at t = 0 (timestep too small), because the inner plate of each cmim starts at 0 V while the node it faces is preset. These benches start from an operating point instead, with vout held through a switch for the first 0.4 us and `rshunt=1e12` so that gmin stepping converges.
 - **Bench defaults.** A deck's own `.param range18 = 0` is written after the sign-off parameters at the top of a run, so it would hide the row's value. The sign-off command writes the row's parameters again at the end of the deck, where they win, and the defaults only serve the mismatch rows, which give no range.
+- **Operating point with presets in the 1.8 V range.** With .ic on vout between 1.2 and 1.5 V in the 1.8 V range, the operating point fails gmin and source stepping at tt, and ngspice falls back to a transient operating point that drops the presets (vout then starts near 0.2 to 0.6 V). The cells of the design before the limiter fail the same way. Convergence moves with the preset value, for example 1.15 V and 1.71 V converge at every corner. Open: a bench that presets by operating point has to check that it converged.
+- **Steady bench under uic.** The steady bench's uic start stops at t = 0 (timestep too small) with the limiter and the clamp's Miller capacitor on a preset vout, and without the 3 pF gate capacitor that the earlier clamp had. Open: the steady bench needs its presets through an operating point, as the clamp and drop benches have.
 - **Sensitivity figure.** The sensitivity command read vload_v only from a line that ended after the number, and the measure line carries from= and to=, so every point failed. It now reads the number wherever the line goes on.
