@@ -12,7 +12,9 @@
 * Conjugate match to the rf pin at -8 dBm, tt, 10 uA on vload, with the limiter in the chip:
 * the pin measured rp_ohm = 2117 and cp_pf = 0.366 (impedance.py on v(rf) and i(vsense), last
 * 0.4 us of the 3 us steady run), and L and C solve 50 ohm at the source with the coil's own
-* series loss. The earlier 68.0 nH and 0.234 pF matched the pin without the limiter.
+* series loss. With these values the pin measures 2145 ohm and 0.366 pF at -8 dBm, and 1417 ohm
+* and 0.376 pF at -6 dBm and 20 uA. The earlier 68.0 nH and 0.234 pF matched the pin without
+* the limiter.
 bsrc open gnd v = {amp1}*min(1, time/{tedge})*sin(2*pi*{freq}*time)
 + + ({amp2} - {amp1})*max(0, min(1, (time - {tstep})/{tedge}))*sin(2*pi*{freq}*time)
 rsrc open a 50

@@ -39,8 +39,10 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 ## Limiter
 
 - **Detector that never tripped.** A 40u by 4u detector's gate capacitance sat across the lower divider capacitor and k fell from 0.55 to about 0.14. Four copies of the 2u by 4u bias diode give k = 0.73 with 250 fF and 80 fF, measured on the divider alone.
-- **Switch too weak.** An 80u switch with a 5 times mirror reached only 0.64 V of gate at +10 dBm. A 200u switch with an 8 times mirror and 400 kohm holds the negative peak near 1.0 V at tt in the 1.2 V range.
-- **One threshold for both ranges.** With k = 0.73 the rectifier delivered 120 uA into 1.8 V at tt, and the top rectifier transistor's gate-to-bulk voltage follows that current. A 60 fF leg of the lower divider capacitor is grounded only in the 1.2 V range, so k is 0.86 in the 1.8 V range and the current there is about 45 uA.
+- **Switch too weak.** An 80u switch with a 5 times mirror reached only 0.64 V of gate at +10 dBm. A 200u switch with a 16 times mirror and 400 kohm holds the negative peak near 1.0 V in the 1.2 V range.
+- **Top rectifier gate at slow_cold.** With an 8 times mirror the pin settled high enough at slow_cold that the rectifier carried 175 to 210 uA into the 1.2 V clamp level, and the top rectifier transistor's gate-to-bulk voltage reached 3.37 to 3.42 V. A 16 times mirror lets the pin settle closer to the detector's onset (3.26 V in the clamp bench at slow_cold).
+- **One threshold for both ranges.** With the same settling point the rectifier delivered 120 uA into 1.8 V at tt and up to 64 uA at slow_cold, where the top gate reached 3.34 V. A 60 fF leg switched onto x raised k to 0.86 in the 1.8 V range, but its switch sat in series with the RF and dissipated about 20 uW at -8 dBm, slow_cold (out_8dbm 0.94 V there). The range switches now sit on DC nodes: the mirror diode halves and the pull-down grows by half in the 1.8 V range.
+- **Rectifier current into 1.8 V is a cliff.** At slow_cold the rectifier's current into 1.8 V goes from 5 uA to 64 uA for about 5 mV of pin amplitude, so the limiter cannot hold it in between. The design keeps the low side, which protects the top gate but leaves vout approaching 1.8 V slowly in the clamp bench (1.86 V and still falling at 2 us at fast_hot). Open.
 - **Filtered detector gate slowed power-good.** A 2 Mohm and 0.5 pF filter from nbias to the detector gates drew about 0.3 pC from the 50 nA line during start-up. Power-good came 0.33 us after vout crossed its threshold instead of 0.14 us, and the held clamp let vout reach 1.66 V at -6 dBm. The detector gates sit on nbias directly.
 - **10 ns edge.** The detector, its mirror and the 0.3 pF switch gate need 6 to 8 ns from the threshold to close the switch, while the pin rises about 0.2 V/ns during a 10 ns edge, so the pin reaches about 2.0 V before the limiter acts. Three faster detector and driver variants gave 1.97 to 2.00 V. Open.
 
