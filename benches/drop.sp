@@ -8,9 +8,14 @@ ALLUR power drop from +10 dBm to -8 dBm with the load on
 .param vset = {range18 > 0.5 ? 1.765 : 1.25}
 .csparam vset = {vset}
 
-* +10 dBm for 1 us, then a 10 ns step down; the last 0.5 us is the end window
-.param tstep = 1u
-.param tstop = 3u
+* +10 dBm for 1.6 us in the 1.2 V range, where the clamp has settled by then, and 2 us in the
+* 1.8 V range, where the store first sags while the limiter holds the pin and then overshoots
+* 1.8 V, and vout is still 20 to 45 mV above its level, falling (its drift is printed), then a
+* 10 ns step down. After the step vout dips and recovers in the 1.2 V range within about 0.3 us; in
+* the 1.8 V range it falls towards the rectifier's own -8 dBm output, and its minimum is read
+* once it falls less than 5 mV over the last 0.4 us.
+.param tstep = {range18 > 0.5 ? 2u : 1.6u}
+.param tstop = {tstep + (range18 > 0.5 ? 2u : 1u)}
 .csparam tstep = {tstep}
 .csparam tpre = {tstep - 0.5u}
 .csparam tpre1 = {tstep - 0.4u}
@@ -63,12 +68,13 @@ meas tran pg_min_v min v(pg) from=$&tstep to=$&tstop
 meas tran vout_min_v min v(vout) from=$&tstep to=$&tstop
 meas tran vload_min_v min v(vload) from=$&tstep to=$&tstop
 
-* end window
+* end window: how much vout still falls over the last 0.4 us (a rise counts as none, since the
+* minimum is then behind)
 meas tran vload_end_v avg v(vload) from=$&tw0 to=$&tstop
-meas tran end_first avg v(vload) from=$&tw0 to=$&tw1
-meas tran end_last avg v(vload) from=$&tw9 to=$&tstop
-let vload_drift_mv = 1000*abs(end_last - end_first)
-echo "vload_drift_mv = $&vload_drift_mv"
+meas tran end_first avg v(vout) from=$&tw0 to=$&tw1
+meas tran end_last avg v(vout) from=$&tw9 to=$&tstop
+let vout_fall_mv = 1000*max(0, end_first - end_last)
+echo "vout_fall_mv = $&vout_fall_mv"
 
 rusage time
 .endc

@@ -8,6 +8,8 @@ xclamp vout 0 gnds t12 t18 range18 vref nbias pbias hys allur_clamp
 xpgdet vout 0 tap vref nbias pg allur_pgdet
 xsw vout 0 pg vload hys allur_switch
 xbias vout ibias 0 nbias pbias pg allur_bias
+* the limiter with no RF: its detector and driver hang on vout too
+xlim 0 0 vout vref nbias range18 allur_limit
 vgnds gnds 0 0
 vvref vref 0 {vref}
 iibias 0 ibias {ibias}

@@ -4,19 +4,21 @@ ALLUR power-good thresholds on a stepped supply
 .param ramp = 0
 .param vtop = {range18 > 0.5 ? 2.05 : 1.45}
 
-* a ramp from 0 V to 0.70 V, 5 mV steps held 5 us up to 1.10 V, a ramp to the top and back,
-* and 5 mV steps down to 0.60 V
+* a ramp from 0 V to 0.80 V, 5 mV steps held 5 us up to 1.05 V (the rising limits), a ramp to
+* the top and back to 1.05 V, 5 mV steps down to 0.75 V, and a ramp to 0.60 V
+* A threshold outside the stepped ranges is still found, on a ramp of 0.04 V/us or slower.
 * With ramp = 1 the supply instead runs up and down at 0.05 V/us, which shows how much a
 * ramp's comparator delay adds to the thresholds (make pgramp).
-.param tturn = {ramp > 0.5 ? vtop/0.05e6 : 440u}
+.param tturn = {ramp > 0.5 ? vtop/0.05e6 : 290u}
 .csparam tturn = {tturn}
-.csparam tstop = {ramp > 0.5 ? 2*tturn + 10u : 960u}
+.csparam tstop = {ramp > 0.5 ? 2*tturn + 10u : 620u}
 bsup sup 0 v = {ramp > 0.5 ? (time < tturn ? 0.05e6*time : max(0, vtop - 0.05e6*(time - tturn)))
-+ : time < 20u ? 0.70*time/20u
-+ : time < 420u ? 0.70 + 5m*(floor((time - 20u)/5u) + min(1, (time - 20u - floor((time - 20u)/5u)*5u)/100n))
-+ : time < 440u ? 1.10 + (vtop - 1.10)*(time - 420u)/20u
-+ : time < 460u ? vtop - (vtop - 1.10)*(time - 440u)/20u
-+ : 1.10 - 5m*(floor((time - 460u)/5u) + min(1, (time - 460u - floor((time - 460u)/5u)*5u)/100n))}
++ : time < 20u ? 0.80*time/20u
++ : time < 270u ? 0.80 + 5m*(floor((time - 20u)/5u) + min(1, (time - 20u - floor((time - 20u)/5u)*5u)/100n))
++ : time < 290u ? 1.05 + (vtop - 1.05)*(time - 270u)/20u
++ : time < 310u ? vtop - (vtop - 1.05)*(time - 290u)/20u
++ : time < 610u ? 1.05 - 5m*(floor((time - 310u)/5u) + min(1, (time - 310u - floor((time - 310u)/5u)*5u)/100n))
++ : 0.75 - 0.15*(time - 610u)/10u}
 rsup sup vout 10
 xdiv vout 0 tap t12 t18 hys allur_divider
 xpgdet vout 0 tap vref nbias pg allur_pgdet

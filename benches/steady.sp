@@ -8,12 +8,9 @@ ALLUR steady state from a charged store
 * The store starts 2% under the 1.275 V clamp level, so that the clamp amplifier holds the
 * shunt gate off at the operating point.
 .param vset = 1.25
-.param tstop = 3u
 .csparam vset = {vset}
-.csparam tstop = {tstop}
-.csparam tw0 = {tstop - 0.5u}
-.csparam tw1 = {tstop - 0.4u}
-.csparam tw9 = {tstop - 0.1u}
+.csparam tmin = 3u
+.csparam tmax = 10u
 
 xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n
 vsense rfm rf 0
@@ -46,7 +43,40 @@ save v(vout) v(vload) v(eff) v(rf) i(vsense) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(
 + v(xdut.xrect.g1) v(xdut.xrect.g3) v(xdut.xrect.g5) v(xdut.xrect.g7)
 + v(xdut.xrect.l1) v(xdut.xrect.l2) v(xdut.xrect.l3) v(xdut.xrect.l4) v(xdut.xrect.l5) i(vrref)
 + v(xdut.xclamp.gate)
-tran 25p $&tstop 0 25p
+* Run until v(vload) has settled: the run pauses at tmin, and goes on 0.5 us at a time while
+* the drift of v(vload) over the last 0.4 us (mean of its last 0.1 us less that of the 0.1 us
+* 0.4 us earlier) exceeds 3 mV, or the clamp's gate still moves more than 10 mV (vout can
+* stand still at the top of an overshoot while the gate comes up), up to tmax. The figures below are read over the last 0.5 us
+* before the pause, and settle_us says where that was. The loop counts its rounds, so that a
+* failed measure cannot keep it going.
+setplot const
+let tend = tmin
+let rounds = 0
+stop when time > $&tend
+tran 25p $&tmax 0 25p
+let busy = 1
+while busy > 0
+  let te0 = tend - 0.5u
+  let te1 = tend - 0.4u
+  let te9 = tend - 0.1u
+  meas tran settle_a avg v(vload) from=$&te0 to=$&te1
+  meas tran settle_b avg v(vload) from=$&te9 to=$&tend
+  meas tran settle_c avg v(xdut.xclamp.gate) from=$&te0 to=$&te1
+  meas tran settle_d avg v(xdut.xclamp.gate) from=$&te9 to=$&tend
+  let busy = (1000*abs(settle_b - settle_a) gt 3 or 1000*abs(settle_d - settle_c) gt 10) and tend lt tmax - 0.25u
+  let rounds = rounds + 1
+  let busy = busy and rounds lt 16
+  if busy > 0
+    let tend = min(tend + 0.5u, tmax)
+    delete all
+    if tend lt tmax
+      stop when time > $&tend
+    end
+    resume
+  end
+end
+let settle_us = 1e6*tend
+echo "settle_us = $&settle_us"
 
 * presets after 1 ns
 * A failed operating point falls back to a transient one without the presets, which shows here.
@@ -62,30 +92,30 @@ let preset_err_mv = 1000*preset_err
 echo "preset_err_mv = $&preset_err_mv"
 
 * output and efficiency over the last 0.5 us
-meas tran vload_v avg v(vload) from=$&tw0 to=$&tstop
-meas tran vout_v avg v(vout) from=$&tw0 to=$&tstop
-meas tran eff_pct avg v(eff) from=$&tw0 to=$&tstop
+meas tran vload_v avg v(vload) from=$&te0 to=$&tend
+meas tran vout_v avg v(vout) from=$&te0 to=$&tend
+meas tran eff_pct avg v(eff) from=$&te0 to=$&tend
 
 * drift of vload over the window: mean of its last 0.1 us less that of its first
-meas tran vload_first avg v(vload) from=$&tw0 to=$&tw1
-meas tran vload_last avg v(vload) from=$&tw9 to=$&tstop
+meas tran vload_first avg v(vload) from=$&te0 to=$&te1
+meas tran vload_last avg v(vload) from=$&te9 to=$&tend
 let vload_drift_mv = 1000*abs(vload_last - vload_first)
 echo "vload_drift_mv = $&vload_drift_mv"
 
 * The clamp gate can creep while vload looks still, so its drift is printed too.
-meas tran gate_first avg v(xdut.xclamp.gate) from=$&tw0 to=$&tw1
-meas tran gate_last avg v(xdut.xclamp.gate) from=$&tw9 to=$&tstop
+meas tran gate_first avg v(xdut.xclamp.gate) from=$&te0 to=$&te1
+meas tran gate_last avg v(xdut.xclamp.gate) from=$&te9 to=$&tend
 let gate_drift_mv = 1000*(gate_last - gate_first)
 echo "gate_drift_mv = $&gate_drift_mv"
 
 * stage steps
-meas tran step1_v avg v(xdut.xrect.n2) from=$&tw0 to=$&tstop
+meas tran step1_v avg v(xdut.xrect.n2) from=$&te0 to=$&tend
 let d2 = v(xdut.xrect.n4) - v(xdut.xrect.n2)
 let d3 = v(xdut.xrect.n6) - v(xdut.xrect.n4)
 let d4 = v(vout) - v(xdut.xrect.n6)
-meas tran step2_v avg d2 from=$&tw0 to=$&tstop
-meas tran step3_v avg d3 from=$&tw0 to=$&tstop
-meas tran step4_v avg d4 from=$&tw0 to=$&tstop
+meas tran step2_v avg d2 from=$&te0 to=$&tend
+meas tran step3_v avg d3 from=$&te0 to=$&tend
+meas tran step4_v avg d4 from=$&te0 to=$&tend
 
 * bias above reference, and drift over the window
 let o1 = v(xdut.b1)
@@ -93,21 +123,21 @@ let o2 = v(xdut.b2) - v(xdut.xrect.n2)
 let o3 = v(xdut.b3) - v(xdut.xrect.n4)
 let o4 = v(xdut.b4) - v(xdut.xrect.n6)
 let o5 = v(xdut.b5) - v(vout)
-meas tran bias1_v avg o1 from=$&tw0 to=$&tstop
-meas tran bias2_v avg o2 from=$&tw0 to=$&tstop
-meas tran bias3_v avg o3 from=$&tw0 to=$&tstop
-meas tran bias4_v avg o4 from=$&tw0 to=$&tstop
-meas tran bias5_v avg o5 from=$&tw0 to=$&tstop
-meas tran b1e avg o1 from=$&tw9 to=$&tstop
-meas tran b1s avg o1 from=$&tw0 to=$&tw1
-meas tran b2e avg o2 from=$&tw9 to=$&tstop
-meas tran b2s avg o2 from=$&tw0 to=$&tw1
-meas tran b3e avg o3 from=$&tw9 to=$&tstop
-meas tran b3s avg o3 from=$&tw0 to=$&tw1
-meas tran b4e avg o4 from=$&tw9 to=$&tstop
-meas tran b4s avg o4 from=$&tw0 to=$&tw1
-meas tran b5e avg o5 from=$&tw9 to=$&tstop
-meas tran b5s avg o5 from=$&tw0 to=$&tw1
+meas tran bias1_v avg o1 from=$&te0 to=$&tend
+meas tran bias2_v avg o2 from=$&te0 to=$&tend
+meas tran bias3_v avg o3 from=$&te0 to=$&tend
+meas tran bias4_v avg o4 from=$&te0 to=$&tend
+meas tran bias5_v avg o5 from=$&te0 to=$&tend
+meas tran b1e avg o1 from=$&te9 to=$&tend
+meas tran b1s avg o1 from=$&te0 to=$&te1
+meas tran b2e avg o2 from=$&te9 to=$&tend
+meas tran b2s avg o2 from=$&te0 to=$&te1
+meas tran b3e avg o3 from=$&te9 to=$&tend
+meas tran b3s avg o3 from=$&te0 to=$&te1
+meas tran b4e avg o4 from=$&te9 to=$&tend
+meas tran b4s avg o4 from=$&te0 to=$&te1
+meas tran b5e avg o5 from=$&te9 to=$&tend
+meas tran b5s avg o5 from=$&te0 to=$&te1
 let dr1 = 1000*(b1e - b1s)
 let dr2 = 1000*(b2e - b2s)
 let dr3 = 1000*(b3e - b3s)
@@ -120,60 +150,60 @@ echo "drift4_mv = $&dr4"
 echo "drift5_mv = $&dr5"
 
 * pump node and odd gate amplitudes at 900 MHz
-meas tran n1hi max v(xdut.xrect.n1) from=$&tw9 to=$&tstop
-meas tran n1lo min v(xdut.xrect.n1) from=$&tw9 to=$&tstop
+meas tran n1hi max v(xdut.xrect.n1) from=$&te9 to=$&tend
+meas tran n1lo min v(xdut.xrect.n1) from=$&te9 to=$&tend
 let amp_n1_v = (n1hi - n1lo)/2
 echo "amp_n1_v = $&amp_n1_v"
-meas tran n3hi max v(xdut.xrect.n3) from=$&tw9 to=$&tstop
-meas tran n3lo min v(xdut.xrect.n3) from=$&tw9 to=$&tstop
+meas tran n3hi max v(xdut.xrect.n3) from=$&te9 to=$&tend
+meas tran n3lo min v(xdut.xrect.n3) from=$&te9 to=$&tend
 let amp_n3_v = (n3hi - n3lo)/2
 echo "amp_n3_v = $&amp_n3_v"
-meas tran n5hi max v(xdut.xrect.n5) from=$&tw9 to=$&tstop
-meas tran n5lo min v(xdut.xrect.n5) from=$&tw9 to=$&tstop
+meas tran n5hi max v(xdut.xrect.n5) from=$&te9 to=$&tend
+meas tran n5lo min v(xdut.xrect.n5) from=$&te9 to=$&tend
 let amp_n5_v = (n5hi - n5lo)/2
 echo "amp_n5_v = $&amp_n5_v"
-meas tran n7hi max v(xdut.xrect.n7) from=$&tw9 to=$&tstop
-meas tran n7lo min v(xdut.xrect.n7) from=$&tw9 to=$&tstop
+meas tran n7hi max v(xdut.xrect.n7) from=$&te9 to=$&tend
+meas tran n7lo min v(xdut.xrect.n7) from=$&te9 to=$&tend
 let amp_n7_v = (n7hi - n7lo)/2
 echo "amp_n7_v = $&amp_n7_v"
-meas tran g1hi max v(xdut.xrect.g1) from=$&tw9 to=$&tstop
-meas tran g1lo min v(xdut.xrect.g1) from=$&tw9 to=$&tstop
+meas tran g1hi max v(xdut.xrect.g1) from=$&te9 to=$&tend
+meas tran g1lo min v(xdut.xrect.g1) from=$&te9 to=$&tend
 let amp_g1_v = (g1hi - g1lo)/2
 echo "amp_g1_v = $&amp_g1_v"
-meas tran g3hi max v(xdut.xrect.g3) from=$&tw9 to=$&tstop
-meas tran g3lo min v(xdut.xrect.g3) from=$&tw9 to=$&tstop
+meas tran g3hi max v(xdut.xrect.g3) from=$&te9 to=$&tend
+meas tran g3lo min v(xdut.xrect.g3) from=$&te9 to=$&tend
 let amp_g3_v = (g3hi - g3lo)/2
 echo "amp_g3_v = $&amp_g3_v"
-meas tran g5hi max v(xdut.xrect.g5) from=$&tw9 to=$&tstop
-meas tran g5lo min v(xdut.xrect.g5) from=$&tw9 to=$&tstop
+meas tran g5hi max v(xdut.xrect.g5) from=$&te9 to=$&tend
+meas tran g5lo min v(xdut.xrect.g5) from=$&te9 to=$&tend
 let amp_g5_v = (g5hi - g5lo)/2
 echo "amp_g5_v = $&amp_g5_v"
-meas tran g7hi max v(xdut.xrect.g7) from=$&tw9 to=$&tstop
-meas tran g7lo min v(xdut.xrect.g7) from=$&tw9 to=$&tstop
+meas tran g7hi max v(xdut.xrect.g7) from=$&te9 to=$&tend
+meas tran g7lo min v(xdut.xrect.g7) from=$&te9 to=$&tend
 let amp_g7_v = (g7hi - g7lo)/2
 echo "amp_g7_v = $&amp_g7_v"
 
 * replica currents through their limits
-meas tran irref avg i(vrref) from=$&tw0 to=$&tstop
+meas tran irref avg i(vrref) from=$&te0 to=$&tend
 let rlim = -1/irref
 let rd1 = v(xdut.b1) - v(xdut.xrect.l1)
-meas tran rv1 avg rd1 from=$&tw0 to=$&tstop
+meas tran rv1 avg rd1 from=$&te0 to=$&tend
 let irep1_na = 1e9*rv1/rlim
 echo "irep1_na = $&irep1_na"
 let rd2 = v(xdut.b2) - v(xdut.xrect.l2)
-meas tran rv2 avg rd2 from=$&tw0 to=$&tstop
+meas tran rv2 avg rd2 from=$&te0 to=$&tend
 let irep2_na = 1e9*rv2/rlim
 echo "irep2_na = $&irep2_na"
 let rd3 = v(xdut.b3) - v(xdut.xrect.l3)
-meas tran rv3 avg rd3 from=$&tw0 to=$&tstop
+meas tran rv3 avg rd3 from=$&te0 to=$&tend
 let irep3_na = 1e9*rv3/rlim
 echo "irep3_na = $&irep3_na"
 let rd4 = v(xdut.b4) - v(xdut.xrect.l4)
-meas tran rv4 avg rd4 from=$&tw0 to=$&tstop
+meas tran rv4 avg rd4 from=$&te0 to=$&tend
 let irep4_na = 1e9*rv4/rlim
 echo "irep4_na = $&irep4_na"
 let rd5 = v(xdut.b5) - v(xdut.xrect.l5)
-meas tran rv5 avg rd5 from=$&tw0 to=$&tstop
+meas tran rv5 avg rd5 from=$&te0 to=$&tend
 let irep5_na = 1e9*rv5/rlim
 echo "irep5_na = $&irep5_na"
 

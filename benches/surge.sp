@@ -10,11 +10,14 @@ ALLUR surge: +10 dBm onto an empty store, or as a step from -8 dBm
 .param p0 = {empty ? 10 : from_dbm}
 .param tedge0 = {empty ? tedge : 10n}
 .param t0 = {empty ? 0 : 10n + 1u}
+* the surge edge under its own name: inside the source's instance line, tedge would name the
+* source's own parameter (10 ns) instead of this run's
+.param tsurge = {tedge}
 .param vpre = {empty ? 0 : 1.25}
 .csparam vpre = {vpre}
 .csparam t0 = {t0}
 
-xsrc rfm 0 rf_source pin_dbm={p0} tedge={tedge0} pin2_dbm=10 tstep={empty ? 1 : t0} tedge2={tedge}
+xsrc rfm 0 rf_source pin_dbm={p0} tedge={tedge0} pin2_dbm=10 tstep={empty ? 1 : t0} tedge2={tsurge}
 vsense rfm rf 0
 xdut rf 0 gnds vout vload pg range18 vref ibias allur
 vgnds gnds 0 0
@@ -24,8 +27,9 @@ xstore vout 0 cap_cmim w=81.6u l=81.6u
 cpad vload 0 1p
 rr18 range18 vout {1 + (1-range18)*1e12}
 rr12 range18 0 {1 + range18*1e12}
-* the run ends 1 us after the surge edge
-.csparam tend = {t0 + tedge + 1u}
+* the run ends 0.4 us after the surge edge: the clamp has caught vout by then and the peak
+* is past (runs/surge)
+.csparam tend = {t0 + tedge + 0.4u}
 
 * Presets for the step case: store and main chain only, as in the steady bench, 2% under the
 * 1.2 V range's clamp level so the shunt gate starts off. The empty case presets them to 0 V,

@@ -23,22 +23,29 @@ XMRD rep rep vout vout sg13_hv_pmos w=2u l=0.5u $ short, so the mirror follows a
 XMRT tail rep vout vout sg13_hv_pmos w=2u l=0.5u $ matches XMRD
 
 * level boost
-* A flipped follower holds w one VGS below vref, so XFS carries 270 nA at balance and about
-* e-fold more for every 35 mV that t12 rises above vref. Past the 540 nA of XZ1 to XZ6 the excess
-* is mirrored 20 times into the gate. The sources are short units, 90 nA each, so that they load
-* the pbias line with 5 um2 of gate instead of 120 um2.
+* A flipped follower holds w one VGS below vref, so XF1 carries 270 nA, and XFS, its copy on
+* t12, about e-fold more for every 35 mV that t12 rises above vref. XFS sits at a higher drain
+* voltage than XF1 and carries 1.07 times XF1's current at balance in the 1.2 V range and 1.45
+* to 1.58 times in the 1.8 V range (scratch runs on a current-fed store, not kept). Past a dead
+* zone of four units (360 nA, 1.33 times XF1) in the 1.2 V range or six (540 nA, twice) in the
+* 1.8 V range the excess is mirrored 20 times into the gate. The boost thus starts about 8 mV
+* of t12 above balance in either range and stays off at balance. The sources are short units,
+* 90 nA each, so that they load the pbias line with 5 um2 of gate instead of 120 um2.
 XFB1 fx pbias vout vout sg13_hv_pmos w=0.5u l=1u $ 90 nA each, 270 nA into the follower
 XFB2 fx pbias vout vout sg13_hv_pmos w=0.5u l=1u
 XFB3 fx pbias vout vout sg13_hv_pmos w=0.5u l=1u
 XF1 fx vref w gnd sg13_lv_nmos w=2u l=4u $ long, its drain voltage sets XFS's current little
 XF2 w fx gnd gnd sg13_hv_nmos w=4u l=1u $ sinks whatever XFS draws, keeps w still
 XFS pb t12 w gnd sg13_lv_nmos w=2u l=4u $ matches XF1
-XZ1 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u $ 90 nA each, 540 nA dead zone, twice the balance current
+XZ1 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u $ 90 nA each, the dead zone
 XZ2 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
 XZ3 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
 XZ4 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
-XZ5 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
-XZ6 pb pbias vout vout sg13_hv_pmos w=0.5u l=1u
+XZ5 pb pbias zs vout sg13_hv_pmos w=0.5u l=1u $ two more units in the 1.8 V range only
+XZ6 pb pbias zs vout sg13_hv_pmos w=0.5u l=1u
+XZS zs nr18 vout vout sg13_hv_pmos w=1u l=0.45u $ on while range18 is at vout
+XIP nr18 range18 vout vout sg13_hv_pmos w=1u l=0.45u $ static inverter on the strap, no current
+XIN nr18 range18 gnd gnd sg13_hv_nmos w=1u l=0.45u
 XPB pb pb vout vout sg13_hv_pmos w=2u l=0.45u $ small, its gate charge is what a recovering pb pumps into the gate
 XPBB gate pb vout vout sg13_hv_pmos w=40u l=0.45u $ 20 times XPB
 

@@ -240,3 +240,119 @@ The plan as built (detector output stage, bias line, clamp range strap and gate 
      - the clamp gate is preset from a copy of the shunt at the run's corner; runs are timed
      - CPU time in the README
      - see the README
+
+Review of the changed plan
+--------------------------
+
+The plan was changed after the runs listed under "Findings on the landed design" below: an RF limiter at the pin, an adaptive clamp tail with a level boost, compensated clamp taps and presets by operating point. One more reviewer, with only the specification and the changed plan, hunted for faults it could show by hand calculation or a short run of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Now
+   * - C1
+     - below the clamp level, a boost that pulls the gate down at full strength keeps the shunt off but also draws its full current from vout (the quiescent row at 1.0 V, the efficiency rows near 1.0 V)
+     - high
+     - the downward part of the tail is a replica of the shunt (1/10 of its width), so it carries nothing while the shunt is off; the upward boost has a dead zone above the level
+     - idle bench (iq, shunt_leak); steady rows
+     - met: iq and shunt_leak in the CI run, see the README
+   * - C2
+     - a detector at 5 to 360 nA between 1.1 and 1.6 V of pin amplitude moves its output in microseconds, far slower than a 10 ns edge
+     - high
+     - four copies of the bias diode on x with a 16 (1.2 V range) or 32 (1.8 V range) times PMOS mirror, so the detector gives microamps 0.1 V past its threshold
+     - surge bench, 10 ns edge, every corner
+     - partly: on a 1 us ramp and in steady state the pin is held; on a 10 ns edge the detector, driver and switch gate need 6 to 8 ns and the pin reaches about 2.0 V first (doc/failures.md, three variants), listed
+   * - C3
+     - the limiter runs from vout, so on an empty store at slow_cold it cannot act during the first nanoseconds of a +10 dBm surge
+     - high
+     - none within the limiter: a Vth-based clipper cannot hold the corner window (scratch runs of diode voltages at 10 and 200 nA, see the architecture); recorded as open with its best figure
+     - surge bench, empty store, 10 ns edge
+     - open, listed in signoff/pending with the figures of the CI run
+   * - C4
+     - the nbias kick capacitor, left on the line, pulls nbias down when vout falls in a power drop and starves every tail at the moment the shunt must let go
+     - high
+     - the kick goes through a PMOS switch that pg opens, and an NMOS that pg gates resets the kick node while pg is low
+     - drop bench, both ranges, every corner
+     - met: drop_pg and drop_vout in the CI run
+   * - C5
+     - a limiter inside the clamp loop (driven from the clamp gate) fights the clamp's release on a drop and adds a pole to the clamp loop
+     - high
+     - the limiter is a local amplitude regulator on the pin only, with its own vref-referenced threshold; the clamp takes what the rectifier delivers
+     - drop and loop benches
+     - met: pm_light, pm_full, drop rows in the CI run
+   * - C6
+     - vout must stay near 2.0 V in the 1.8 V range during a surge, since the top transistor's gate-to-bulk voltage is vout plus its VGS, and the comparator is stressed above 2.6 V
+     - medium
+     - the boost catches a fast rise, and the limiter holds the pin; device voltages are rows
+     - surge bench, devstress on every device
+     - see surge rows in the README and signoff/pending
+   * - C7
+     - the new rows and the extracted rectifier add CPU time to a CI run that already took 193 CPU-minutes
+     - medium
+     - runs end when their figure has settled instead of at a fixed length, the surge runs end 0.4 us after the edge, and the pg steps are fine only across the limits
+     - CPU table in the README
+     - see the README
+   * - C8
+     - the detector's current returns to vref at +10 dBm and could load the chip's reference
+     - low
+     - none yet: the detector returns through the 250 kohm bias resistor of its divider, and its current at +10 dBm has not been measured
+     - not run: no bench prints the vref current
+     - open, listed in signoff/pending as vref_current
+
+Findings on the landed design
+-----------------------------
+
+Runs of the landed design with ``signoff sim`` found that several figures read transients, and that the cause was the clamp. Each finding, what was done, and the run that now covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Now
+   * - L1
+     - the steady bench's ``.ic`` under ``uic`` was shared into the empty inner plate of the store (0.071 V after 1 ps), so steady figures were start-up runs; ss_hot stopped at the first step
+     - high
+     - presets held during the operating point, with rshunt=1e11; every preset bench prints preset_err_mv, held to 20 mV by project rows
+     - runs/presets (the old and the new preset, first 2 ns); steady_preset, clamp_preset, drop_preset, surge_preset rows
+     - met in the CI run
+   * - L2
+     - steady figures not settled: b5 climbing 25 to 30 mV in the last 0.4 us, vload above the clamp level
+     - high
+     - the steady, start and clamp benches run until the figure and the clamp gate have stopped moving, 0.5 us at a time up to a cap, and print the drift; the clamp's boost now starts about 8 mV of t12 above the level, so the clamp settles at light load
+     - steady_settled, start_settled and clamp_settled rows at every corner
+     - see the README and signoff/pending
+   * - L3
+     - the clamp acted in a surge only through its Miller coupling: peak vout 2.99 V at slow_cold in the 1.8 V range, 2.43 V at tt in the 1.2 V range
+     - high
+     - RF limiter at the pin, adaptive tail, level boost; crowbar, diode limiter and hand-over mirror removed
+     - surge bench, 24 cases; surge_vout row
+     - see the README
+   * - L4
+     - the clamp loop's light-load crossover of 16 to 31 kHz let vout overshoot at start-up and fall back at 5 to 16 mV/us, so start_6dbm_hold read a transient; clamp and drop benches drove the shunt gate through a bench switch and a servo
+     - high
+     - bench switches and servos removed; the clamp bench starts with the gate at its no-power state; start-up read once settled
+     - clamp, start, drop benches; start_peak and start_settled rows
+     - see the README
+   * - L5
+     - the drop from +10 to -8 dBm kept pg with 3 mV to spare at slow_cold
+     - high
+     - kick released by pg (C4), drop_vout row at the highest falling threshold plus 30 mV
+     - drop bench, drop_vout and drop_pg rows
+     - see the README
+   * - L6
+     - at the crossings, steady at ss with fast passives gave no figure, and the clamp ran at two crossings only
+     - medium
+     - make crossings runs every block's shortest bench at the six crossings
+     - runs/crossings
+     - see runs/crossings and runs/README.md

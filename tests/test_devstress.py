@@ -132,6 +132,23 @@ def test_negative_voltages_count_by_size():
     check(found, "thick_max_v", 2.0, "xtop.xm2", 8)
 
 
+def test_last_window_drops_earlier_events(tmp_path):
+    # from 6.5 ns on only the events at 7, 8 and 9 ns remain; over the whole run the worst
+    # gate voltage is xm1's 1.7 V at 5 ns
+    raw = write_raw("devstress_last.raw", *waveforms(GATE_ON_XM1))
+    found = results(run(raw, DECK, "--last", "3.5e-9", cwd=tmp_path))
+    check(found, "thin_vgs_max_v", 1.6, "xtop.xsub.xm3", 7, "vgd")
+    check(found, "thin_vds_max_v", 1.6, "xtop.xsub.xm3", 7, "vds")
+    check(found, "thick_max_v", 3.1, "xtop.xm2", 8)
+
+
+@pytest.mark.parametrize("last", ["11e-9", "0", "-1e-9", "nan"])
+def test_last_window_out_of_range(last):
+    raw = write_raw("devstress_last_bad.raw", *waveforms(GATE_ON_XM1))
+    result = run(raw, DECK, f"--last={last}")
+    assert result.returncode != 0 and "devstress:" in result.stderr
+
+
 def test_ascii_raw_file():
     found = results(run(write_raw("devstress_ascii.raw", *waveforms(GATE_ON_XM1), binary=False)))
     check(found, "thin_vgs_max_v", 1.7, "xtop.xm1", 5, "vgd")

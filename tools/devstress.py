@@ -280,6 +280,18 @@ def read_raw(path):
     return columns, data
 
 
+def last_window(data, seconds, path):
+    """The points of the last `seconds` of the run; the raw file must cover that much."""
+    if not np.isfinite(seconds) or seconds <= 0:
+        raise InputError(f"--last must be a positive time, not {seconds}")
+    time = np.asarray(data[:, 0])
+    start = time[-1] - seconds
+    # a run kept from exactly that far back may miss it by a rounding of its time steps
+    if start < time[0] - 1e-3 * seconds:
+        raise InputError(f"{path}: covers {time[-1] - time[0]:.4g} s, less than the last {seconds:.4g} s asked for")
+    return data[int(np.searchsorted(time, start * (1 - 1e-12))):]
+
+
 def _header_int(header, key, path):
     try:
         return int(header[key].split()[0])
@@ -388,11 +400,15 @@ def main(argv=None):
     parser.add_argument("--root", default=Path("."), type=Path,
                         help="folder that .include paths may be relative to (default: here)")
     parser.add_argument("--remove", action="store_true", help="delete the raw file after a good read")
+    parser.add_argument("--last", type=float, metavar="SECONDS",
+                        help="read only the last SECONDS of the raw file (a settled window)")
     args = parser.parse_args(argv)
 
     try:
         devices = flatten(read_deck(args.deck, args.root))
         columns, data = read_raw(args.raw)
+        if args.last is not None:
+            data = last_window(data, args.last, args.raw)
         lines = report(measure(devices, columns, data))
     except InputError as err:
         print(f"devstress: {err}", file=sys.stderr)

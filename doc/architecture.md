@@ -48,7 +48,7 @@ The thin-oxide auxiliary diodes set the largest pin swing that ALLUR can take. R
 
 The limiter is an AC shunt at the pin. A cmim from rf to a node y, and a thick NMOS switch (about 200u) from y to gnd, add capacitance to the pin when the switch closes, which detunes the L-match and reflects most of the incident power. When the switch is open, y self-biases to about the pin amplitude through the switch's junction, so the open branch costs only its junction capacitance, which the match absorbs. Nothing of the limiter touches rf with a diffusion, because an n+ region on rf would forward-bias each time the pin swings below -0.6 V, which the pin does at -8 dBm.
 
-The switch gate det is pulled up by a PMOS from vout when a detector node dn is pulled down, and pulled down by a resistor. The detector is referenced to vref. A capacitive divider puts x = vref + k times the pin voltage, with its DC set from vref through about 0.5 Mohm. A thick NMOS with its gate on a filtered copy of nbias and its source on x is built from copies of the bias diode's geometry (2u by 4u), so it conducts a known multiple of the diode's 50 nA density exactly when x reaches gnd, that is when k times the amplitude reaches vref. A scratch run of that detector alone with k = 0.55 pulled its drain down by the same amount at tt, slow_cold and fast_hot for every amplitude from 0.9 to 1.3 V, so the threshold is set by vref and k, not by a threshold voltage. A threshold of about 1.1 V in the 1.2 V range leaves the -6 dBm operating swing (0.74 to 0.87 V) alone and keeps every corner under its thin-oxide limit. The detector is sized to sink microamps just above its threshold, so that dn and det move in nanoseconds, and its gate capacitance is counted in the divider. The limiter is a local amplitude regulator: it holds the pin near its threshold, and at high power the clamp's shunt takes whatever the rectifier then delivers. If the top transistor's gate-to-bulk voltage in the 1.8 V range needs it, the threshold is lowered in that range by a capacitor that range18 switches into the divider.
+The switch gate det is pulled up by a PMOS from vout when a detector node dn is pulled down, and pulled down by a resistor. The detector is referenced to vref. A capacitive divider (250 fF and 80 fF, k = 0.73 with the detector's gates) puts x = vref + k times the pin voltage, with its DC set from vref through 250 kohm. Four thick NMOS with their gates on nbias and its source on x is built from copies of the bias diode's geometry (2u by 4u), so it conducts a known multiple of the diode's 50 nA density exactly when x reaches gnd, that is when k times the amplitude reaches vref. A scratch run of that detector alone with k = 0.55 pulled its drain down by the same amount at tt, slow_cold and fast_hot for every amplitude from 0.9 to 1.3 V, so the threshold is set by vref and k, not by a threshold voltage. A threshold of about 1.1 V in the 1.2 V range leaves the -6 dBm operating swing (0.74 to 0.87 V) alone and keeps every corner under its thin-oxide limit. The detector is sized to sink microamps just above its threshold, so that dn and det move in nanoseconds, and its gate capacitance is counted in the divider. The limiter is a local amplitude regulator: it holds the pin near its threshold, and at high power the clamp's shunt takes whatever the rectifier then delivers. In the 1.8 V range the driver's mirror gain doubles (32 instead of 16) and its pull-down grows from 400 to 600 kohm, so the pin settles about 0.08 V lower there and the rectifier's current into 1.8 V stays small; the range switches sit on DC nodes, because a capacitor switched into the divider lost 20 uW through its switch at -8 dBm.
 
 The limiter runs from vout, so with an empty store it cannot act until vout is up. A small RF-powered supply can stand in for vout at the start of a surge, but at slow_cold a thick-oxide pump gives too little gate drive below about 1.6 V of pin amplitude, so the first nanoseconds of a +10 dBm surge with a 10 ns edge onto an empty store may stay beyond the thin-oxide limits. The surge bench decides, and what it shows is recorded. With no RF nothing in the limiter draws current. The detector's average current returns to vref through the divider's bias resistor; it is zero below the threshold, and the clamp bench prints it at +10 dBm.
 
@@ -56,10 +56,10 @@ The limiter runs from vout, so with an empty store it cannot act until vout is u
 
 The divider holds two strings of 34 equal rhigh units each (about 4 Mohm, 250 nA at 1.0 V per string), every unit a separate instance. The detector string gives `tap` at 24/34 (0.85 V falling threshold). While hys is high an NMOS shorts its bottom six units, which moves the tap to 18/28 and the rising threshold to 0.93 V. hys gives that NMOS the whole of vout as gate drive. The clamp string gives t12 at 16/34 (1.275 V), which the OTA reads directly, and t18 seven units up from gnd. In the 1.8 V range a thick NMOS in the clamp, gated by range18, grounds t18, and t12 then sits at 9/27 of vout (1.80 V). Capacitors across the clamp string's three sections (vout to t12, t12 to t18, t18 to gnd) in inverse proportion to their resistance make the taps follow vout at every frequency in both ranges, which removes the string's distributed pole (0.5 to 1.5 MHz) from the clamp loop and lets the OTA see a fast rise of vout at once.
 
-The clamp OTA has a thin-oxide PMOS input pair, a grounded NMOS mirror and a thick-oxide PMOS tail from pbias. Its output swings from 0 V to the pair's source and it works from about 1.15 V of vout. A class-A OTA in weak inversion slews at no more than its unity-gain frequency times 2nUT, which with the light-load stability of the loop is well under 1 V/us, while a start-up at -6 dBm needs the shunt to carry about 12 uA within about 140 ns of vout crossing the clamp level to stay under 1.45 V, and a surge needs 100 to 160 uA within tens of nanoseconds to keep vout under about 2.0 V (the top transistor's gate-to-bulk budget in the 1.8 V range). So the tail has two adaptive parts on top of its 100 nA:
+The clamp OTA has a thin-oxide PMOS input pair, a grounded NMOS mirror and a thick-oxide PMOS tail of 50 nA from pbias. Its output swings from 0 V to the pair's source and it works from about 1.15 V of vout. A class-A OTA in weak inversion slews at no more than its unity-gain frequency times 2nUT, which with the light-load stability of the loop is well under 1 V/us, while a start-up at -6 dBm needs the shunt to carry about 12 uA within about 140 ns of vout crossing the clamp level to stay under 1.45 V, and a surge needs 100 to 160 uA within tens of nanoseconds to keep vout under about 2.0 V (the top transistor's gate-to-bulk budget in the 1.8 V range). So the OTA has two adaptive parts on top of its 50 nA tail:
 
-- A second, small input pair on the same taps senses the input difference, and mirrors add a large multiple of the imbalance to the tail. Upward it acts whenever vout is above its level. Downward it acts only while the shunt conducts, through a device in series whose gate is the shunt gate, so that below the clamp level (the quiescent row at 1.0 V, the efficiency rows near 1.0 V) it is off.
-- A small copy of the shunt adds a fixed fraction of the shunt current to the tail, so that the loop's unity-gain frequency follows the second pole, which the shunt's own transconductance sets. At light load the loop stays stable, and at the hundreds of microamps of +10 dBm it settles in well under a microsecond. The compensated taps remove the string's pole that made such a tail unstable before.
+- A level boost. A flipped follower holds a node one VGS below vref, and a copy of its input device on t12 carries e-fold more current for every 35 mV that t12 rises above vref. Past a dead zone (four 90 nA units in the 1.2 V range, six in the 1.8 V range, where the copy's higher drain voltage gives it 1.45 to 1.58 times the follower's current at balance) the excess is mirrored 20 times into the shunt gate. It pushes the gate up fast once vout is about 15 to 25 mV above its level and is off at balance.
+- A small copy of the shunt (a tenth of its width) adds a tenth of the shunt current to the tail, so that the loop's unity-gain frequency follows the second pole, which the shunt's own transconductance sets, and the OTA has microamps to pull the gate down whenever the shunt carries current. It carries nothing while the shunt is off.
 
 At balance both parts are small, so the small-signal loop and the quiescent current are those of the class-A OTA. While pg is low, a small NMOS driven by hys holds the shunt gate at gnd, so that the vout ramp of a start-up cannot couple the gate up through the Miller capacitor before the OTA works. The shunt (1500u by 0.45u) is sized for the 5 mA of the stability row at slow_cold. The compensation is a Miller network from vout to the shunt gate, chosen by the loop bench at 1 uA and 5 mA in both ranges.
 
@@ -90,17 +90,17 @@ Benches are plain ngspice decks in `benches/`, with the source, match and loads 
 
 | Bench | What it does | Figures | Rows |
 |---|---|---|---|
-| steady | whole circuit at pin_dbm and iload for 3 us; the store and the main chain's DC nodes (vout, n2, n4, n6) are held at 1.25 V and its quarters during the operating point, every other node starts from its DC state with no RF; averages over the last 0.5 us | vload_v, vout_v, eff_pct, vload_drift_mv, gate_drift_mv, preset_err_mv, vout_start_v, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, project rows |
-| clamp | whole circuit at +10 dBm (10 ns edge), no load, both ranges, for 2 us; store and chain preset 2% under the clamp level, so the shunt gate starts off; keeps every node over the last 0.5 us for `tools/devstress.py` | vout_v (largest in the window), vout_drift_mv, ishunt_ma, replica currents and the largest (irep_max_na), device voltages, preset_err_mv | clamp12, clamp18, project rows |
-| surge | whole circuit, +10 dBm onto an empty store, or after 1 us at -8 dBm from the steady presets, 10 ns edge and 1 us ramp, both ranges; keeps every node from the surge edge on | vout_peak_v, largest thin- and thick-oxide device voltages, preset_err_mv | project rows |
-| drop | whole circuit at +10 dBm for 1 us from the clamp bench's presets with 10 uA on the load, then a 10 ns step to -8 dBm, both ranges, 2 us more | pg_min_v, vout_min_v, vload_end_v, vload_drift_mv, vout_pre_drift_mv (before the step), preset_err_mv | project rows |
-| idle | divider, clamp, detector, switch and bias with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
+| steady | whole circuit at pin_dbm and iload from 3 us until settled (at most 10 us); the store and the main chain's DC nodes (vout, n2, n4, n6) are held at 1.25 V and its quarters during the operating point, every other node starts from its DC state with no RF; averages over the last 0.5 us | settle_us, vload_v, vout_v, eff_pct, vload_drift_mv, gate_drift_mv, preset_err_mv, vout_start_v, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, project rows |
+| clamp | whole circuit at +10 dBm (10 ns edge), no load, both ranges, from 2 us until settled (at most 5 us); store and chain preset 2% under the clamp level, so the shunt gate starts from its no-power state; keeps every node from 1.5 us on for `tools/devstress.py` | vout_v (largest in the window), vout_drift_mv, ishunt_ma, replica currents and the largest (irep_max_na), device voltages, preset_err_mv | clamp12, clamp18, project rows |
+| surge | whole circuit, +10 dBm onto an empty store, or after 1 us at -8 dBm from the steady presets, 10 ns edge and 1 us ramp, both ranges, until 0.4 us after the edge; keeps every node from the surge edge on | vout_peak_v, largest thin- and thick-oxide device voltages, preset_err_mv | project rows |
+| drop | whole circuit at +10 dBm from the clamp bench's presets with 10 uA on the load, 1.6 us (1.2 V range) or 3 us (1.8 V range), then a 10 ns step to -8 dBm, 1 or 2 us more | pg_min_v, vout_min_v, vout_pre_drift_mv (before the step), vout_fall_mv (how far vout still falls over the last 0.4 us), preset_err_mv | project rows |
+| idle | divider, clamp, detector, switch, bias and limiter (no RF) with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
 | loop | divider and clamp, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
-| pg | divider, detector, switch and bias (the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, then 5 mV steps held 5 us through each threshold, up to 1.45 V (2.05 V with range18 high) and back | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
-| start | whole circuit from an empty store at pin_dbm for 4 us, 10 uA behind the switch | tpg_us, vload_v and vload_drift_mv over the last 0.5 us, vout_max_v over the run | pg_time, start rows, project rows |
+| pg | divider, detector, switch and bias (the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, 5 mV steps held 5 us from 0.80 to 1.05 V, a ramp to 1.45 V (2.05 V with range18 high) and back to 1.05 V, 5 mV steps down to 0.75 V | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
+| start | whole circuit from an empty store at pin_dbm from 4 us until settled (at most 8 us), 10 uA behind the switch | tpg_us, settle_us, vload_v and vload_drift_mv over the last 0.5 us, vout_max_v over the run | pg_time, start rows, project rows |
 | sens | command bench: steady runs with the store preset to 1.0 V, three powers side by side per round, from -12, -11 and -10 dBm down to a 0.25 dB bracket | sens_dbm (lowest power that held), sens_bracket_dbm (highest that did not) | sensitivity |
 
-Every steady figure is read over a window of 0.5 us at the end of its run, and the bench also prints how far the main figure moved over that window (the mean of its last 0.1 us less that of its first 0.1 us, in mV). Project rows hold that drift to 5 mV at every corner, at the same conditions as the rows it guards, so a figure read while the circuit still moves fails. A sensitivity point holds only if its vload is at least 1.0 V and its drift is within 5 mV, and a point that still moves counts as not holding.
+Every steady figure is read over a window of 0.5 us at the end of its run. The run pauses at a first end and goes on 0.5 us at a time while the figure moves more than 3 mV over 0.4 us or the clamp gate more than 10 mV, up to a cap, so a fast corner ends early and a slow one runs on. The bench also prints how far the main figure moved over that window (the mean of its last 0.1 us less that of its first 0.1 us, in mV). Project rows hold that drift to 5 mV at every corner, at the same conditions as the rows it guards, so a figure read while the circuit still moves fails. A sensitivity point holds only if its vload is at least 1.0 V and its drift is within 5 mV, and a point that still moves counts as not holding.
 
 Presets are made at the operating point: `.ic` on the preset nodes without `uic`, so each capacitor, inner plates included, is charged for real and every other node starts from its own DC state. `.options rshunt=1e11` (about 10 pA per node at 1 V) lets gmin stepping converge with the presets held. An operating point that fails falls back to a transient one without the presets, so each bench prints preset_err_mv, the largest distance of vout, n2, n4 and n6 from their presets 1 ns into the run, and a project row holds it to 20 mV. Only the store and n2, n4, n6 are preset, which are net names that stay when the rectifier is extracted, and no bench element touches an inner node. The start bench and the empty-store surge case start with every node at 0 V.
 

@@ -36,6 +36,8 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Tap creep after an overshoot.** The 8u by 2u input device's gate sits on t12, and its tail moves 0.3 V when the adaptive tail turns on, so the tap kept 1 to 2% of charge error that the 4 Mohm string took microseconds to remove. vout drifted 4 to 11 mV in the settled window. The pair is 4u by 1u, and the tap capacitors were trimmed in an AC run until the high-frequency ratio stays within 0.3% of the DC ratio in both ranges, with a range-switched 100 fF on t12 for the 1.8 V range.
 - **Slow pbias line.** The tail gates tie pbias to vout, so on a start-up ramp the line sat near vout and the 50 nA branch needed microseconds at slow_cold to pull it down. The clamp then had no tail, and vout rose to 1.67 V at -6 dBm before the clamp acted. The boost's sources are short units (5 um2 of gate instead of 120 um2), and 200 fF from pbias to gnd holds the line low on a ramp, so the diode sets it within nanoseconds.
 
+- **Boost dead zone at light load.** With a dead zone of twice XF1's current in both ranges, the boost started about 22 mV of t12 (47 mV of vout) above the level in the 1.2 V range, where XFS carries only 1.07 times XF1's current at balance. At -8 dBm the rectifier has a few uA to spare at the level, so vout sat 45 to 60 mV above it while the 50 nA class-A tail moved the gate at about 4 mV/us: the steady run at -8 dBm, tt drifted 11 mV per 0.4 us at 3 us and was still 17 mV above the level at 8 us. The dead zone is now four units in the 1.2 V range and six in the 1.8 V range (XFS carries 1.45 to 1.58 times XF1 at balance there), and the gate reaches its operating point about 1.5 us after vout passes the level. The light-load phase margin stays at 70 degrees or more. A 40 times boost mirror was also tried: the approach was faster, but vout undershot to 1.259 V at tt and its tail back to the level was slower, so 20 times was kept.
+
 ## Limiter
 
 - **Detector that never tripped.** A 40u by 4u detector's gate capacitance sat across the lower divider capacitor and k fell from 0.55 to about 0.14. Four copies of the 2u by 4u bias diode give k = 0.73 with 250 fF and 80 fF, measured on the divider alone.
@@ -73,6 +75,10 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Operating point with presets in the 1.8 V range.** With .ic on vout between 1.2 and 1.5 V in the 1.8 V range, the operating point fails gmin and source stepping at tt, and ngspice falls back to a transient operating point that drops the presets (vout then starts near 0.2 to 0.6 V). The cells of the design before the limiter fail the same way. Convergence moves with the preset value, for example 1.15 V and 1.71 V converge at every corner. Open: a bench that presets by operating point has to check that it converged.
 - **Steady bench under uic.** The steady bench's uic start stops at t = 0 (timestep too small) with the limiter and the clamp's Miller capacitor on a preset vout, and without the 3 pF gate capacitor that the earlier clamp had. Open: the steady bench needs its presets through an operating point, as the clamp and drop benches have.
 - **Sensitivity figure.** The sensitivity command read vload_v only from a line that ended after the number, and the measure line carries from= and to=, so every point failed. It now reads the number wherever the line goes on.
+
+- **Surge ramp from -8 dBm.** The surge bench passed its edge to the source as `tedge2={tedge}`, but on that instance line tedge names the source's own parameter, which the same line had set to 10 ns. Every "1 us ramp" from -8 dBm ran a 10 ns edge, and both rows of a pair gave the same figures (a four-line deck in ngspice 45 shows the shadowing). The edge now goes in under its own name, tsurge.
+- **Fixed run lengths.** A fixed window read a transient at one corner and wasted time at another: at -8 dBm the steady run settled by 4 us at tt and fast_hot, while at slow_cold vout was still rising 8 mV per 0.4 us at 5 us. The steady, start and clamp benches now pause at a first end and go on 0.5 us at a time until the figure moves less than 3 mV over 0.4 us and the clamp gate less than 10 mV, up to a cap, and print where they stopped (settle_us). The gate test came after a steady run at tt stopped at 3 us on a vout that stood still at the top of its overshoot while the gate was still coming up.
+- **Drop from an unsettled clamp.** In the 1.8 V range the +10 dBm phase of the drop bench first sags (the limiter holds the pin while the bias nodes build up) and then overshoots 1.8 V, so at 1 us, where the step came, vout was still moving 0.5 V. The step now comes at 1.6 us in the 1.2 V range (at 1.2 us vout still moved 6 mV over the last 0.4 us at tt with the 10 uA load), where the drift before the step is a row. In the 1.8 V range the clamp settles from its start-up overshoot with a time constant of about 0.5 us at tt and longer at slow_cold (17 mV of drift at 3 us there), so the step comes at 2 us with vout still 20 to 45 mV above its level and falling; the drift is printed. Open: a faster settling of the 1.8 V range after an overshoot. The end row asks only that vout has stopped falling, since after the step it either recovers (1.2 V range) or falls towards the rectifier's own -8 dBm output (1.8 V range).
 
 ## Layout
 
