@@ -207,21 +207,21 @@ The plan as built (detector output stage, bias line, clamp range strap and gate 
    * - B3
      - +10 dBm, either range: the thin-oxide auxiliary diodes see about 3.4 V of VGS in steady state, not only in a surge
      - high
-     - not fixed yet: a thick-oxide chain does not start at slow_cold, -8 dBm (0.44 V); a thick diode stack capping each auxiliary node is the next candidate
-     - surge rows; clamp bench
-     - open, listed
+     - the RF limiter holds the pin near 1.0 V at +10 dBm, so the thin-oxide diodes stay in budget in steady state
+     - clamp bench, rows clamp_thin_vgs and clamp_thin_vds, every corner
+     - met in steady state (at most 1.24 V of VGS and 1.62 V of VDS, runs of commit 4f4ee03); on a 10 ns surge edge open, listed
    * - B4
      - +10 dBm with a 1 us ramp at slow_cold: the crowbar stays off and the four-diode limiter only starts near 3 to 3.4 V, so the gate coupling is what clamps
      - high
-     - not fixed yet: a limiter onset set by design near 2.3 to 2.5 V
-     - surge bench, every corner
-     - open, listed: peak vout 2.5 to 3.1 V at slow_cold (signoff sim surge)
+     - RF limiter at the pin and a level boost in the clamp
+     - surge bench, every corner (runs/surge)
+     - met: on a 1 us ramp the peak vout is at most 1.96 V and every device is in budget at tt and slow_cold
    * - B5
      - 1.8 V range at the clamp level: the even-gate resistor ladder returns about 0.25 uA through b1's replica, so D1's reverse current reaches 0.46 to 0.66 uA
      - medium
-     - not run yet at the clamp level; the steady bench prints each replica current at -8 and -6 dBm
-     - steady at fast_hot; a clamp-level run is still to be added
-     - open, listed
+     - the clamp bench prints every replica current at +10 dBm, with a project row of 250 nA (clamp_replica)
+     - clamp bench, both ranges, every corner
+     - 1.8 V range met (at most 218 nA); 1.2 V range open at 1.21 to 1.28 uA, listed
    * - B6
      - -6 dBm, slow_cold: the clamp's capacitors on vout (crowbar, Miller network, junctions) take about 5 pC more than the power-good budget allows for
      - medium

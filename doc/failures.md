@@ -48,6 +48,9 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Filtered detector gate slowed power-good.** A 2 Mohm and 0.5 pF filter from nbias to the detector gates drew about 0.3 pC from the 50 nA line during start-up. Power-good came 0.33 us after vout crossed its threshold instead of 0.14 us, and the held clamp let vout reach 1.66 V at -6 dBm. The detector gates sit on nbias directly.
 - **10 ns edge.** The detector, its mirror and the 0.3 pF switch gate need 6 to 8 ns from the threshold to close the switch, while the pin rises about 0.2 V/ns during a 10 ns edge, so the pin reaches about 2.0 V before the limiter acts. Three faster detector and driver variants gave 1.97 to 2.00 V. Open.
 
+- **Replica current at +10 dBm in the 1.2 V range.** With the pin held near 1.0 V and vout at 1.27 V, the auxiliary chain lifts the bias nodes so far that b5's replica carries 1.28 uA at tt (1.21 to 1.22 uA at the other corners), and the odd transistors would mirror about twice that backwards; the 1.8 V range stays under 220 nA. Attempt 1: the limiter at its 1.8 V range settings (gain 32, 600 kohm) in both ranges lowered it to 899 nA at tt (scratch run of the clamp bench). Open.
+- **Top rectifier gate at slow_cold in the 1.8 V range.** In the clamp bench's settled window the rectifier carries 72 uA into 1.8 V and the top transistor's gate to bulk reaches 3.35 V. Attempt 1: 800 kohm of driver pull-down in the 1.8 V range instead of 600 kohm gave 3.23 V, but vout had not settled by 5 us at slow_cold (1.82 V) and the rectifier gave only 0.08 uA at fast_hot (scratch runs of the clamp bench). Not taken; open.
+
 ## Detector and switch
 
 - **pg glitch on a fast ramp.** A 20u output PMOS coupled vout into pg (0.65 V on a 20 ns ramp to 0.92 V). The PMOS is now 6u with 37 fF from pg to gnd, and the glitch is about 0.1 V.
