@@ -78,7 +78,7 @@ allur_rect as drawn: 137.7 by 92.7 um, with its own configuration `signoff/allur
 
 ![Start-up at -8 dBm](doc/img/start_8dbm.png)
 
-From an empty 10 pF store at -8 dBm (typical corner, 10 uA behind the switch), vout passes the rising threshold of 0.93 V, power-good rises about 0.1 us later and the load switch closes (at 0.98 us), and vout then climbs on to the clamp level of 1.275 V with the load connected. `make start` draws this plot from the start bench.
+From an empty 10 pF store at -8 dBm (typical corner, 10 uA behind the switch), vout passes the rising threshold of 0.93 V at about 0.9 us, power-good rises at 1.12 us and the load switch closes, and vout then climbs with the load connected to about 1.31 V at 3.6 us, where the clamp's boost brings the shunt gate up and vout settles at its level, 1.27 V, by 4 us; the run stops at 5 us, once vload and the clamp gate have stopped moving (run of commit e1a61a9). `make start` draws this plot from the start bench.
 
 ## Getting started
 
