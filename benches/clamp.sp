@@ -51,12 +51,14 @@ echo "preset_err_mv = $&preset_err_mv"
 
 * main run, every node kept from 1.5 us on; tools/devstress.py reads the device voltages over
 * the last 0.5 us, the settled window
-* Run until v(vout) has settled: the run pauses at tmin, and goes on 0.5 us at a time while
-* the drift of v(vout) over the last 0.4 us (mean of its last 0.1 us less that of the 0.1 us
-* 0.4 us earlier) exceeds 3 mV, or the clamp's gate still moves more than 10 mV (vout can
-* stand still at the top of an overshoot while the gate comes up), up to tmax. The figures below are read over the last 0.5 us
-* before the pause, and settle_us says where that was. The loop counts its rounds, so that a
-* failed measure cannot keep it going.
+* Run until v(vout) has settled: the run pauses at tmin, and goes on 0.5 us at a time while the
+* drift of v(vout) over the last 0.4 us (mean of its last 0.1 us less that of the 0.1 us 0.4 us
+* earlier) exceeds 3 mV, or the clamp's gate still moves more than 10 mV (vout can stand still
+* at the top of an overshoot while the gate comes up), up to tmax. The figures below are read
+* over the last 0.5 us before the pause, and settle_us says where that was. The loop counts its
+* rounds, so that a failed measure cannot keep it going, and each round starts its four means
+* far apart, so that a measure that fails leaves the run going on rather than a stale mean that
+* looks settled.
 setplot const
 let tend = tmin
 let rounds = 0
@@ -67,6 +69,10 @@ while busy > 0
   let te0 = tend - 0.5u
   let te1 = tend - 0.4u
   let te9 = tend - 0.1u
+  let settle_a = 0
+  let settle_b = 1
+  let settle_c = 0
+  let settle_d = 1
   meas tran settle_a avg v(vout) from=$&te0 to=$&te1
   meas tran settle_b avg v(vout) from=$&te9 to=$&tend
   meas tran settle_c avg v(xdut.xclamp.gate) from=$&te0 to=$&te1

@@ -43,12 +43,14 @@ save v(vout) v(vload) v(eff) v(rf) i(vsense) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(
 + v(xdut.xrect.g1) v(xdut.xrect.g3) v(xdut.xrect.g5) v(xdut.xrect.g7)
 + v(xdut.xrect.l1) v(xdut.xrect.l2) v(xdut.xrect.l3) v(xdut.xrect.l4) v(xdut.xrect.l5) i(vrref)
 + v(xdut.xclamp.gate)
-* Run until v(vload) has settled: the run pauses at tmin, and goes on 0.5 us at a time while
-* the drift of v(vload) over the last 0.4 us (mean of its last 0.1 us less that of the 0.1 us
-* 0.4 us earlier) exceeds 3 mV, or the clamp's gate still moves more than 10 mV (vout can
-* stand still at the top of an overshoot while the gate comes up), up to tmax. The figures below are read over the last 0.5 us
-* before the pause, and settle_us says where that was. The loop counts its rounds, so that a
-* failed measure cannot keep it going.
+* Run until v(vload) has settled: the run pauses at tmin, and goes on 0.5 us at a time while the
+* drift of v(vload) over the last 0.4 us (mean of its last 0.1 us less that of the 0.1 us 0.4 us
+* earlier) exceeds 3 mV, or the clamp's gate still moves more than 10 mV (vout can stand still
+* at the top of an overshoot while the gate comes up), up to tmax. The figures below are read
+* over the last 0.5 us before the pause, and settle_us says where that was. The loop counts its
+* rounds, so that a failed measure cannot keep it going, and each round starts its four means
+* far apart, so that a measure that fails leaves the run going on rather than a stale mean that
+* looks settled.
 setplot const
 let tend = tmin
 let rounds = 0
@@ -59,6 +61,10 @@ while busy > 0
   let te0 = tend - 0.5u
   let te1 = tend - 0.4u
   let te9 = tend - 0.1u
+  let settle_a = 0
+  let settle_b = 1
+  let settle_c = 0
+  let settle_d = 1
   meas tran settle_a avg v(vload) from=$&te0 to=$&te1
   meas tran settle_b avg v(vload) from=$&te9 to=$&tend
   meas tran settle_c avg v(xdut.xclamp.gate) from=$&te0 to=$&te1
