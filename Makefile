@@ -44,7 +44,7 @@ presets:
 # each block's shortest bench once at the six crossings of benches/records.toml
 JOBS ?= 3
 CROSSINGS := ss_hot,ff_cold,sf,fs,ss_cold_fast_passives,ff_hot_slow_passives
-crossings:
+crossings: layout
 	-signoff sim benches/records.toml idle loop pg clamp --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings/blocks
 	-signoff sim benches/records.toml start --corner $(CROSSINGS) --at pin_dbm=-6 -j $(JOBS) --out build/signoff/crossings/start
 	-signoff sim benches/records.toml steady --corner $(CROSSINGS) --at pin_dbm=-8 --at iload=1e-5 -j $(JOBS) --out build/signoff/crossings/steady

@@ -96,6 +96,12 @@ meas tran ish avg i(vgnds) from=$&te0 to=$&tend
 let ishunt_ma = ish*1000
 echo "ishunt_ma = $&ishunt_ma"
 
+* current that the circuit returns into the reference, the limiter detector's through its
+* divider resistor; the bench's ideal source takes it, the chip's reference would have to
+meas tran ivref avg i(vvref) from=$&te0 to=$&tend
+let vref_load_na = 1e9*abs(ivref)
+echo "vref_load_na = $&vref_load_na"
+
 * drift of vout over the window: mean of its last 0.1 us less that of its first
 meas tran vout_first avg v(vout) from=$&te0 to=$&te1
 meas tran vout_last avg v(vout) from=$&te9 to=$&tend

@@ -4,12 +4,12 @@ ALLUR quiescent current and shunt leakage, no RF
 vsup sup 0 pwl(0 0 2u {vout_dc})
 rsup sup vout 10
 xdiv vout 0 tap t12 t18 hys allur_divider
-xclamp vout 0 gnds t12 t18 range18 vref nbias pbias hys allur_clamp
+xclamp vout 0 gnds t12 t18 range18 vref nbias pbias hys det allur_clamp
 xpgdet vout 0 tap vref nbias pg allur_pgdet
 xsw vout 0 pg vload hys allur_switch
 xbias vout ibias 0 nbias pbias pg allur_bias
 * the limiter with no RF: its detector and driver hang on vout too
-xlim 0 0 vout vref nbias range18 allur_limit
+xlim 0 0 vout vref nbias det allur_limit
 vgnds gnds 0 0
 vvref vref 0 {vref}
 iibias 0 ibias {ibias}

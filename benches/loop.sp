@@ -5,7 +5,9 @@ ALLUR clamp loop gain, broken at the OTA input
 iin 0 vout dc {ishunt}
 xstore vout 0 cap_cmim w=81.6u l=81.6u
 xdiv vout 0 tap t12r t18 hys allur_divider
-xclamp vout 0 gnds t12 t18 range18 vref nbias pbias hys allur_clamp
+xclamp vout 0 gnds t12 t18 range18 vref nbias pbias hys det allur_clamp
+* the limiter with no RF loads the clamp's shunt copy as on the chip
+xlim 0 0 vout vref nbias det allur_limit
 xbias vout ibias 0 nbias pbias vout allur_bias
 vgnds gnds 0 0
 vvref vref 0 {vref}

@@ -11,7 +11,7 @@ iibias 0 ibias {ibias}
 xstore vout 0 cap_cmim w=81.6u l=81.6u
 xload vload 0 rload iload=10u
 
-.csparam tmin = 4u
+.csparam tmin = 3u
 .csparam tmax = 8u
 
 .options method=gear reltol=1e-4

@@ -9,7 +9,7 @@ ALLUR steady state from a charged store
 * shunt gate off at the operating point.
 .param vset = 1.25
 .csparam vset = {vset}
-.csparam tmin = 3u
+.csparam tmin = 2.5u
 .csparam tmax = 10u
 
 xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n

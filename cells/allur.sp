@@ -3,11 +3,11 @@
 xrect rf gnd vout b1 b2 b3 b4 b5 allur_rect
 xaux rf gnd vout b1 b2 b3 b4 b5 allur_aux
 xdiv vout gnd tap t12 t18 hys allur_divider
-xclamp vout gnd gnds t12 t18 range18 vref nbias pbias hys allur_clamp
+xclamp vout gnd gnds t12 t18 range18 vref nbias pbias hys det allur_clamp
 xpgdet vout gnd tap vref nbias pg allur_pgdet
 xsw vout gnd pg vload hys allur_switch
 xbias vout ibias gnd nbias pbias pg allur_bias
-xlim rf gnd vout vref nbias range18 allur_limit
+xlim rf gnd vout vref nbias det allur_limit
 
 * wire loads, estimated until the top is drawn
 * vout runs along all six blocks, about 400 um of wide metal

@@ -1,5 +1,5 @@
 * Shunt clamp: OTA on the divider tap, adaptive tail, level boost, Miller-compensated shunt
-.subckt allur_clamp vout gnd gnds t12 t18 range18 vref nbias pbias hys
+.subckt allur_clamp vout gnd gnds t12 t18 range18 vref nbias pbias hys det
 
 * range select
 XMS18 t18 range18 gnd gnd sg13_hv_nmos w=4u l=0.45u $ well under 1 kohm against the 820 kohm it shorts
@@ -21,6 +21,14 @@ XM4 gate mir gnd gnd sg13_hv_nmos w=10u l=1u $ matches XM3, pulls the gate to 0 
 XMR rep gate gnd gnd sg13_hv_nmos w=150u l=0.45u $ 1/10 of the shunt
 XMRD rep rep vout vout sg13_hv_pmos w=2u l=0.5u $ short, so the mirror follows a fast gate
 XMRT tail rep vout vout sg13_hv_pmos w=2u l=0.5u $ matches XMRD
+
+* shunt current to the limiter
+* A copy of the shunt current, 3/20 of it, lifts the limiter's switch gate against its 400 kohm
+* pull-down, so the limiter closes once the shunt carries a few microamps and holds the
+* rectifier's current into the clamp level near 15 uA at +10 dBm. With the amplitude detector
+* alone 23 to 116 uA went in. A larger copy holds less current but rings with the limiter (3/10:
+* about 5 MHz, 1.5 us to settle), a smaller one lets the replicas reach 243 nA at fast_hot (1/10).
+XMRL det rep vout vout sg13_hv_pmos w=3u l=0.5u $ 1.5 times XMRD
 
 * level boost
 * A flipped follower holds w one VGS below vref, so XF1 carries 270 nA, and XFS, its copy on

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before design work: once as first drawn, once more by reading alone, and again after it was amended for the second round's cases. The plan as built was reviewed once more, in the last table. Each reviewer had only the specification and the plan, and reported faults with a failing case. This table keeps every finding, the fix taken, and the test or run that covers it. "Now" says where each stands in the current design; figures name the run that made them (``runs/`` or the CI run of ``signoff run signoff/allur.toml``).
+The plan was reviewed three times before design work: once as first drawn, once more by reading alone, and again after it was amended for the second round's cases. The plan as built was reviewed once more, and each later change of the plan again, after the short runs that chose it and before the rest of its design work, in the tables below. Each reviewer had only the specification and the plan, and reported faults with a failing case. This table keeps every finding, the fix taken, and the test or run that covers it. "Now" says where each stands in the current design; figures name the run that made them (``runs/`` or the CI run of ``signoff run signoff/allur.toml``).
 
 First review
 ------------
@@ -301,9 +301,55 @@ The plan was changed after the runs listed under "Findings on the landed design"
    * - C8
      - the detector's current returns to vref at +10 dBm and could load the chip's reference
      - low
-     - none yet: the detector returns through the 250 kohm bias resistor of its divider, and its current at +10 dBm has not been measured
-     - not run: no bench prints the vref current
-     - open, listed in signoff/pending as vref_current
+     - the clamp bench prints the current returned into vref at +10 dBm, and a project row holds it to the plan's 0.5 uA budget
+     - clamp bench, vref_load row
+     - see the README
+
+Review of the shunt-current limiter
+-----------------------------------
+
+The plan was changed once more after the clamp bench showed the rectifier carrying 23 to 116 uA into the clamp level at +10 dBm: the clamp now feeds a copy of its shunt current into the limiter's switch gate, the detector has one threshold for both ranges, and the detuning capacitor is 2.5 pF. One more reviewer, with only the specification and that plan, hunted for faults by hand calculation and small decks of its own on the kit's models. The plan then described the copy as three tenths "from the mirror that feeds the adaptive tail", which the reviewer read as 3/100 of the shunt current, and D1 follows from that reading. It also checked three cases that it found no fault in: the open detuner adds about 1 fF to the pin (69 to 70 fF at tt), the copy leaves the quiescent current alone, and a reduced model of the drop released the switch within 160 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Now
+   * - D1
+     - with a copy of 3/100 of the shunt current, det reaches the switch's threshold only at 70 to 105 uA of shunt current, so the top gate and the replicas stay where they were
+     - high
+     - the copy is 3/20 of the shunt current itself (1.5 times the tail's mirror diode), so det reaches about 0.9 V at 10 to 20 uA; the plan now gives the fraction of the shunt current
+     - clamp bench, ishunt_ma printed; clamp_thick and clamp_replica rows
+     - see the README
+   * - D2
+     - the shunt, det, the limiter and the rectifier form a second loop around the clamp loop with a gain of hundreds and several poles near 1 MHz, so it can ring or oscillate, and the loop bench cannot see it
+     - high
+     - shown by a scratch run of the drop bench at tt in the 1.2 V range with a copy of 3/10: after the +10 dBm edge the shunt current rang between 2 and 60 uA at about 5 MHz and settled in about 1.5 us. The copy is 3/20, which trades ringing against the current held in the clamp (1/10 and 2/10 compared in doc/failures.md), and the drop's step comes at 2 us
+     - drop bench, drop_from_settled (drift before the step); clamp bench, clamp_settled; both at three corners and the clamp at the six crossings
+     - see the README and runs/crossings
+   * - D3
+     - in the 1.2 V range det cannot rise above vout, so the closed 2.5 pF branch gives at most about 1.9 pF at slow_cold and the switch saturates
+     - medium
+     - none: the clamp bench shows the branch holding the shunt at 9 to 17 uA in the 1.2 V range at tt and fast_hot (scratch runs), and the replica and device rows are read at every corner
+     - clamp bench, clamp_replica, clamp_thick, clamp_thin rows; runs/crossings
+     - see the README
+   * - D4
+     - the detector's threshold is not stated; with k = 0.73 it sits near vref/k = 0.82 V, inside the -6 dBm swing, and one threshold for both ranges must be high enough for 1.8 V at every corner yet low enough for the thin-oxide devices
+     - medium
+     - the plan's budget table gives the threshold as vref/k; its cost at -6 dBm shows in the efficiency rows (eff_6dbm 12.70 % in a scratch run against 12.72 % before, tt), and the 1.8 V range reaches its level at ss, -40 C with fast passives
+     - eff_6dbm and eff_6dbm_all rows; clamp bench at the six crossings (runs/crossings)
+     - see the README and runs/crossings
+   * - D5
+     - the loop bench leaves det unloaded
+     - low
+     - the loop bench hangs the limiter, with rf on gnd, on det
+     - loop bench, pm_light and pm_full rows
+     - see the README
 
 Findings on the landed design
 -----------------------------

@@ -21,18 +21,26 @@ def linear_circuit(crossing_dbm, slope=0.08, drift_mv=0.0):
 
 # search on a known signal
 
-def test_finds_the_crossing_inside_the_first_round():
+def test_the_first_round_can_settle_it():
+    run, runs = linear_circuit(-10.1)
+    figure, bracket = verdict(search(run))
+    assert (figure, bracket) == (-10.0, -10.25)
+    assert runs == [(-10.25, -10.0)]
+
+
+def test_steps_down_then_splits_the_bracket():
     run, runs = linear_circuit(-10.6)
     figure, bracket = verdict(search(run))
     assert (figure, bracket) == (-10.5, -10.75)
-    assert runs == [(-11.0, -10.5, -10.0), (-10.75,)]
+    assert runs == [(-10.25, -10.0), (-11.75, -11.25, -10.75), (-10.5,)]
 
 
 def test_goes_down_when_every_first_point_holds():
     run, runs = linear_circuit(-13.3)
     figure, bracket = verdict(search(run))
     assert (figure, bracket) == (-13.25, -13.5)
-    assert runs[1:] == [(-12.5, -12.0, -11.5), (-14.0, -13.5, -13.0), (-13.25,)]
+    assert runs[1:] == [(-11.75, -11.25, -10.75), (-13.25, -12.75, -12.25),
+                        (-14.75, -14.25, -13.75), (-13.5,)]
 
 
 def test_goes_up_when_no_first_point_holds():

@@ -19,12 +19,12 @@ PRESET_MV = 20.0
 # The store starts at the target, so that points near the figure have the least to settle.
 PRESET_V = 1.0
 
-# Near 1.0 V the bias chain creeps on for microseconds: at tt vload still rises 15 mV per
-# 0.4 us at 3 us and under 5 mV only from about 5.5 us. Each point therefore runs 6 us, twice
-# the steady bench, and is read over its last 0.5 us.
-RUN_US = 6.0
+# Each point is a steady bench run, which goes on until vload has settled (3 to 10 us; near
+# 1.0 V the bias chain creeps on for microseconds, and points there run to the 10 us cap).
 
-FIRST_DBM = (-11.0, -10.5, -10.0)
+# The first round is the last figure's bracket at tt, -10.25 and -10 dBm; a figure elsewhere
+# costs further rounds, never a wrong answer.
+FIRST_DBM = (-10.25, -10.0)
 STEP_DB = 0.5
 RESOLUTION_DB = 0.25
 ROUNDS = 5
@@ -160,7 +160,7 @@ def run_point(root, workdir, power):
         f".include {root / 'benches/rf_source.sp'}",
         f".param pin_dbm={power} iload={ILOAD}",
         steady_body(root),
-        f".param pin_dbm={power} iload={ILOAD} vset={PRESET_V} tstop={RUN_US}u",
+        f".param pin_dbm={power} iload={ILOAD} vset={PRESET_V}",
         ".end",
     ])
     (folder / "point.sp").write_text(deck + "\n")

@@ -8,7 +8,7 @@ ALLUR turns 900 MHz RF power into the start-up supply of a power-management chip
           (with one C)  |        |     ^ b1..b5 (bias)    |      |             ^      |
                        gnd       +--> allur_aux ----------+   allur_divider     |      hys (to divider)
                                  |                        |   tap t12 t18       | pg
-                                 +--> allur_limit         allur_clamp (OTA + shunt to gnds)
+                                 +--> allur_limit <--det-- allur_clamp (OTA + shunt to gnds)
                                         (detuner)           vref, nbias, pbias
                                  vref, nbias -----------> allur_pgdet (comparator, inverter) --> pg
                               ibias --> allur_bias --> nbias, pbias
@@ -24,8 +24,8 @@ Every block is one hand-written SPICE subcircuit in `cells/NAME.sp`, with its po
 | allur_rect | rf gnd vout b1 b2 b3 b4 b5 | D1 to D8 (sg13_hv_nmos, bulk on gnd), pump capacitors from rf to the odd nodes, storage on n2, n4, n6 and vout, gate resistors and capacitors, one replica diode per bias node behind its current limit |
 | allur_aux | rf gnd vout b1 b2 b3 b4 b5 | auxiliary Dickson chain of small self-compensated thin-oxide diodes, feeding b1 to b5 |
 | allur_divider | vout gnd tap t12 t18 hys | two rhigh strings, the detector string with the hysteresis switch and the clamp string with the range taps; capacitors across the clamp string's sections make its taps follow vout at all frequencies |
-| allur_clamp | vout gnd gnds t12 t18 range18 vref nbias pbias hys | five-transistor OTA with an adaptive tail, range switch, wide sg13_hv_nmos shunt from vout to gnds, compensation, gate hold while pg is low |
-| allur_limit | rf gnd vout vref nbias range18 | RF limiter: a detuning capacitor to gnd through a thick NMOS switch, its driver and a vref-referenced amplitude detector |
+| allur_clamp | vout gnd gnds t12 t18 range18 vref nbias pbias hys det | five-transistor OTA with an adaptive tail, range switch, wide sg13_hv_nmos shunt from vout to gnds, compensation, gate hold while pg is low, and a copy of the shunt current into the limiter's switch gate det |
+| allur_limit | rf gnd vout vref nbias det | RF limiter: a detuning capacitor to gnd through a thick NMOS switch whose gate det is driven by a vref-referenced amplitude detector and by the clamp's shunt current |
 | allur_pgdet | vout gnd tap vref nbias pg | five-transistor comparator on one fixed tap, ratioed output inverter |
 | allur_switch | vout gnd pg vload hys | inverter driver (its output, high while pg is low, is hys) and sg13_hv_pmos switch, bulk on vout |
 | allur_bias | vout ibias gnd nbias pbias pg | diode-connected NMOS that sinks the 50 nA reference, a mirrored branch that makes pbias, and the start-up kick |
@@ -48,9 +48,9 @@ The thin-oxide auxiliary diodes set the largest pin swing that ALLUR can take. R
 
 The limiter is an AC shunt at the pin. A cmim from rf to a node y, and a thick NMOS switch (about 200u) from y to gnd, add capacitance to the pin when the switch closes, which detunes the L-match and reflects most of the incident power. When the switch is open, y self-biases to about the pin amplitude through the switch's junction, so the open branch costs only its junction capacitance, which the match absorbs. Nothing of the limiter touches rf with a diffusion, because an n+ region on rf would forward-bias each time the pin swings below -0.6 V, which the pin does at -8 dBm.
 
-The switch gate det is pulled up by a PMOS from vout when a detector node dn is pulled down, and pulled down by a resistor. The detector is referenced to vref. A capacitive divider (250 fF and 80 fF, k = 0.73 with the detector's gates) puts x = vref + k times the pin voltage, with its DC set from vref through 250 kohm. Four thick NMOS with their gates on nbias and its source on x is built from copies of the bias diode's geometry (2u by 4u), so it conducts a known multiple of the diode's 50 nA density exactly when x reaches gnd, that is when k times the amplitude reaches vref. A scratch run of that detector alone with k = 0.55 pulled its drain down by the same amount at tt, slow_cold and fast_hot for every amplitude from 0.9 to 1.3 V, so the threshold is set by vref and k, not by a threshold voltage. A threshold of about 1.1 V in the 1.2 V range leaves the -6 dBm operating swing (0.74 to 0.87 V) alone and keeps every corner under its thin-oxide limit. The detector is sized to sink microamps just above its threshold, so that dn and det move in nanoseconds, and its gate capacitance is counted in the divider. The limiter is a local amplitude regulator: it holds the pin near its threshold, and at high power the clamp's shunt takes whatever the rectifier then delivers. In the 1.8 V range the driver's mirror gain doubles (32 instead of 16) and its pull-down grows from 400 to 600 kohm, so the pin settles about 0.08 V lower there and the rectifier's current into 1.8 V stays small; the range switches sit on DC nodes, because a capacitor switched into the divider lost 20 uW through its switch at -8 dBm.
+The switch gate det is pulled up by a PMOS from vout when a detector node dn is pulled down, and pulled down by a resistor. The detector is referenced to vref. A capacitive divider (250 fF and 80 fF, k = 0.73 with the detector's gates) puts x = vref + k times the pin voltage, with its DC set from vref through 250 kohm. Four thick NMOS with their gates on nbias and its source on x is built from copies of the bias diode's geometry (2u by 4u), so it conducts a known multiple of the diode's 50 nA density exactly when x reaches gnd, that is when k times the amplitude reaches vref. A scratch run of that detector alone with k = 0.55 pulled its drain down by the same amount at tt, slow_cold and fast_hot for every amplitude from 0.9 to 1.3 V, so the threshold is set by vref and k, not by a threshold voltage. A threshold of about 1.1 V in the 1.2 V range leaves the -6 dBm operating swing (0.74 to 0.87 V) alone and keeps every corner under its thin-oxide limit. The detector is sized to sink microamps just above its threshold, so that dn and det move in nanoseconds, and its gate capacitance is counted in the divider. The detector alone is a local amplitude regulator: it holds the pin near its threshold, and the clamp's shunt takes whatever the rectifier then delivers. The rectifier's current into the clamp level is a cliff in the pin amplitude (5 to 64 uA for 5 mV at slow_cold into 1.8 V), so a threshold fixed by vref let 23 to 116 uA into the 1.2 V level, which lifted the bias nodes until the replicas carried 1.3 uA, and 72 uA into the 1.8 V level at slow_cold, which took the top rectifier gate to 3.35 V; a threshold low enough for those cases left the 1.8 V range short of its level at ss, -40 C with fast passives. The clamp therefore closes the limiter too: a PMOS copy of its shunt current (3/20 of it, from the mirror that feeds its adaptive tail) drives det against the same 400 kohm pull-down, so the switch closes as soon as the shunt carries a few microamps, and the rectifier's current into the clamp level is held near 15 uA in both ranges. The copy's size is a compromise: the limiter and the clamp form a second loop around the rectifier, and with a copy of 3/10 it rang at about 5 MHz for 1.5 us after a +10 dBm edge, while with 1/10 the replicas carried 243 nA at fast_hot. The detector keeps one threshold for both ranges, high enough for 1.8 V at every corner, and acts on the first tens of nanoseconds of a surge, before the shunt carries current. The detuning capacitor is 2.5 pF, so that the closed switch has the authority to hold the pin there: with 1.5 pF the switch saturated and 23 uA still reached the 1.2 V level.
 
-The limiter runs from vout, so with an empty store it cannot act until vout is up. A small RF-powered supply can stand in for vout at the start of a surge, but at slow_cold a thick-oxide pump gives too little gate drive below about 1.6 V of pin amplitude, so the first nanoseconds of a +10 dBm surge with a 10 ns edge onto an empty store may stay beyond the thin-oxide limits. The surge bench decides, and what it shows is recorded. With no RF nothing in the limiter draws current. The detector's average current returns to vref through the divider's bias resistor; it is zero below the threshold, and the clamp bench prints it at +10 dBm.
+The limiter runs from vout, so with an empty store it cannot act until vout is up. A small RF-powered supply can stand in for vout at the start of a surge, but at slow_cold a thick-oxide pump gives too little gate drive below about 1.6 V of pin amplitude, so the first nanoseconds of a +10 dBm surge with a 10 ns edge onto an empty store may stay beyond the thin-oxide limits. The surge bench decides, and what it shows is recorded. With no RF nothing in the limiter draws current. The detector's average current returns to vref through the divider's bias resistor; it is zero below the threshold, and the clamp bench prints it at +10 dBm (vref_load_na, a project row against the 0.5 uA budget).
 
 ## Divider, clamp and detector
 
@@ -78,7 +78,7 @@ nbias is a single line from the 50 nA reference, and its mirror gates hold about
 | Quiescent at 1.0 V | two divider strings 500 nA, OTA and its sensing pair 150 nA, pbias branch 50 nA, comparator 250 nA, output stage, switch and shunt leakage 100 nA, adaptive parts and limiter 0: 1.05 uA against the 2.0 uA limit |
 | Power-good at -6 dBm, slow_cold | envelope and match 30 ns, bias settled by 150 ns, store and chain capacitors charged to 0.93 V at 28 uA average or more in 550 ns, detector 150 ns: 0.88 us against 1.0 us |
 | Clamp | shunt sinks 5 mA at slow_cold; shunt leakage at 1.10 V at most 0.25 uA at ff and 85 C; phase margin at least 45 degrees from 1 uA to 5 mA; vout under 1.45 V throughout a start-up at -6 and -8 dBm |
-| Limiter | amplitude threshold about 1.1 V at every corner; no measurable loss at -6 dBm; vref carries under 0.5 uA at +10 dBm |
+| Limiter | amplitude threshold where k (0.73) times the pin's negative peak reaches vref, near 0.82 V, one for both ranges; closed by the shunt current at a few microamps; no measurable loss at -6 dBm; vref carries under 0.5 uA at +10 dBm |
 | Device voltage | thick-oxide devices at most 3.3 V across any two terminals; thin-oxide at most 1.65 V of VGS and VGD and 2.0 V of VDS; at all times in a surge and in steady state at +10 dBm |
 | Surge | +10 dBm onto an empty store and as a step from -8 dBm, with a 10 ns edge and with a 1 us envelope ramp, both ranges: vout at most 3.3 V and no device beyond its voltage limit at any time; the device limits bind first, near 2.0 V of vout in the 1.8 V range |
 | Power drop | a step from +10 to -8 dBm (10 ns edge) with 10 uA on the load, both ranges: pg stays high, and vout's minimum stays at least 30 mV above the falling threshold |

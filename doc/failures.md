@@ -44,12 +44,13 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Switch too weak.** An 80u switch with a 5 times mirror reached only 0.64 V of gate at +10 dBm. A 200u switch with a 16 times mirror and 400 kohm holds the negative peak near 1.0 V in the 1.2 V range.
 - **Top rectifier gate at slow_cold.** With an 8 times mirror the pin settled high enough at slow_cold that the rectifier carried 175 to 210 uA into the 1.2 V clamp level, and the top rectifier transistor's gate-to-bulk voltage reached 3.37 to 3.42 V. A 16 times mirror lets the pin settle closer to the detector's onset (3.26 V in the clamp bench at slow_cold).
 - **One threshold for both ranges.** With the same settling point the rectifier delivered 120 uA into 1.8 V at tt and up to 64 uA at slow_cold, where the top gate reached 3.34 V. A 60 fF leg switched onto x raised k to 0.86 in the 1.8 V range, but its switch sat in series with the RF and dissipated about 20 uW at -8 dBm, slow_cold (out_8dbm 0.94 V there). The range switches now sit on DC nodes: the mirror diode halves and the pull-down grows by half in the 1.8 V range.
-- **Rectifier current into 1.8 V is a cliff.** At slow_cold the rectifier's current into 1.8 V goes from 5 uA to 64 uA for about 5 mV of pin amplitude, so the limiter cannot hold it in between. The design keeps the low side, which protects the top gate but leaves vout approaching 1.8 V slowly in the clamp bench (1.86 V and still falling at 2 us at fast_hot). Open.
+- **Rectifier current into 1.8 V is a cliff.** At slow_cold the rectifier's current into 1.8 V goes from 5 uA to 64 uA for about 5 mV of pin amplitude, so a limiter that regulates the amplitude alone cannot hold it in between. The clamp now feeds a copy of its shunt current into the limiter's switch gate, which regulates that current instead.
 - **Filtered detector gate slowed power-good.** A 2 Mohm and 0.5 pF filter from nbias to the detector gates drew about 0.3 pC from the 50 nA line during start-up. Power-good came 0.33 us after vout crossed its threshold instead of 0.14 us, and the held clamp let vout reach 1.66 V at -6 dBm. The detector gates sit on nbias directly.
 - **10 ns edge.** The detector, its mirror and the 0.3 pF switch gate need 6 to 8 ns from the threshold to close the switch, while the pin rises about 0.2 V/ns during a 10 ns edge, so the pin reaches about 2.0 V before the limiter acts. Three faster detector and driver variants gave 1.97 to 2.00 V. Open.
 
-- **Replica current at +10 dBm in the 1.2 V range.** With the pin held near 1.0 V and vout at 1.27 V, the auxiliary chain lifts the bias nodes so far that b5's replica carries 1.28 uA at tt (1.21 to 1.22 uA at the other corners), and the odd transistors would mirror about twice that backwards; the 1.8 V range stays under 220 nA. Attempt 1: the limiter at its 1.8 V range settings (gain 32, 600 kohm) in both ranges lowered it to 899 nA at tt (scratch run of the clamp bench). Open.
-- **Top rectifier gate at slow_cold in the 1.8 V range.** In the clamp bench's settled window the rectifier carries 72 uA into 1.8 V and the top transistor's gate to bulk reaches 3.35 V. Attempt 1: 800 kohm of driver pull-down in the 1.8 V range instead of 600 kohm gave 3.23 V, but vout had not settled by 5 us at slow_cold (1.82 V) and the rectifier gave only 0.08 uA at fast_hot (scratch runs of the clamp bench). Not taken; open.
+- **Replica current at +10 dBm in the 1.2 V range.** With the pin held near 1.0 V and vout at 1.27 V, the auxiliary chain lifts the bias nodes so far that b5's replica carries 1.28 uA at tt (1.21 to 1.22 uA at the other corners), and the odd transistors would mirror about twice that backwards; the 1.8 V range stays under 220 nA. The clamp took 116 uA there. Attempt 1: the limiter at its 1.8 V range settings (gain 32, 600 kohm) in both ranges lowered it to 899 nA at tt. Attempt 2: a copy of the shunt current into the limiter's switch gate, a tenth of the shunt: 30 uA into the clamp and 305 nA at tt; three tenths: 23 uA and 248 nA at tt but 271 nA at fast_hot, because the closed switch with 1.5 pF could not pull the pin any lower. Attempt 3: the same copy with a 2.5 pF detuning capacitor, 9 to 12 uA into the clamp and 70 to 80 nA at tt and fast_hot (scratch runs of the clamp bench), but the two loops rang at about 5 MHz for 1.5 us after the +10 dBm edge of the drop bench, and vout still crept 16.8 mV over 0.4 us at 1.6 us. Kept: a copy of 3/20 with the 2.5 pF capacitor (1/10 gave 243 nA at fast_hot, 2/10 121 nA and 5.3 mV of creep at 2 us in the drop bench), and the drop's step at 2 us in both ranges.
+- **Top rectifier gate at slow_cold in the 1.8 V range.** In the clamp bench's settled window the rectifier carries 72 uA into 1.8 V and the top transistor's gate to bulk reaches 3.35 V. Attempt 1: 800 kohm of driver pull-down in the 1.8 V range instead of 600 kohm gave 3.23 V, but vout had not settled by 5 us at slow_cold (1.82 V) and the rectifier gave only 0.08 uA at fast_hot. Attempt 2: an eightieth of the shunt current into the switch gate, 47 uA and 3.24 V. Attempt 3: three tenths of the shunt current and the 2.5 pF detuning capacitor, 7 uA and 3.10 V, with the detector back at one threshold for both ranges (scratch runs of the clamp bench). The design keeps a copy of 3/20 (see the replica entry above).
+- **1.8 V range short of its level at ss, -40 C, fast passives.** With the detector's 1.8 V range settings (gain 32, 600 kohm) the pin was held below what the rectifier needs for 1.8 V there, and vout reached only 1.40 V at +10 dBm, still rising at the 5 us cap (runs/crossings). With the shunt copy holding the current into the clamp, the detector needs no range switching, and at its one threshold vout settles at 1.805 V there by 2.5 us.
 
 ## Detector and switch
 
