@@ -23,7 +23,7 @@ signoff: layout
 
 # --at puts the -6 dBm rows (pg_time among them) on this -8 dBm run, where pg_time reads 1.12 us
 # against its -6 dBm limit, so signoff sim exits 1; the wave file is there all the same
-start:
+start: layout
 	-signoff sim signoff/allur.toml start --corner tt --at pin_dbm=-8 --out build/signoff/start_plot
 	$(PYTHON) tools/plot_start.py $(START_RUN)/start_wave.txt doc/img/start_8dbm.png
 

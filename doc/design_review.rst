@@ -215,7 +215,7 @@ The plan as built (detector output stage, bias line, clamp range strap and gate 
      - high
      - RF limiter at the pin and a level boost in the clamp
      - surge bench, every corner (runs/surge)
-     - met: on a 1 us ramp the peak vout is at most 1.96 V and every device is in budget at tt and slow_cold
+     - peak vout at most 2.03 V on every surge (CI run of 0db38b2); on a 1 us ramp every device is in budget except the top rectifier gate at slow_cold from -8 dBm in the 1.8 V range (3.345 V), open and listed
    * - B5
      - 1.8 V range at the clamp level: the even-gate resistor ladder returns about 0.25 uA through b1's replica, so D1's reverse current reaches 0.46 to 0.66 uA
      - medium
@@ -265,9 +265,9 @@ The plan was changed after the runs listed under "Findings on the landed design"
    * - C2
      - a detector at 5 to 360 nA between 1.1 and 1.6 V of pin amplitude moves its output in microseconds, far slower than a 10 ns edge
      - high
-     - four copies of the bias diode on x with a 16 (1.2 V range) or 32 (1.8 V range) times PMOS mirror, so the detector gives microamps 0.1 V past its threshold
+     - four copies of the bias diode on x with a 16 times PMOS mirror (32 in the 1.8 V range until the clamp's shunt copy took over the steady state, see the review of the shunt-current limiter), so the detector gives microamps 0.1 V past its threshold
      - surge bench, 10 ns edge, every corner
-     - partly: on a 1 us ramp and in steady state the pin is held; on a 10 ns edge the detector, driver and switch gate need 6 to 8 ns and the pin reaches about 2.0 V first (doc/failures.md, three variants), listed
+     - partly: in steady state the pin is held, and on a 1 us ramp too except in the 1.8 V range at slow_cold (B4); on a 10 ns edge the detector, driver and switch gate need 6 to 8 ns and the pin reaches about 2.0 V first (doc/failures.md, three variants), listed
    * - C3
      - the limiter runs from vout, so on an empty store at slow_cold it cannot act during the first nanoseconds of a +10 dBm surge
      - high

@@ -90,15 +90,15 @@ Benches are plain ngspice decks in `benches/`, with the source, match and loads 
 
 | Bench | What it does | Figures | Rows |
 |---|---|---|---|
-| steady | whole circuit at pin_dbm and iload from 3 us until settled (at most 10 us); the store and the main chain's DC nodes (vout, n2, n4, n6) are held at 1.25 V and its quarters during the operating point, every other node starts from its DC state with no RF; averages over the last 0.5 us | settle_us, vload_v, vout_v, eff_pct, vload_drift_mv, gate_drift_mv, preset_err_mv, vout_start_v, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, project rows |
-| clamp | whole circuit at +10 dBm (10 ns edge), no load, both ranges, from 2 us until settled (at most 5 us); store and chain preset 2% under the clamp level, so the shunt gate starts from its no-power state; keeps every node from 1.5 us on for `tools/devstress.py` | vout_v (largest in the window), vout_drift_mv, ishunt_ma, replica currents and the largest (irep_max_na), device voltages, preset_err_mv | clamp12, clamp18, project rows |
+| steady | whole circuit at pin_dbm and iload from 2.5 us until settled (at most 10 us); the store and the main chain's DC nodes (vout, n2, n4, n6) are held at 1.25 V and its quarters during the operating point, every other node starts from its DC state with no RF; averages over the last 0.5 us | settle_us, vload_v, vout_v, eff_pct, vload_drift_mv, gate_drift_mv, preset_err_mv, vout_start_v, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, project rows |
+| clamp | whole circuit at +10 dBm (10 ns edge), no load, both ranges, from 2 us until settled (at most 5 us); store and chain preset 2% under the clamp level, so the shunt gate starts from its no-power state; keeps every node from 1.5 us on for `tools/devstress.py` | vout_v (largest in the window), vout_drift_mv, ishunt_ma, vref_load_na (current into vref), replica currents and the largest (irep_max_na), device voltages, preset_err_mv | clamp12, clamp18, project rows |
 | surge | whole circuit, +10 dBm onto an empty store, or after 1 us at -8 dBm from the steady presets, 10 ns edge and 1 us ramp, both ranges, until 0.4 us after the edge; keeps every node from the surge edge on | vout_peak_v, largest thin- and thick-oxide device voltages, preset_err_mv | project rows |
-| drop | whole circuit at +10 dBm from the clamp bench's presets with 10 uA on the load, 1.6 us (1.2 V range) or 3 us (1.8 V range), then a 10 ns step to -8 dBm, 1 or 2 us more | pg_min_v, vout_min_v, vout_pre_drift_mv (before the step), vout_fall_mv (how far vout still falls over the last 0.4 us), preset_err_mv | project rows |
+| drop | whole circuit at +10 dBm from the clamp bench's presets with 10 uA on the load, 2 us, then a 10 ns step to -8 dBm, 1 us more (1.2 V range) or 2.5 us more (1.8 V range) | pg_min_v, vout_min_v, vout_pre_drift_mv (before the step), vout_fall_mv (how far vout still falls over the last 0.4 us), preset_err_mv | project rows |
 | idle | divider, clamp, detector, switch, bias and limiter (no RF) with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
-| loop | divider and clamp, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
+| loop | divider, clamp and the limiter with rf on gnd, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
 | pg | divider, detector, switch and bias (the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, 5 mV steps held 5 us from 0.80 to 1.05 V, a ramp to 1.45 V (2.05 V with range18 high) and back to 1.05 V, 5 mV steps down to 0.75 V | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
-| start | whole circuit from an empty store at pin_dbm from 4 us until settled (at most 8 us), 10 uA behind the switch | tpg_us, settle_us, vload_v and vload_drift_mv over the last 0.5 us, vout_max_v over the run | pg_time, start rows, project rows |
-| sens | command bench: steady runs with the store preset to 1.0 V, three powers side by side per round, from -12, -11 and -10 dBm down to a 0.25 dB bracket | sens_dbm (lowest power that held), sens_bracket_dbm (highest that did not) | sensitivity |
+| start | whole circuit from an empty store at pin_dbm from 3 us until settled (at most 8 us), 10 uA behind the switch | tpg_us, settle_us, vload_v and vload_drift_mv over the last 0.5 us, vout_max_v over the run | pg_time, start rows, project rows |
+| sens | command bench: steady runs with the store preset to 1.0 V, side by side, first at the last figure's bracket (-10.25 and -10 dBm), then stepping out by 0.5 dB or splitting the bracket, three powers a round, down to a 0.25 dB bracket | sens_dbm (lowest power that held), sens_bracket_dbm (highest that did not) | sensitivity |
 
 Every steady figure is read over a window of 0.5 us at the end of its run. The run pauses at a first end and goes on 0.5 us at a time while the figure moves more than 3 mV over 0.4 us or the clamp gate more than 10 mV, up to a cap, so a fast corner ends early and a slow one runs on. The bench also prints how far the main figure moved over that window (the mean of its last 0.1 us less that of its first 0.1 us, in mV). Project rows hold that drift to 5 mV at every corner, at the same conditions as the rows it guards, so a figure read while the circuit still moves fails. A sensitivity point holds only if its vload is at least 1.0 V and its drift is within 5 mV, and a point that still moves counts as not holding.
 

@@ -6,7 +6,8 @@ Results of runs that are too long for CI or that serve the design review, kept w
 |---|---|---|
 | `pgramp/` | `make pgramp` | the pg bench on a 0.05 V/us ramp at slow_cold. Its thresholds carry the detector's delay, so they are not the sign-off figures, which come from the stepped supply. The row verdicts in `table.md` apply to the stepped bench only. |
 | `ci-2026-12-23/` | `.ci/run` on a clean clone of commit 2956560 (`signoff run signoff/allur.toml`) | every row at every corner; the figures in the README's results table |
-| `ci-f420b3e/` | `.ci/run` on a clean clone of commit f420b3e with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner after the clamp's boost dead zone and the benches that run until settled; the figures in the README's results table |
+| `ci-0db38b2/` | `.ci/run` on a clean clone of commit 0db38b2 with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the clamp's shunt copy closing the limiter; the figures in the README's results table |
+| `ci-f420b3e/` | `.ci/run` on a clean clone of commit f420b3e with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner after the clamp's boost dead zone and the benches that run until settled |
 | `presets/` | `make presets` | vout 1 ps and 2 ns into a run at -8 dBm with the store preset to 1.08 V, under uic with `.ic` on the outer nodes (use_uic=1, as the steady bench started before) and from an operating point with the same nodes held (use_uic=0), at sf, slow_cold and fast_hot. Under uic the store reads 0.06 to 0.07 V after 1 ps. At tt the uic run stops at t = 0 with 'timestep too small', so tt is left out. |
 | `crossings/` | `make crossings JOBS=8` (`benches/records.toml`) at commit 37d5a76, with the clamp's shunt copy closing the limiter. The efficiency rows that `--at pin_dbm=-8` puts on the steady run read efficiency at -8 dBm and 10 uA, not at their own -6 dBm and 20 uA, so their verdicts there do not apply | each block's shortest bench once at ss 85 C, ff -40 C, sf, fs, ss -40 C with fast passives and ff 85 C with slow passives: idle, loop, pg and clamp (both ranges) in `blocks/`, start at -6 dBm in `start/`, steady at -8 dBm and 10 uA in `steady/`. `--corner` runs every row of a bench, so rows that the specification sets at tt are listed at these corners too, and `--at pin_dbm` puts the start and steady rows of other powers on the run at the named power. Every row that applies is met: the clamp settles in both ranges at every crossing (1.8 V range at ss -40 C with fast passives: 1.802 V, top gate 3.15 V; largest replica current 211 nA at ss 85 C, 1.2 V range), and steady at -8 dBm gives at least 1.049 V (ss -40 C with fast passives, at its 10 us cap with 3.6 mV of drift). |
 | `steady-slow_cold/` | `signoff sim signoff/allur.toml steady --corner slow_cold -j 2` at commit 4f4ee03 | the steady bench at slow_cold, run until settled: at -8 dBm and 10 uA it stops at its 10 us cap with 3.4 mV of drift, vload 1.127 V; at -6 dBm and 20 uA it settles at 8 us, vload 1.214 V. Each bias node's height above its reference at -8 dBm: b1 0.495, b2 0.635, b3 0.660, b4 0.550, b5 0.537 V (in `values.csv` as bias1_v to bias5_v), so b4 and b5 still sit about 0.1 V under b2 and b3, and every row holds there. |
