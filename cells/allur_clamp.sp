@@ -25,8 +25,8 @@ XMRT tail rep vout vout sg13_hv_pmos w=2u l=0.5u $ matches XMRD
 * shunt current to the limiter
 * A copy of the shunt current, 3/20 of it, lifts the limiter's switch gate against its 400 kohm
 * pull-down, so the limiter closes once the shunt carries a few microamps and holds the
-* rectifier's current into the clamp level near 15 uA at +10 dBm. With the amplitude detector
-* alone 23 to 116 uA went in. A larger copy holds less current but rings with the limiter (3/10:
+* rectifier's current into the clamp level at 14 to 22 uA at +10 dBm. With the amplitude
+* detector alone 23 to 116 uA went in. A larger copy holds less current but rings with the limiter (3/10:
 * about 5 MHz, 1.5 us to settle), a smaller one lets the replicas reach 243 nA at fast_hot (1/10).
 XMRL det rep vout vout sg13_hv_pmos w=3u l=0.5u $ 1.5 times XMRD
 

@@ -19,7 +19,7 @@ PRESET_MV = 20.0
 # The store starts at the target, so that points near the figure have the least to settle.
 PRESET_V = 1.0
 
-# Each point is a steady bench run, which goes on until vload has settled (3 to 10 us; near
+# Each point is a steady bench run, which goes on until vload has settled (2.5 to 10 us; near
 # 1.0 V the bias chain creeps on for microseconds, and points there run to the 10 us cap).
 
 # The first round is the last figure's bracket at tt, -10.25 and -10 dBm; a figure elsewhere

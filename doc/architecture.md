@@ -48,7 +48,7 @@ The thin-oxide auxiliary diodes set the largest pin swing that ALLUR can take. R
 
 The limiter is an AC shunt at the pin. A cmim from rf to a node y, and a thick NMOS switch (about 200u) from y to gnd, add capacitance to the pin when the switch closes, which detunes the L-match and reflects most of the incident power. When the switch is open, y self-biases to about the pin amplitude through the switch's junction, so the open branch costs only its junction capacitance, which the match absorbs. Nothing of the limiter touches rf with a diffusion, because an n+ region on rf would forward-bias each time the pin swings below -0.6 V, which the pin does at -8 dBm.
 
-The switch gate det is pulled up by a PMOS from vout when a detector node dn is pulled down, and pulled down by a resistor. The detector is referenced to vref. A capacitive divider (250 fF and 80 fF, k = 0.73 with the detector's gates) puts x = vref + k times the pin voltage, with its DC set from vref through 250 kohm. Four thick NMOS with their gates on nbias and its source on x is built from copies of the bias diode's geometry (2u by 4u), so it conducts a known multiple of the diode's 50 nA density exactly when x reaches gnd, that is when k times the amplitude reaches vref. A scratch run of that detector alone with k = 0.55 pulled its drain down by the same amount at tt, slow_cold and fast_hot for every amplitude from 0.9 to 1.3 V, so the threshold is set by vref and k, not by a threshold voltage. A threshold of about 1.1 V in the 1.2 V range leaves the -6 dBm operating swing (0.74 to 0.87 V) alone and keeps every corner under its thin-oxide limit. The detector is sized to sink microamps just above its threshold, so that dn and det move in nanoseconds, and its gate capacitance is counted in the divider. The detector alone is a local amplitude regulator: it holds the pin near its threshold, and the clamp's shunt takes whatever the rectifier then delivers. The rectifier's current into the clamp level is a cliff in the pin amplitude (5 to 64 uA for 5 mV at slow_cold into 1.8 V), so a threshold fixed by vref let 23 to 116 uA into the 1.2 V level, which lifted the bias nodes until the replicas carried 1.3 uA, and 72 uA into the 1.8 V level at slow_cold, which took the top rectifier gate to 3.35 V; a threshold low enough for those cases left the 1.8 V range short of its level at ss, -40 C with fast passives. The clamp therefore closes the limiter too: a PMOS copy of its shunt current (3/20 of it, from the mirror that feeds its adaptive tail) drives det against the same 400 kohm pull-down, so the switch closes as soon as the shunt carries a few microamps, and the rectifier's current into the clamp level is held near 15 uA in both ranges. The copy's size is a compromise: the limiter and the clamp form a second loop around the rectifier, and with a copy of 3/10 it rang at about 5 MHz for 1.5 us after a +10 dBm edge, while with 1/10 the replicas carried 243 nA at fast_hot. The detector keeps one threshold for both ranges, high enough for 1.8 V at every corner, and acts on the first tens of nanoseconds of a surge, before the shunt carries current. The detuning capacitor is 2.5 pF, so that the closed switch has the authority to hold the pin there: with 1.5 pF the switch saturated and 23 uA still reached the 1.2 V level.
+The switch gate det is pulled up by a PMOS from vout when a detector node dn is pulled down, and pulled down by a resistor. The detector is referenced to vref. A capacitive divider (250 fF and 80 fF, k = 0.73 with the detector's gates) puts x = vref + k times the pin voltage, with its DC set from vref through 250 kohm. Four thick NMOS with their gates on nbias and its source on x is built from copies of the bias diode's geometry (2u by 4u), so it conducts a known multiple of the diode's 50 nA density exactly when x reaches gnd, that is when k times the amplitude reaches vref. A scratch run of that detector alone with k = 0.55 pulled its drain down by the same amount at tt, slow_cold and fast_hot for every amplitude from 0.9 to 1.3 V, so the threshold is set by vref and k, not by a threshold voltage. A threshold of about 1.1 V in the 1.2 V range leaves the -6 dBm operating swing (0.74 to 0.87 V) alone and keeps every corner under its thin-oxide limit. The detector is sized to sink microamps just above its threshold, so that dn and det move in nanoseconds, and its gate capacitance is counted in the divider. The detector alone is a local amplitude regulator: it holds the pin near its threshold, and the clamp's shunt takes whatever the rectifier then delivers. The rectifier's current into the clamp level is a cliff in the pin amplitude (5 to 64 uA for 5 mV at slow_cold into 1.8 V), so a threshold fixed by vref let 23 to 116 uA into the 1.2 V level, which lifted the bias nodes until the replicas carried 1.3 uA, and 72 uA into the 1.8 V level at slow_cold, which took the top rectifier gate to 3.35 V; a threshold low enough for those cases left the 1.8 V range short of its level at ss, -40 C with fast passives. The clamp therefore closes the limiter too: a PMOS copy of its shunt current (3/20 of it, from the mirror that feeds its adaptive tail) drives det against the same 400 kohm pull-down, so the switch closes as soon as the shunt carries a few microamps, and the rectifier's current into the clamp level is held at 14 to 22 uA in both ranges (CI run of 0db38b2). The copy's size is a compromise: the limiter and the clamp form a second loop around the rectifier, and with a copy of 3/10 it rang at about 5 MHz for 1.5 us after a +10 dBm edge, while with 1/10 the replicas carried 243 nA at fast_hot. The detector keeps one threshold for both ranges, high enough for 1.8 V at every corner, and acts on the first tens of nanoseconds of a surge, before the shunt carries current. The detuning capacitor is 2.5 pF, so that the closed switch has the authority to hold the pin there: with 1.5 pF the switch saturated and 23 uA still reached the 1.2 V level.
 
 The limiter runs from vout, so with an empty store it cannot act until vout is up. A small RF-powered supply can stand in for vout at the start of a surge, but at slow_cold a thick-oxide pump gives too little gate drive below about 1.6 V of pin amplitude, so the first nanoseconds of a +10 dBm surge with a 10 ns edge onto an empty store may stay beyond the thin-oxide limits. The surge bench decides, and what it shows is recorded. With no RF nothing in the limiter draws current. The detector's average current returns to vref through the divider's bias resistor; it is zero below the threshold, and the clamp bench prints it at +10 dBm (vref_load_na, a project row against the 0.5 uA budget).
 
