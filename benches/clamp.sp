@@ -96,8 +96,8 @@ meas tran ish avg i(vgnds) from=$&te0 to=$&tend
 let ishunt_ma = ish*1000
 echo "ishunt_ma = $&ishunt_ma"
 
-* current that the circuit returns into the reference, the limiter detector's through its
-* divider resistor; the bench's ideal source takes it, the chip's reference would have to
+* Current that the circuit returns into the reference, mostly the limiter detector's through
+* its divider resistor. The bench's ideal source sinks it, and on the chip the reference must.
 meas tran ivref avg i(vvref) from=$&te0 to=$&tend
 let vref_load_na = 1e9*abs(ivref)
 echo "vref_load_na = $&vref_load_na"

@@ -1,13 +1,11 @@
 ALLUR quiescent current and shunt leakage, no RF
+.include cells/allur.sp
 
 .param range18 = 0
 vsup sup 0 pwl(0 0 2u {vout_dc})
 rsup sup vout 10
-xdiv vout 0 tap t12 t18 hys allur_divider
 xclamp vout 0 gnds t12 t18 range18 vref nbias pbias hys det allur_clamp
-xpgdet vout 0 tap vref nbias pg allur_pgdet
-xsw vout 0 pg vload hys allur_switch
-xbias vout ibias 0 nbias pbias pg allur_bias
+xpower vout 0 t12 t18 vref ibias nbias pbias pg vload hys allur_power_good
 * the limiter with no RF: its detector and driver hang on vout too
 xlim 0 0 vout vref nbias det allur_limit
 vgnds gnds 0 0

@@ -1,4 +1,5 @@
 ALLUR power-good thresholds on a stepped supply
+.include cells/allur.sp
 
 .param range18 = 0
 .param ramp = 0
@@ -20,16 +21,10 @@ bsup sup 0 v = {ramp > 0.5 ? (time < tturn ? 0.05e6*time : max(0, vtop - 0.05e6*
 + : time < 610u ? 1.05 - 5m*(floor((time - 310u)/5u) + min(1, (time - 310u - floor((time - 310u)/5u)*5u)/100n))
 + : 0.75 - 0.15*(time - 610u)/10u}
 rsup sup vout 10
-xdiv vout 0 tap t12 t18 hys allur_divider
-xpgdet vout 0 tap vref nbias pg allur_pgdet
-xsw vout 0 pg vload hys allur_switch
-xbias vout ibias 0 nbias pbias pg allur_bias
+xpower vout 0 t12 t18 vref ibias nbias pbias pg vload hys allur_power_good
 vvref vref 0 {vref}
 iibias 0 ibias {ibias}
 cpad vload 0 1p
-* pg and hys wires, as estimated in the top cell
-cw_pg pg 0 8f
-cw_hys hys 0 8f
 
 .options method=gear reltol=1e-4
 .control

@@ -82,6 +82,10 @@ allur_rect as drawn: 137.7 by 92.7 um, with its own configuration `signoff/allur
 
 From an empty 10 pF store at -8 dBm (typical corner, 10 uA behind the switch), vout passes the rising threshold of 0.93 V at about 0.97 us, power-good rises at 1.13 us and the load switch closes, and vout then climbs with the load connected to about 1.31 V at 3.8 us, where the clamp's boost brings the shunt gate up and vout settles at its level, 1.27 V, by 4.5 us; the run stops at 5 us, once vload and the clamp gate have stopped moving (run of commit 0db38b2). `make start` draws this plot from the start bench.
 
+## No logic
+
+ALLUR has no clocked or synthesised logic. It is the start-up supply, so at the moment it has to work nothing is powered to run a clock or hold a state, and every decision it makes (power-good, its hysteresis, the load switch, the limiter) is a comparator or a current threshold drawn as transistors. There is therefore no RTL, no OpenROAD flow and no logic fault. The planted faults are in the circuit (`tests/faults/hys_switch.patch`, the hysteresis switch on pg instead of hys, which pg_hyst catches) and in the layout (`tests/faults/layout_via.patch`, which lvs catches).
+
 ## Getting started
 
 ```

@@ -21,6 +21,7 @@ Every block is one hand-written SPICE subcircuit in `cells/NAME.sp`, with its po
 | Cell | Ports | Contents |
 |---|---|---|
 | allur | rf gnd gnds vout vload pg range18 vref ibias | top level, wiring only |
+| allur_power_good | vout gnd t12 t18 vref ibias nbias pbias pg vload hys | wiring of the divider, detector, switch and bias, defined in `cells/allur.sp` beside the top, so that the pg and idle benches instantiate the top's own wiring |
 | allur_rect | rf gnd vout b1 b2 b3 b4 b5 | D1 to D8 (sg13_hv_nmos, bulk on gnd), pump capacitors from rf to the odd nodes, storage on n2, n4, n6 and vout, gate resistors and capacitors, one replica diode per bias node behind its current limit |
 | allur_aux | rf gnd vout b1 b2 b3 b4 b5 | auxiliary Dickson chain of small self-compensated thin-oxide diodes, feeding b1 to b5 |
 | allur_divider | vout gnd tap t12 t18 hys | two rhigh strings, the detector string with the hysteresis switch and the clamp string with the range taps; capacitors across the clamp string's sections make its taps follow vout at all frequencies |

@@ -47,7 +47,7 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Rectifier current into 1.8 V is a cliff.** At slow_cold the rectifier's current into 1.8 V goes from 5 uA to 64 uA for about 5 mV of pin amplitude, so a limiter that regulates the amplitude alone cannot hold it in between. The clamp now feeds a copy of its shunt current into the limiter's switch gate, which regulates that current instead.
 - **Filtered detector gate slowed power-good.** A 2 Mohm and 0.5 pF filter from nbias to the detector gates drew about 0.3 pC from the 50 nA line during start-up. Power-good came 0.33 us after vout crossed its threshold instead of 0.14 us, and the held clamp let vout reach 1.66 V at -6 dBm. The detector gates sit on nbias directly.
 - **10 ns edge.** The detector, its mirror and the 0.3 pF switch gate need 6 to 8 ns from the threshold to close the switch, while the pin rises about 0.2 V/ns during a 10 ns edge, so the pin reaches about 2.0 V before the limiter acts. Three faster detector and driver variants gave 1.97 to 2.00 V. Open.
-- **1 us ramp in the 1.8 V range after one threshold.** With the detector at one threshold for both ranges, the 1 us ramp from -8 dBm at slow_cold in the 1.8 V range takes the top rectifier gate to 3.345 V (CI run of 0db38b2), where the detector's 1.8 V range gain had held it under 3.3 V. Attempt 1: as much shunt copy again in the 1.8 V range (3/10 in all) gave 3.343 V (scratch run of the surge bench), so the shunt copy does not set it. Not kept; open.
+- **1 us ramp in the 1.8 V range after one threshold.** With the detector at one threshold for both ranges, the 1 us ramp from -8 dBm at slow_cold in the 1.8 V range takes the top rectifier gate to 3.345 V (CI run of 0db38b2), where the detector's 1.8 V range gain had held it under 3.3 V. Attempt 1: as much shunt copy again in the 1.8 V range (3/10 in all) gave 3.343 V (scratch run of the surge bench), so the shunt copy does not set it. A surge run with every node kept showed why: during the ramp vout climbs about 1.3 V/us, the shunt gate follows only through the 2 pF Miller capacitor (0.2 to 0.5 V), and the level boost does not start until t12 stands about 60 mV above vref, at 1.97 V of vout, after which the limiter and the clamp take turns for the rest of the ramp. Attempt 2: five dead-zone units in the 1.8 V range instead of six, 3.309 V (vout peak 1.96 V). Attempt 3: four units in both ranges, so the boost is already on at balance in the 1.8 V range: 3.265 V, but pm_light in the 1.8 V range fell to 38.0 degrees at fast_hot and 41.5 at tt against 45, as the boost adds its gain to the loop at light load (scratch runs of the surge, clamp and loop benches). Neither is kept, and the case stays open at 3.345 V.
 
 - **Replica current at +10 dBm in the 1.2 V range.** With the pin held near 1.0 V and vout at 1.27 V, the auxiliary chain lifts the bias nodes so far that b5's replica carries 1.28 uA at tt (1.21 to 1.22 uA at the other corners), and the odd transistors would mirror about twice that backwards; the 1.8 V range stays under 220 nA. The clamp took 116 uA there. Attempt 1: the limiter at its 1.8 V range settings (gain 32, 600 kohm) in both ranges lowered it to 899 nA at tt. Attempt 2: a copy of the shunt current into the limiter's switch gate, a tenth of the shunt: 30 uA into the clamp and 305 nA at tt; three tenths: 23 uA and 248 nA at tt but 271 nA at fast_hot, because the closed switch with 1.5 pF could not pull the pin any lower. Attempt 3: the same copy with a 2.5 pF detuning capacitor, 9 to 12 uA into the clamp and 70 to 80 nA at tt and fast_hot (scratch runs of the clamp bench), but the two loops rang at about 5 MHz for 1.5 us after the +10 dBm edge of the drop bench, and vout still crept 16.8 mV over 0.4 us at 1.6 us. Kept: a copy of 3/20 with the 2.5 pF capacitor (1/10 gave 243 nA at fast_hot, 2/10 121 nA and 5.3 mV of creep at 2 us in the drop bench), and the drop's step at 2 us in both ranges.
 - **Top rectifier gate at slow_cold in the 1.8 V range.** In the clamp bench's settled window the rectifier carries 72 uA into 1.8 V and the top transistor's gate to bulk reaches 3.35 V. Attempt 1: 800 kohm of driver pull-down in the 1.8 V range instead of 600 kohm gave 3.23 V, but vout had not settled by 5 us at slow_cold (1.82 V) and the rectifier gave only 0.08 uA at fast_hot. Attempt 2: an eightieth of the shunt current into the switch gate, 47 uA and 3.24 V. Attempt 3: three tenths of the shunt current and the 2.5 pF detuning capacitor, 7 uA and 3.10 V, with the detector back at one threshold for both ranges (scratch runs of the clamp bench). The design keeps a copy of 3/20 (see the replica entry above).
@@ -74,6 +74,7 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **`op` ignores `.ic`.** A bare `op` does not show whether the presets held, so the presets are checked 1 ns into the transient.
 - **Sensitivity points not settled.** At 3 us no point from -12 to -7 dBm was settled (7.8 to 17.4 mV of drift), because the bias chain creeps for microseconds, so the search never found a point that held. Points now run 6 us, and a point that still moves counts as not holding.
 - **Longer time steps.** Maximum steps of 40 and 50 ps ran slower than 25 ps and moved vout by 5 mV. 25 ps is kept.
+- **CI time.** The whole sign-off run takes about 36 minutes and 250 CPU-minutes against 30 minutes and 193.5. The longest runs are the two sensitivity points and the steady runs at slow_cold, which go on to their 10 us cap. From a store preset near its settled value the bias nodes start from their DC state near 0 V and need about 1 us to build up, so with the 10 uA load the store first drops (1.0 to 0.69 V in 0.5 us at -10 dBm, tt) and then recharges on the little current that the chain has to spare near sensitivity, still 2.9 mV per 0.4 us at 10 us. The pg bench now takes steps of up to 200 ns (runs/pgstep), a third of its time. Attempt 1: 50 ps steps on the steady bench at tt ran 11% slower and read vload 12.6 mV low. Attempt 2: reltol 1e-3 made the steady run at fast_hot 12% faster but the clamp run at tt 17% slower, with the same vout. Attempt 3: auxiliary pump capacitors of twice the area, or three times in the top four stages, raised vload at -10 dBm after 5 us from 0.942 V to 0.982 and 1.012 V, but it still moved 8.7 and 6.3 mV per 0.4 us, so the runs would still go on for microseconds (scratch runs). None is kept. Open.
 - **Loop bench operating point.** With 5 mA forced from a current source, the operating point ran away at slow_cold. A nodeset on vout fixes it, and the source is stepped four times so that the shunt carries exactly the row's current (one step left 0.53 uA instead of 1 uA at fast_hot).
 - **Presets under uic.** Starting the clamp, drop and surge benches with `uic` stopped at t = 0 (timestep too small), because the inner plate of each cmim starts at 0 V while the node it faces is preset. These benches then started from an operating point with vout held through a bench switch for the first 0.4 us, and the clamp gate through a second switch and a servo. Both switches are gone: the operating point holds the store and n2, n4, n6 only.
 - **Bench defaults.** A deck's own `.param range18 = 0` is written after the sign-off parameters at the top of a run, so it would hide the row's value. The sign-off command writes the row's parameters again at the end of the deck, where they win, and the defaults only serve the mismatch rows, which give no range.
