@@ -26,7 +26,10 @@ vvref vref 0 {vref}
 iibias 0 ibias {ibias}
 cpad vload 0 1p
 
-.options method=gear reltol=1e-4
+* With the hysteresis switch on the wrong signal the comparator oscillates between its thresholds,
+* and with 200 ns steps that stopped a run at slow_cold with 'timestep too small'. 100 Gohm from
+* every node to gnd (about 10 pA) carries it through.
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
 save v(vout) v(pg)
 * Steps of up to 200 ns: the supply sits still for 5 us at a time and the detector moves over

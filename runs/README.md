@@ -13,4 +13,4 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `steady-slow_cold/` | `signoff sim signoff/allur.toml steady --corner slow_cold -j 2` at commit 4f4ee03 | the steady bench at slow_cold, run until settled: at -8 dBm and 10 uA it stops at its 10 us cap with 3.4 mV of drift, vload 1.127 V; at -6 dBm and 20 uA it settles at 8 us, vload 1.214 V. Each bias node's height above its reference at -8 dBm: b1 0.495, b2 0.635, b3 0.660, b4 0.550, b5 0.537 V (in `values.csv` as bias1_v to bias5_v), so b4 and b5 still sit about 0.1 V under b2 and b3, and every row holds there. |
 | `surge/tt/`, `surge/slow_cold/` | `signoff sim signoff/allur.toml surge --corner tt` (and `slow_cold`) `-j 2` at commit 4f4ee03 | the 8 surge cases at each corner. Every 1 us ramp case meets the device rows; the 10 ns edge cases miss them (listed in `signoff/pending`). The peak of vout comes within 0.4 us of the end of the edge in every case. |
 | `drop/` | `signoff sim signoff/allur.toml drop --corner tt,slow_cold,fast_hot -j 2` at commit 4f4ee03 | the drop from +10 to -8 dBm in both ranges: vout's lowest point 1.037 V (slow_cold, 1.2 V range); in the 1.8 V range vout is still 20 to 130 mV above its level and moving before the step at tt and slow_cold (vout_pre_drift_mv). |
-| `pgstep/step50n/`, `pgstep/step200n/` | `signoff sim signoff/allur.toml pg --corner tt -j 2` at commit db32d47, with the pg bench's largest step at 50 ns and at 200 ns | the 2 corner runs and 160 mismatch runs at tt: the rising thresholds agree exactly and the hysteresis within 1.4 mV, and ngspice's analysis time summed over the runs fell from 900 s to 273 s, so the bench takes steps of up to 200 ns |
+| `pgstep/step50n/`, `pgstep/step200n/`, `pgstep/step200n_rshunt/` | `signoff sim signoff/allur.toml pg --corner tt -j 2` at commit db32d47, with the pg bench's largest step at 50 ns and at 200 ns, and at 200 ns with `rshunt=1e11` (commit 5a5da7d) | the 2 corner runs and 160 mismatch runs at tt. With 200 ns steps the rising thresholds agree exactly with 50 ns steps and the hysteresis within 1.4 mV, and ngspice's analysis time summed over the runs fell from 900 s to 273 s. With rshunt as well, 15 of the 160 mismatch figures move by one 5 mV step, and every worst figure and every corner figure stays the same. The bench keeps 200 ns steps and rshunt, which the planted hysteresis fault needs to finish at slow_cold. |
