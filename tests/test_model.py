@@ -251,3 +251,20 @@ def test_stepped_source_takes_its_amplitude_from_actl():
     assert text.count("bsrc open gnd") == 1
     assert "v(actl)" in text
     assert "lm a b {lmatch}" in text
+
+
+def test_stepped_deck_runs_each_power_once_in_order(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = bench.stepped_deck("title", "xdut rf 0 gnds vout vload pg 0 vref ibias allur", (-8, -4, 0),
+                              [("vout", 1.27)], 1.2, 0.6, 4.0, 2.0, 3.0, gate=True)
+    control = deck[deck.index(".control"):]
+    assert control.count("\ntran ") == 1
+    alters = [line for line in control.splitlines() if line.startswith("alter vamp")]
+    assert alters == [f"alter vamp dc = {bench.amplitude(-4):.6g}", f"alter vamp dc = {bench.amplitude(0):.6g}"]
+    assert [control.index(f"level {k}:") for k in range(3)] == sorted(control.index(f"level {k}:") for k in range(3))
+    # the first level starts with tran, every later one resumes after its alter
+    first = control[:control.index("alter vamp")]
+    assert first.index("tran ") < first.index("while busy")
+    assert control.count("\nresume\nlet busy") == 2
+    assert f"vamp actl 0 dc {bench.amplitude(-8):.6g}" in deck
