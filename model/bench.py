@@ -45,6 +45,9 @@ MODEL_CAP_US = 6.0
 
 PRESET_MV = 20.0
 
+# output at which the fitted chain's current at -8 dBm is printed, just under the clamp level
+VCHECK = 1.25
+
 
 class BenchError(Exception):
     pass
@@ -201,18 +204,8 @@ def worst_error(transistors, model):
 
 
 def run(folder, name, deck, osdi=None):
-    folder.mkdir(parents=True, exist_ok=False)
     init = fit.spiceinit() + (f"osdi {osdi}\n" if osdi else "")
-    (folder / ".spiceinit").write_text(init)
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder}, see {name}.log")
-    if re.search(r"^\s*error", log, re.M | re.I) or "failed!" in log:
-        raise BenchError(f"an error or a failed measure in {folder / (name + '.log')}")
-    return log
+    return fit.simulate(folder, name, deck, init)
 
 
 def transistor_presets():
@@ -237,12 +230,17 @@ def main():
         "xdut rf 0 gnds vout vload pg 0 vref ibias allur", POWERS, transistor_presets(),
         FIRST_US, LEVEL_US, FIRST_CAP_US, LEVEL_CAP_US, SETTLED_MV, gate=True)
 
-    try:
-        with ThreadPoolExecutor(max_workers=fit.JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=fit.JOBS) as pool:
+        try:
             reference = pool.submit(run, workdir / "transistors", "transistors", transistors_deck)
             params, points, chain = fit.fit(workdir / "fit", pool)
             card = fit.model_card("allur_fit", params)
-            dut = f"xdut rf 0 gnds vout vload pg 0 vref ibias allur_model\n.subckt allur_model rf gnd gnds vout vload pg range18 vref ibias\nndut rf gnd gnds vout vload pg range18 vref ibias allur_fit\n{card}\n.ends allur_model"
+            dut = "\n".join([
+                "xdut rf 0 gnds vout vload pg 0 vref ibias allur_model",
+                ".subckt allur_model rf gnd gnds vout vload pg range18 vref ibias",
+                "ndut rf gnd gnds vout vload pg range18 vref ibias allur_fit",
+                card,
+                ".ends allur_model"])
             model_deck = stepped_deck(
                 "ALLUR model bench: the model, stepped in power", dut, POWERS, [("vout", VSET)],
                 MODEL_FIRST_US, MODEL_FIRST_US, MODEL_CAP_US, MODEL_CAP_US, MODEL_SETTLED_MV, gate=False)
@@ -257,8 +255,10 @@ def main():
             sens_levels = read_levels(sens.result(), len(sens_powers))
             log = reference.result()
             levels = read_levels(log, len(POWERS))
-    except (FitError, BenchError) as err:
-        sys.exit(f"model: {err}")
+        except (FitError, BenchError) as err:
+            pool.shutdown(wait=False, cancel_futures=True)
+            fit.stop_all()
+            sys.exit(f"model: {err}")
 
     # a preset that did not hold means that the operating point failed
     starts = {name: fit.figure(log, f"start_{name}") for name in ("vout", "n2", "n4", "n6")}
@@ -289,8 +289,10 @@ def main():
     print(f"model_vload_8dbm_v = {model_levels[0][0]:.4f}")
     print(f"model_sens_dbm = {figure:.2f}")
     print(f"model_pin_8dbm_v = {pin_8dbm:.4f}")
-    print(f"voc_8dbm_v = {fit.voc_at(chain, pin_8dbm):.4f}")
-    print(f"rout_8dbm_kohm = {fit.rout_at(chain, pin_8dbm) / 1e3:.3f}")
+    voc, rout = fit.voc_at(chain, pin_8dbm), fit.rout_at(chain, pin_8dbm)
+    print(f"voc_8dbm_v = {voc:.4f}")
+    print(f"rout_8dbm_kohm = {rout / 1e3:.3f}")
+    print(f"irect_8dbm_ua = {1e6 * (voc - VCHECK) / rout:.3f}")
     print(f"clamp12_v = {params['clamp12'] * float(os.environ['SIGNOFF_VREF']):.4f}")
 
 

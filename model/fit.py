@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,7 +38,7 @@ TOP_ABOVE = 0.28
 # settling of the block runs: the output current's first and last 0.1 us of a 0.4 us window
 RECT_FIRST_US = 0.5
 RECT_STEP_US = 0.2
-RECT_CAP_US = 1.5
+RECT_CAP_US = 2.5
 RECT_DRIFT_UA = 0.2
 
 # the pin's admittance is read over this many of the last periods
@@ -348,18 +349,41 @@ rusage time
 
 # runs
 
-def run_deck(folder, name, deck):
+RUNNING = set()
+LOCK = threading.Lock()
+
+
+def simulate(folder, name, deck, init):
+    """Run one deck in its own folder; a failed run or a failed measure is an error."""
     folder.mkdir(parents=True, exist_ok=False)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(init)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    with LOCK:
+        RUNNING.add(process)
+    try:
+        log, _ = process.communicate()
+    finally:
+        with LOCK:
+            RUNNING.discard(process)
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
+    if process.returncode != 0:
         raise FitError(f"ngspice failed in {folder}, see {name}.log")
     if re.search(r"^\s*error", log, re.M | re.I) or "failed!" in log:
         raise FitError(f"an error or a failed measure in {folder / (name + '.log')}")
     return log
+
+
+def stop_all():
+    """End every run still going, so that an error need not wait for the longest run."""
+    with LOCK:
+        for process in RUNNING:
+            process.kill()
+
+
+def run_deck(folder, name, deck):
+    return simulate(folder, name, deck, spiceinit())
 
 
 def figure(log, name):
