@@ -19,13 +19,14 @@ from tools.sens import Point, verdict  # noqa: E402
 POWERS = (-8, -6, -4, -2, 0)
 ILOAD = 10e-6
 
-# Sensitivity of the model: a stepped run down from SENS_TOP in SENS_STEP_DB
+# the model's sensitivity sweep
 SENS_TOP = -4.0
 SENS_BOTTOM = -14.0
 SENS_STEP_DB = 0.25
 
 # Presets: the store just under the 1.275 V clamp level, so that the clamp amplifier holds the
-# shunt gate off at the operating point, and the chain's DC nodes at its quarters.
+# shunt gate off at the operating point, the chain's DC nodes at its quarters, and the bias and
+# top nodes as in the rectifier block runs.
 VSET = 1.27
 
 # Settling, as in the steady bench: a level ends once vload moves less than SETTLED_MV over the
@@ -33,7 +34,6 @@ VSET = 1.27
 # that window. Run lengths are in microseconds of simulated time.
 SETTLED_MV = 3.0
 GATE_MV = 10.0
-DRIFT_MV = 5.0
 FIRST_US = 1.2
 LEVEL_US = 0.6
 STEP_US = 0.2
