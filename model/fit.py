@@ -147,7 +147,8 @@ def chain_law(points):
 def voc_at(chain, amp):
     """Two straight segments through the three points, with a corner rounded over VOC_ROUND."""
     bend = VOC_ROUND * softplus((amp - chain["voc_amp2"]) / VOC_ROUND)
-    return chain["voc1"] + chain["voc_slope1"] * (amp - chain["voc_amp1"]) + (chain["voc_slope2"] - chain["voc_slope1"]) * bend
+    lower = chain["voc1"] + chain["voc_slope1"] * (amp - chain["voc_amp1"])
+    return lower + (chain["voc_slope2"] - chain["voc_slope1"]) * bend
 
 
 def rout_at(chain, amp):
