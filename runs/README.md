@@ -14,3 +14,5 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `surge/tt/`, `surge/slow_cold/` | `signoff sim signoff/allur.toml surge --corner tt` (and `slow_cold`) `-j 2` at commit 4f4ee03 | the 8 surge cases at each corner. Every 1 us ramp case meets the device rows; the 10 ns edge cases miss them (listed in `signoff/pending`). The peak of vout comes within 0.4 us of the end of the edge in every case. |
 | `drop/` | `signoff sim signoff/allur.toml drop --corner tt,slow_cold,fast_hot -j 2` at commit 4f4ee03 | the drop from +10 to -8 dBm in both ranges: vout's lowest point 1.037 V (slow_cold, 1.2 V range); in the 1.8 V range vout is still 20 to 130 mV above its level and moving before the step at tt and slow_cold (vout_pre_drift_mv). |
 | `pgstep/step50n/`, `pgstep/step200n/`, `pgstep/step200n_rshunt/` | `signoff sim signoff/allur.toml pg --corner tt -j 2` at commit db32d47, with the pg bench's largest step at 50 ns and at 200 ns, and at 200 ns with `rshunt=1e11` (commit 5a5da7d) | the 2 corner runs and 160 mismatch runs at tt. With 200 ns steps the rising thresholds agree exactly with 50 ns steps and the hysteresis within 1.4 mV, and ngspice's analysis time summed over the runs fell from 900 s to 273 s. With rshunt as well, 15 of the 160 mismatch figures move by one 5 mV step, and every worst figure and every corner figure stays the same. The bench keeps 200 ns steps and rshunt, which the planted hysteresis fault needs to finish at slow_cold. |
+| `model/` | `signoff sim signoff/allur.toml model --corner tt` at commit 2788396 | the model bench at tt: the fitted model against the whole circuit on transistors at -8 to 0 dBm and 10 uA, err_mv 6.83 mV, and the fitted chain's 17.3 uA into 1.25 V at -8 dBm (`doc/model.md`, Results at tt) |
+| `model-fault/` | the same command at commit 2788396 with `tests/faults/rect_gate.patch` applied and `make layout` | the planted rectifier fault: the fitted chain delivers 4.85 uA into 1.25 V at -8 dBm, so rect_current_8dbm fails, and the faulted transistors do not settle at -6 dBm within the level's 2 us cap (model_settled, 7.35 mV); the model follows them within 7 mV at every power |
