@@ -104,6 +104,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 | `benches/` | ngspice testbenches, and the bench-side source, L-match and loads in `rf_source.sp` |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `tools/` | input impedance, sensitivity, device voltages, start-up plot and CPU time, with tests in `tests/` |
+| `model/` | the Verilog-A model `allur.va`, its fit from block runs (`fit.py`) and the model bench (`bench.py`); equations and parameters in `doc/model.md` |
 | `layout/` | `rect.py`, which draws allur_rect with klayout.db and the kit's PCells, and `png.py` for its picture (`make layout`, `make layout-png`) |
 | `runs/` | recorded runs outside CI, each with the command that made it (`runs/README.md`) |
 | `doc/` | architecture, design review, design failures and plots |
