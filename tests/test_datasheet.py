@@ -1,0 +1,327 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tools import datasheet
+from tools.datasheet import (Point, SheetError, Value, crossing, fill, mc_thresholds, parse_where,
+                             pg_corner_table, read_pending, read_table, read_values, rows_table,
+                             sweep_points)
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def copy_ci(tmp_path):
+    folder = tmp_path / "ci"
+    shutil.copytree(CASES / "ci", folder)
+    return folder
+
+
+def table(folder=CASES / "ci"):
+    return rows_table(folder, CASES / "config.toml", CASES, read_pending(CASES / "pending"))
+
+
+def table_rows(text):
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in text.splitlines()[2:]]
+    return {cells[0]: cells for cells in rows}
+
+
+# where fields
+
+def test_where_with_conditions():
+    assert parse_where("tt iload=1e-05 pin_dbm=-8") == ("tt", (("iload", 1e-5), ("pin_dbm", -8.0)), None)
+
+
+def test_where_with_sample():
+    assert parse_where("tt temp=-40 sample 29") == ("tt", (("temp", -40.0),), 29)
+
+
+def test_where_corner_alone():
+    assert parse_where("slow_cold") == ("slow_cold", (), None)
+
+
+@pytest.mark.parametrize("text", ["", "pin_dbm=-8", "tt pin_dbm", "tt pin_dbm=low",
+                                  "tt sample", "tt sample x", "tt pin_dbm=1 pin_dbm=2"])
+def test_where_garbled(text):
+    with pytest.raises(SheetError):
+        parse_where(text)
+
+
+# values.csv
+
+def test_values_read():
+    values = read_values(CASES / "ci/values.csv")
+    assert values[0] == Value("out_8dbm", "tt", (("iload", 1e-5), ("pin_dbm", -8.0)), None, 1.266807, "V")
+    assert values[-1].row == "sensitivity" and values[-1].value == -10.0
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "first line"),
+    ("row,where,value,unit\nout_8dbm,tt,1.0,V\n", "first line"),
+    ("row,where,value,unit,netlist\n", "no values"),
+    ("row,where,value,unit,netlist\nout_8dbm,tt,1.0,V\n", "fields"),
+    ("row,where,value,unit,netlist\nout_8dbm,tt,high,V,schematic\n", "not a number"),
+    ("row,where,value,unit,netlist\nout_8dbm,tt,nan,V,schematic\n", "value is nan"),
+    ("row,where,value,unit,netlist\nout_8dbm,tt pin_dbm,1.0,V,schematic\n", "cannot read"),
+])
+def test_values_garbled(tmp_path, text, reason):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(SheetError, match=reason):
+        read_values(path)
+
+
+def test_values_missing(tmp_path):
+    with pytest.raises(SheetError, match="No such file"):
+        read_values(tmp_path / "values.csv")
+
+
+def test_values_binary(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_bytes(b"\xff\xfe\x00\x01")
+    with pytest.raises(SheetError):
+        read_values(path)
+
+
+# table.md
+
+def test_table_row_with_bars():
+    rows = read_table(CASES / "ci/table.md")
+    assert rows[1].about == "Largest |VGS| or |VGD| of a thin-oxide device"
+    assert (rows[1].limit, rows[1].worst, rows[1].where) == ("at most 1.65", "2.735",
+                                                             "slow_cold from_dbm=-99 range18=0 tedge=1e-08")
+    assert rows[-1].worst == "" and rows[-1].status == "not measured"
+
+
+def test_table_garbled(tmp_path):
+    path = tmp_path / "table.md"
+    text = (CASES / "ci/table.md").read_text().splitlines()
+    path.write_text("\n".join(text[:3] + ["| Output | at least 1 | 1.1 |"] + text[3:]) + "\n")
+    with pytest.raises(SheetError, match="line 4"):
+        read_table(path)
+
+
+def test_table_not_a_table(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("# results\n\nnothing here\n")
+    with pytest.raises(SheetError, match="not a sign-off table"):
+        read_table(path)
+
+
+# rows table
+
+def test_rows_table_sources_and_status():
+    rows = table_rows(table())
+    assert rows["out_8dbm"] == ["out_8dbm", "at least 1 V", "1.1183 V", "slow_cold iload=1e-05 pin_dbm=-8",
+                                "extracted rectifier", "met"]
+    assert rows["pg_rise"][4] == "schematic"
+    assert rows["sensitivity"][4:] == ["extracted rectifier", "missed (stretch)"]
+    assert rows["surge_thin_vgs"][5] == "pending"
+    assert rows["model_agree"][2] == "not measured" and rows["model_agree"][5] == "pending"
+    assert rows["pg_rise_mc"][3] == "tt temp=-40 sample 2"
+
+
+def test_rows_table_worst_must_be_in_values(tmp_path):
+    folder = copy_ci(tmp_path)
+    values = (folder / "values.csv").read_text().replace("1.118251", "1.2", 1)
+    (folder / "values.csv").write_text(values)
+    with pytest.raises(SheetError, match="out_8dbm at slow_cold"):
+        table(folder)
+
+
+def test_rows_table_where_must_be_in_values(tmp_path):
+    folder = copy_ci(tmp_path)
+    text = (folder / "table.md").read_text().replace("tt temp=-40 sample 2 |", "tt temp=-40 sample 3 |")
+    (folder / "table.md").write_text(text)
+    with pytest.raises(SheetError, match="no value of pg_rise_mc"):
+        table(folder)
+
+
+def test_rows_table_unknown_row(tmp_path):
+    folder = copy_ci(tmp_path)
+    text = (folder / "table.md").read_text().replace("Sensitivity (stretch)", "Sensitivity at 2.45 GHz")
+    (folder / "table.md").write_text(text)
+    with pytest.raises(SheetError, match="in no spec"):
+        table(folder)
+
+
+def test_rows_table_missing_file(tmp_path):
+    folder = copy_ci(tmp_path)
+    (folder / "table.md").unlink()
+    with pytest.raises(SheetError, match="No such file"):
+        table(folder)
+
+
+def test_deck_cells_top_level_only():
+    text = (CASES / "benches/steady.sp").read_text()
+    assert datasheet.deck_cells(text) == {"allur", "cap_cmim"}
+
+
+def test_project_rows_table():
+    """The committed CI record reads, and names the extracted benches as the README does."""
+    text = rows_table(ROOT / "runs/ci-0db38b2", ROOT / "signoff/allur.toml", ROOT,
+                      read_pending(ROOT / "signoff/pending"))
+    rows = table_rows(text)
+    assert rows["out_8dbm"][4] == "extracted rectifier"
+    assert rows["sensitivity"][4] == "extracted rectifier"
+    assert rows["iq"][4] == "schematic"
+    assert rows["pg_rise"][4] == "schematic"
+    assert rows["surge_thick"][5] == "pending"
+
+
+# sweeps
+
+def sheet_values(drifts=None):
+    drifts = drifts or {}
+    values = []
+    for power, vload in ((-12, 0.9), (-10, 1.0), (-8, 1.2)):
+        figures = {"vload": vload, "vout": vload + 0.01, "eff": 5.0, "drift": drifts.get(power, 1.0),
+                   "settle": 4.0, "preset": 1.0, "rp": 2000.0, "cp": 0.37}
+        for name, value in figures.items():
+            values.append(Value(f"sheet_{name}_10ua", "tt", (("iload", 1e-5), ("pin_dbm", float(power))),
+                                None, value, ""))
+    return values
+
+
+def test_sweep_points():
+    points = sweep_points(sheet_values(), "sheet", datasheet.SHEET_FIGURES, ("10ua", "20ua"))
+    assert [p.power for p in points] == [-12, -10, -8]
+    assert points[2].figures["vload"] == 1.2 and points[2].group == "10ua"
+
+
+def test_sweep_points_missing_figure():
+    values = [v for v in sheet_values() if not (v.row == "sheet_rp_10ua" and v.at("pin_dbm") == -10)]
+    with pytest.raises(SheetError, match="no rp"):
+        sweep_points(values, "sheet", datasheet.SHEET_FIGURES, ("10ua",))
+
+
+def test_sweep_points_group_from_conditions():
+    # under --at the 20 uA rows carry the same 10 uA runs, and agree
+    values = sheet_values()
+    copies = [Value(v.row.replace("10ua", "20ua"), v.corner, v.conditions, None, v.value, v.unit) for v in values]
+    points = sweep_points(values + copies, "sheet", datasheet.SHEET_FIGURES, ("10ua", "20ua"))
+    assert [p.group for p in points] == ["10ua"] * 3
+
+
+def test_sweep_points_disagree():
+    values = sheet_values()
+    other = Value("sheet_vload_20ua", values[0].corner, values[0].conditions, None, 0.5, "V")
+    with pytest.raises(SheetError, match="vload twice"):
+        sweep_points(values + [other], "sheet", datasheet.SHEET_FIGURES, ("10ua", "20ua"))
+
+
+def test_sweep_points_comparison_groups():
+    values = [Value(f"compare_{name}_comp", "tt", (("iload", 1e-5), ("pin_dbm", -8.0), ("plain", plain)),
+                    None, 1.0, "") for name in datasheet.COMPARE_FIGURES for plain in (0.0, 1.0)]
+    assert [p.group for p in datasheet.compare_points(values)] == ["comp", "plain"]
+
+
+def test_sweep_table_marks_unsettled():
+    points = sweep_points(sheet_values({-12: 7.5}), "sheet", datasheet.SHEET_FIGURES, ("10ua",))
+    lines = datasheet.sweep_table(points, "tt", "10ua").splitlines()
+    assert lines[2].startswith("| -12 |") and lines[2].endswith("| no |")
+    assert lines[3].endswith("| yes |")
+
+
+def points(pairs, unsettled=()):
+    return [Point("tt", "comp", power, {"vout": vout, "drift": 9.0 if power in unsettled else 1.0,
+                                        "preset": 1.0})
+            for power, vout in pairs]
+
+
+def test_crossing_interpolates():
+    power, state = crossing(points([(-12, 0.8), (-10, 1.2), (-8, 1.4)]))
+    assert state == "inside"
+    assert power == pytest.approx(-11.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_either_order(order):
+    pairs = [(-12, 0.8), (-11, 0.9), (-10, 1.05), (-8, 1.4)][::order]
+    power, _ = crossing(points(pairs))
+    assert power == pytest.approx(-11 + 0.1 / 0.15)
+
+
+def test_crossing_takes_the_last_failure():
+    # a dip above a first crossing moves the figure up
+    power, _ = crossing(points([(-12, 1.1), (-10, 0.9), (-8, 1.3)]))
+    assert power == pytest.approx(-9.5)
+
+
+def test_crossing_skips_unsettled():
+    power, _ = crossing(points([(-12, 0.8), (-11, 1.5), (-10, 1.2)], unsettled=(-11,)))
+    assert power == pytest.approx(-12 + 0.2 / 0.4 * 2)
+
+
+def test_crossing_outside():
+    assert crossing(points([(-12, 1.1), (-10, 1.2)])) == (None, "below")
+    assert crossing(points([(-12, 0.5), (-10, 0.9)])) == (None, "above")
+
+
+def test_crossing_no_settled_point():
+    with pytest.raises(SheetError):
+        crossing(points([(-12, 1.1)], unsettled=(-12,)))
+
+
+# power-good
+
+def pg_values():
+    values = []
+    for sample, rise, hyst in ((1, 0.94, 0.08), (2, 0.95, 0.07)):
+        for temp in (-40.0, 85.0):
+            values.append(Value("pg_rise_mc", "tt", (("temp", temp),), sample, rise, "V"))
+            values.append(Value("pg_hyst_mc", "tt", (("temp", temp),), sample, hyst, "V"))
+    return values
+
+
+def test_mc_falling_is_rise_less_hysteresis():
+    samples = mc_thresholds(pg_values())
+    assert samples[(-40.0, 1)] == pytest.approx((0.94, 0.86))
+    assert samples[(85.0, 2)] == pytest.approx((0.95, 0.88))
+
+
+def test_mc_samples_must_pair():
+    with pytest.raises(SheetError, match="same samples"):
+        mc_thresholds(pg_values()[:-1])
+
+
+def test_mc_table_in_either_order():
+    values = pg_values()
+    for order in (values, values[::-1]):
+        lines = datasheet.mc_table(mc_thresholds(order)).splitlines()
+        assert lines[2] == "| rising | 4 | 0.945 | 5.8 | 0.940 | 0.950 |"
+        assert lines[3] == "| falling | 4 | 0.870 | 11.5 | 0.860 | 0.880 |"
+
+
+def test_pg_corner_table():
+    values = [Value("pg_rise", "tt", (("range18", r),), None, 0.935 + r / 100, "V") for r in (0.0, 1.0)]
+    values += [Value("pg_hyst", "tt", (("range18", r),), None, 0.08, "V") for r in (0.0, 1.0)]
+    lines = pg_corner_table(values, ["tt"]).splitlines()
+    assert lines[2] == "| tt | 1.2 V | 0.935 | 0.855 | 80 |"
+    assert lines[3] == "| tt | 1.8 V | 0.945 | 0.865 | 80 |"
+    with pytest.raises(SheetError, match="slow_cold"):
+        pg_corner_table(values, ["tt", "slow_cold"])
+
+
+# the document
+
+def test_fill_replaces_blocks():
+    doc = "# Sheet\n<!-- begin rows -->\nold\nold\n<!-- end -->\ntext\n"
+    assert fill(doc, {"rows": "| a |\n"}) == "# Sheet\n<!-- begin rows -->\n| a |\n<!-- end -->\ntext\n"
+
+
+def test_fill_unclosed_block():
+    with pytest.raises(SheetError, match="no end"):
+        fill("<!-- begin rows -->\nold\n", {"rows": "x"})
+
+
+def test_fill_unknown_and_unplaced_blocks():
+    with pytest.raises(SheetError, match="no table"):
+        fill("<!-- begin other -->\n<!-- end -->\n", {})
+    with pytest.raises(SheetError, match="no place"):
+        fill("text\n", {"rows": "x"})
+
+
+def test_pending_rows():
+    assert read_pending(CASES / "pending") == {"model_agree", "surge_thin_vgs"}

@@ -1,0 +1,558 @@
+#!/usr/bin/env python3
+"""Tables of doc/datasheet.md, from sign-off records (values.csv and table.md)."""
+import argparse
+import csv
+import math
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from tools.lmatch import MatchError, lmatch, pin_share
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+FREQ = 900e6
+
+# the product's match, from benches/rf_source.sp
+LMATCH = 51.2e-9
+CMATCH = 0.233e-12
+
+DRIFT_MV = 5.0
+PRESET_MV = 20.0
+TARGET_V = 1.0
+
+EXTRACTED = "extracted rectifier"
+SCHEMATIC = "schematic"
+MODEL = "model"
+MODEL_BENCHES = {"model"}
+
+BEGIN = re.compile(r"^<!-- begin (\S+) -->$")
+END = "<!-- end -->"
+
+
+class SheetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    corner: str
+    conditions: tuple
+    sample: int | None
+    value: float
+    unit: str
+
+    def at(self, name):
+        return dict(self.conditions).get(name)
+
+
+def parse_where(text):
+    """(corner, conditions, sample) of a where field: 'tt iload=1e-05 pin_dbm=-8', 'tt temp=-40 sample 7'."""
+    words = text.split()
+    if not words or "=" in words[0]:
+        raise SheetError(f"where '{text}' names no corner")
+    corner, rest = words[0], words[1:]
+    conditions = {}
+    sample = None
+    while rest:
+        word = rest.pop(0)
+        if word == "sample":
+            if not rest or not rest[0].isdigit() or sample is not None:
+                raise SheetError(f"where '{text}': bad sample number")
+            sample = int(rest.pop(0))
+            continue
+        name, equals, number = word.partition("=")
+        if not equals or not name or name in conditions:
+            raise SheetError(f"where '{text}': cannot read '{word}'")
+        try:
+            conditions[name] = float(number)
+        except ValueError:
+            raise SheetError(f"where '{text}': '{number}' is not a number")
+    return corner, tuple(sorted(conditions.items())), sample
+
+
+def read_values(path):
+    path = Path(path)
+    try:
+        with open(path, newline="", encoding="utf-8") as f:
+            lines = list(csv.reader(f))
+    except (OSError, UnicodeDecodeError) as err:
+        raise SheetError(f"{path}: {getattr(err, 'strerror', None) or err}")
+    if not lines or lines[0] != HEADER:
+        raise SheetError(f"{path}: first line is not {','.join(HEADER)}")
+    values = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(HEADER):
+            raise SheetError(f"{path} line {number}: {len(fields)} fields, expected {len(HEADER)}")
+        row, where, text, unit, _ = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise SheetError(f"{path} line {number}: value '{text}' is not a number")
+        if not math.isfinite(value):
+            raise SheetError(f"{path} line {number}: value is {text}")
+        try:
+            corner, conditions, sample = parse_where(where)
+        except SheetError as err:
+            raise SheetError(f"{path} line {number}: {err}")
+        values.append(Value(row, corner, conditions, sample, value, unit))
+    if not values:
+        raise SheetError(f"{path}: no values")
+    return values
+
+
+@dataclass(frozen=True)
+class TableRow:
+    about: str
+    limit: str
+    worst: str
+    unit: str
+    where: str
+    status: str
+
+
+def read_table(path):
+    """Rows of a sign-off table.md. Row texts may hold an escaped bar (\\|VGS\\|), so fields are
+    taken from the right."""
+    path = Path(path)
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise SheetError(f"{path}: {getattr(err, 'strerror', None) or err}")
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 3 or _cells(lines[0]) != TABLE_HEADER:
+        raise SheetError(f"{path}: not a sign-off table")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        if not (line.startswith("| ") and line.endswith(" |")):
+            raise SheetError(f"{path} line {number}: not a table line")
+        cells = line[2:-2].split(" | ")
+        if len(cells) < len(TABLE_HEADER):
+            raise SheetError(f"{path} line {number}: {len(cells)} cells, expected {len(TABLE_HEADER)}")
+        about = " | ".join(cells[:len(cells) - 7]).replace("\\|", "|")
+        limit, worst, unit, where, _, _, status = (cell.strip() for cell in cells[-7:])
+        rows.append(TableRow(about.strip(), limit, worst, unit, where, status))
+    return rows
+
+
+def _cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+# configuration
+
+def load_config(path, seen=None):
+    """Specs and benches of a sign-off configuration with its includes, in file order."""
+    path = Path(path)
+    seen = seen or set()
+    if path.resolve() in seen:
+        raise SheetError(f"{path} includes itself")
+    seen.add(path.resolve())
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise SheetError(f"{path}: {getattr(err, 'strerror', None) or err}")
+    specs, benches, cells = [], {}, {}
+    if "include" in data:
+        specs, benches, cells = load_config(Path(data["include"]), seen)
+    specs += data.get("spec", [])
+    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+    cells.update({cell["name"]: cell for cell in data.get("cell", [])})
+    return specs, benches, cells
+
+
+def deck_cells(text):
+    """Subcircuits that a deck instantiates at its top level."""
+    cells = set()
+    depth = 0
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0 and word.startswith("x"):
+            words = [w for w in line.split() if "=" not in w]
+            if len(words) > 1:
+                cells.add(words[-1].lower())
+    return cells
+
+
+def bench_source(bench, cells, root):
+    """Where a bench's figures come from: the extracted rectifier when the bench holds allur_rect
+    (directly or through the top cell allur) and allur_rect has a layout, else the schematic."""
+    if bench["name"] in MODEL_BENCHES:
+        return MODEL
+    drawn = {name for name, cell in cells.items() if cell.get("layout")}
+    if "deck" in bench:
+        try:
+            text = (root / bench["deck"]).read_text()
+        except OSError as err:
+            raise SheetError(f"bench {bench['name']}: {err.strerror}")
+        held = deck_cells(text)
+        if "allur" in held:
+            held.add("allur_rect")
+    else:
+        held = set(bench.get("cell", []))
+    return EXTRACTED if held & drawn else SCHEMATIC
+
+
+# rows table
+
+def status_word(status):
+    """signoff's status with its netlist words dropped: 'met on the schematic (stretch)' is 'met (stretch)'."""
+    words = status.replace(" on the schematic", "").replace(" on the layout", "")
+    return words.strip() or "not measured"
+
+
+def rows_table(folder, config, root, pending=()):
+    folder = Path(folder)
+    values = read_values(folder / "values.csv")
+    table = read_table(folder / "table.md")
+    specs, benches, cells = load_config(config)
+
+    by_about = {}
+    for spec in specs:
+        by_about.setdefault(spec.get("about", spec["name"]), spec)
+    lines = ["| Row | Limit | Value | Corner and condition | From | Status |",
+             "|---|---|---|---|---|---|"]
+    for row in table:
+        spec = by_about.get(row.about)
+        if spec is None:
+            raise SheetError(f"{folder}: table row '{row.about[:60]}' is in no spec of {config}")
+        name = spec["name"]
+        unit = f" {row.unit}" if row.unit else ""
+        if not row.worst:
+            lines.append(f"| {name} | {row.limit}{unit} | not measured | | | "
+                         f"{'pending' if name in pending else 'not measured'} |")
+            continue
+        _check_worst(values, name, row, folder)
+        bench = spec["figure"].split(".")[0]
+        if bench not in benches:
+            raise SheetError(f"row {name}: bench {bench} is not in {config}")
+        source = bench_source(benches[bench], cells, root)
+        status = status_word(row.status)
+        if name in pending and not status.startswith("met"):
+            status = "pending"
+        lines.append(f"| {name} | {row.limit}{unit} | {row.worst}{unit} | {row.where} | {source} | {status} |")
+    return "\n".join(lines) + "\n"
+
+
+def _check_worst(values, name, row, folder):
+    """The table's worst value must be one of the row's values, at the place it names."""
+    corner, conditions, sample = parse_where(row.where)
+    found = [v for v in values if v.row == name and v.corner == corner
+             and v.conditions == conditions and v.sample == sample]
+    if not found:
+        raise SheetError(f"{folder}: no value of {name} at {row.where}")
+    worst = float(row.worst)
+    if not any(math.isclose(v.value, worst, rel_tol=1e-3, abs_tol=1e-9) for v in found):
+        raise SheetError(f"{folder}: {name} at {row.where} is {found[0].value:g} in values.csv "
+                         f"and {row.worst} in table.md")
+
+
+def read_pending(path):
+    """Row names that signoff/pending lists as allur:spec:ROW."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SheetError(f"{path}: {err.strerror}")
+    names = set()
+    for line in text.splitlines():
+        key = line.split()[0] if line.split() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.add(parts[2])
+    return names
+
+
+# sweep of the steady bench
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    group: str
+    power: float
+    figures: dict
+
+    @property
+    def settled(self):
+        return (self.figures["drift"] <= DRIFT_MV and self.figures["preset"] <= PRESET_MV)
+
+
+SHEET_FIGURES = ("vload", "vout", "eff", "drift", "settle", "preset", "rp", "cp")
+COMPARE_FIGURES = ("vout", "eff", "drift", "settle", "preset", "rp", "cp")
+
+
+def sweep_points(values, prefix, figures, groups):
+    """Points of a sweep whose rows are PREFIX_FIGURE_GROUP, each with every figure once.
+
+    A point's group comes from its own conditions (iload, or plain for the comparison), not
+    from the row's name, because --at puts every row of the bench on the same runs. Rows that
+    then share a run must agree."""
+    grouped = {}
+    for value in values:
+        match = re.fullmatch(rf"{prefix}_([a-z]+)_([a-z0-9]+)", value.row)
+        if not match or match.group(1) not in figures:
+            continue
+        power = value.at("pin_dbm")
+        if power is None:
+            raise SheetError(f"{value.row} at {value.corner} has no pin_dbm")
+        group = point_group(value)
+        if group not in groups:
+            continue
+        slot = grouped.setdefault((value.corner, group, power), {})
+        figure = match.group(1)
+        if figure in slot and not math.isclose(slot[figure], value.value, rel_tol=1e-9):
+            raise SheetError(f"{figure} twice at {value.corner}, {group}, {power:g} dBm")
+        slot[figure] = value.value
+    points = []
+    for (corner, group, power), found in sorted(grouped.items()):
+        missing = [name for name in figures if name not in found]
+        if missing:
+            raise SheetError(f"{prefix} {group} at {corner}, {power:g} dBm: no {', '.join(missing)}")
+        points.append(Point(corner, group, power, found))
+    if not points:
+        raise SheetError(f"no {prefix} rows")
+    return points
+
+
+def point_group(value):
+    plain = value.at("plain")
+    if plain is not None:
+        return "plain" if plain > 0.5 else "comp"
+    iload = value.at("iload")
+    if iload is None:
+        raise SheetError(f"{value.row} at {value.corner} has no iload")
+    return f"{round(iload * 1e6):d}ua"
+
+
+def _load_label(load):
+    return f"{load[:-2]} uA" if load.endswith("ua") else load
+
+
+def sweep_table(points, corner, load):
+    chosen = [p for p in points if p.corner == corner and p.group == load]
+    if not chosen:
+        raise SheetError(f"no points at {corner}, {load}")
+    lines = ["| Available power (dBm) | vload (V) | Efficiency (%) | Drift (mV) | Run (us) | Settled |",
+             "|---|---|---|---|---|---|"]
+    for p in chosen:
+        f = p.figures
+        lines.append(f"| {p.power:g} | {f['vload']:.3f} | {f['eff']:.2f} | {f['drift']:.2f} | "
+                     f"{f['settle']:.1f} | {'yes' if p.settled else 'no'} |")
+    return "\n".join(lines) + "\n"
+
+
+def impedance_table(points, corner, load):
+    """The pin's parallel R and C at each power, the L-match that would fit it, and the share of
+    the available power that reaches the pin through the product's fixed match."""
+    chosen = [p for p in points if p.corner == corner and p.group == load]
+    if not chosen:
+        raise SheetError(f"no points at {corner}, {load}")
+    lines = ["| Available power (dBm) | Rp (ohm) | Cp (pF) | L for this power (nH) | C for this power (pF) | "
+             "Into the pin through the product's match (%) |",
+             "|---|---|---|---|---|---|"]
+    for p in chosen:
+        rp, cp = p.figures["rp"], p.figures["cp"] * 1e-12
+        try:
+            inductance, capacitance = lmatch(rp, cp, FREQ)
+            match = f"{inductance * 1e9:.1f} | {capacitance * 1e12:.3f}"
+        except MatchError:
+            match = "none | none"
+        share = pin_share(rp, cp, LMATCH, CMATCH, FREQ)
+        mark = "" if p.settled else " (not settled)"
+        lines.append(f"| {p.power:g}{mark} | {rp:.0f} | {cp * 1e12:.3f} | {match} | {100 * share:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def crossing(points, target=TARGET_V, figure="vout"):
+    """(power, state) where the output first reaches target and holds at every power above.
+
+    state is "inside" with the power interpolated in dB from the point below, "below" when the
+    lowest point already holds, or "above" when the highest does not (power is then None).
+    Points that did not settle are left out."""
+    held = sorted((p for p in points if p.settled), key=lambda p: p.power)
+    if not held:
+        raise SheetError("no settled point")
+    if len({p.power for p in held}) != len(held):
+        raise SheetError("a power appears twice")
+    failing = [n for n, p in enumerate(held) if p.figures[figure] < target]
+    if not failing:
+        return None, "below"
+    last = failing[-1]
+    if last == len(held) - 1:
+        return None, "above"
+    low, high = held[last], held[last + 1]
+    a, b = low.figures[figure], high.figures[figure]
+    return low.power + (target - a) / (b - a) * (high.power - low.power), "inside"
+
+
+def compare_table(points):
+    chains = {"comp": "threshold-compensated (allur_rect and allur_aux)",
+              "plain": "plain diode-connected transistors"}
+    lines = ["| Chain | Sensitivity (dBm) | Output at -8 dBm (V) | Efficiency at -8 dBm (%) | "
+             "Pin at -8 dBm | L-match |",
+             "|---|---|---|---|---|---|"]
+    for key, label in chains.items():
+        mine = [p for p in points if p.group == key]
+        if not mine:
+            raise SheetError(f"no {key} points")
+        at8 = [p for p in mine if p.power == -8]
+        if len(at8) != 1:
+            raise SheetError(f"{key}: {len(at8)} points at -8 dBm, expected one")
+        p = at8[0]
+        if not p.settled:
+            raise SheetError(f"{key} at -8 dBm did not settle")
+        power, state = crossing(mine)
+        sens = f"{power:.1f}" if state == "inside" else f"{state} the sweep"
+        f = p.figures
+        inductance, capacitance = lmatch(f["rp"], f["cp"] * 1e-12, FREQ)
+        lines.append(f"| {label} | {sens} | {f['vout']:.3f} | {f['eff']:.2f} | "
+                     f"{f['rp']:.0f} ohm, {f['cp']:.3f} pF | {inductance * 1e9:.1f} nH, "
+                     f"{capacitance * 1e12:.3f} pF |")
+    return "\n".join(lines) + "\n"
+
+
+def compare_points(values):
+    """Comparison points, with the chain (comp or plain) in place of the load."""
+    return sweep_points(values, "compare", COMPARE_FIGURES, ("comp", "plain"))
+
+
+# power-good
+
+def pg_corner_table(values, corners):
+    rise = {(v.corner, v.at("range18")): v.value for v in values if v.row == "pg_rise" and v.sample is None}
+    hyst = {(v.corner, v.at("range18")): v.value for v in values if v.row == "pg_hyst" and v.sample is None}
+    lines = ["| Corner | Range | Rising (V) | Falling (V) | Hysteresis (mV) |", "|---|---|---|---|---|"]
+    for corner in corners:
+        for range18, label in ((0.0, "1.2 V"), (1.0, "1.8 V")):
+            key = (corner, range18)
+            if key not in rise or key not in hyst:
+                raise SheetError(f"no pg thresholds at {corner}, range18={range18:g}")
+            lines.append(f"| {corner} | {label} | {rise[key]:.3f} | {rise[key] - hyst[key]:.3f} | "
+                         f"{1000 * hyst[key]:.0f} |")
+    return "\n".join(lines) + "\n"
+
+
+def mc_thresholds(values):
+    """Rising and falling thresholds of each mismatch sample, keyed by (temp, sample)."""
+    rise = {(v.at("temp"), v.sample): v.value for v in values if v.row == "pg_rise_mc"}
+    hyst = {(v.at("temp"), v.sample): v.value for v in values if v.row == "pg_hyst_mc"}
+    if not rise:
+        raise SheetError("no pg_rise_mc values")
+    if set(rise) != set(hyst):
+        raise SheetError("pg_rise_mc and pg_hyst_mc are not on the same samples")
+    return {key: (rise[key], rise[key] - hyst[key]) for key in sorted(rise)}
+
+
+def mc_table(samples):
+    lines = ["| Threshold | Samples | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |",
+             "|---|---|---|---|---|---|"]
+    for index, name in ((0, "rising"), (1, "falling")):
+        data = [pair[index] for pair in samples.values()]
+        sigma = statistics.stdev(data) if len(data) > 1 else 0.0
+        lines.append(f"| {name} | {len(data)} | {statistics.mean(data):.3f} | {1000 * sigma:.1f} | "
+                     f"{min(data):.3f} | {max(data):.3f} |")
+    hyst = [r - f for r, f in samples.values()]
+    lines.append(f"| hysteresis | {len(hyst)} | {statistics.mean(hyst):.3f} | "
+                 f"{1000 * statistics.stdev(hyst) if len(hyst) > 1 else 0:.1f} | "
+                 f"{min(hyst):.3f} | {max(hyst):.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+# clamp level
+
+def clamp_table(values):
+    rows = {"clamp12": "1.2 V", "clamp18": "1.8 V"}
+    found = {}
+    for v in values:
+        if v.row in rows and v.sample is None:
+            found.setdefault(v.corner, {}).setdefault(v.at("pin_dbm"), {})[v.row] = v.value
+    if not found:
+        raise SheetError("no clamp12 or clamp18 values")
+    lines = ["| Corner | Available power (dBm) | 1.2 V range (V) | 1.8 V range (V) |", "|---|---|---|---|"]
+    for corner, powers in found.items():
+        for power in sorted(powers):
+            cells = [f"{powers[power][row]:.3f}" if row in powers[power] else "not run" for row in rows]
+            lines.append(f"| {corner} | {power:g} | {' | '.join(cells)} |")
+    return "\n".join(lines) + "\n"
+
+
+# the document
+
+def fill(document, blocks):
+    """Replace the text between each '<!-- begin NAME -->' and the next '<!-- end -->'."""
+    out, name = [], None
+    used = set()
+    for line in document.splitlines():
+        if name is None:
+            out.append(line)
+            match = BEGIN.match(line.strip())
+            if match:
+                name = match.group(1)
+                if name not in blocks:
+                    raise SheetError(f"no table for block '{name}'")
+                out.extend(blocks[name].rstrip("\n").splitlines())
+                used.add(name)
+        elif line.strip() == END:
+            out.append(line)
+            name = None
+    if name is not None:
+        raise SheetError(f"block '{name}' has no end")
+    unused = set(blocks) - used
+    if unused:
+        raise SheetError(f"no place for {', '.join(sorted(unused))}")
+    return "\n".join(out) + "\n"
+
+
+def build_blocks(ci, runs, root):
+    blocks = {}
+    pending = read_pending(root / "signoff/pending")
+    blocks["rows"] = rows_table(ci, root / "signoff/allur.toml", root, pending)
+
+    sheet = sweep_points(read_values(runs / "sheet/values.csv"), "sheet", SHEET_FIGURES, ("10ua", "20ua"))
+    for corner in sorted({p.corner for p in sheet}):
+        for load in ("10ua", "20ua"):
+            if any(p.corner == corner and p.group == load for p in sheet):
+                blocks[f"sweep-{corner}-{load}"] = sweep_table(sheet, corner, load)
+        blocks[f"impedance-{corner}"] = impedance_table(sheet, corner, "10ua")
+
+    ci_values = read_values(ci / "values.csv")
+    blocks["pg-mc"] = mc_table(mc_thresholds(ci_values))
+    pg = read_values(runs / "pg/values.csv")
+    corners = list(dict.fromkeys(v.corner for v in pg if v.row == "pg_rise"))
+    blocks["pg-corners"] = pg_corner_table(pg, corners)
+
+    compare = runs / "compare/values.csv"
+    if compare.exists():
+        blocks["compare"] = compare_table(compare_points(read_values(compare)))
+    clamp = runs / "clamp/values.csv"
+    if clamp.exists():
+        blocks["clamp"] = clamp_table(read_values(clamp))
+    return blocks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("ci", type=Path, help="folder of a CI run's values.csv and table.md")
+    parser.add_argument("--runs", type=Path, default=Path("runs/datasheet"))
+    parser.add_argument("--doc", type=Path, default=Path("doc/datasheet.md"))
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        blocks = build_blocks(args.ci, args.runs, root)
+        text = fill(args.doc.read_text(), blocks)
+    except (SheetError, MatchError, OSError) as err:
+        print(f"datasheet: {err}", file=sys.stderr)
+        return 1
+    args.doc.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Plots of doc/datasheet.md, from the records under runs/datasheet/ and the CI record."""
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tools.datasheet import (COMPARE_FIGURES, SHEET_FIGURES, SheetError, compare_points,
+                             mc_thresholds, read_values, sweep_points)
+
+CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
+LOAD_STYLES = {"10ua": "-", "20ua": "--"}
+SIZE = (6.4, 3.6)
+
+
+def run_label(folder):
+    """First line of a record's run.txt: the command and commit that made it."""
+    path = Path(folder) / "run.txt"
+    try:
+        line = path.read_text().splitlines()[0].strip()
+    except (OSError, IndexError):
+        raise SheetError(f"{path}: no run line")
+    if not line:
+        raise SheetError(f"{path}: empty run line")
+    return line
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def finish(fig, label, png):
+    fig.text(0.01, 0.01, label, fontsize=6, color="dimgrey")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(png, dpi=100)
+
+
+def plot_series(ax, points, key, colour, style, label):
+    """A curve through every point, settled points filled and the others hollow."""
+    power = np.array([p.power for p in points])
+    value = np.array([p.figures[key] for p in points])
+    settled = np.array([p.settled for p in points])
+    ax.plot(power, value, style, color=colour, label=label, linewidth=1.2)
+    ax.plot(power[settled], value[settled], "o", color=colour, markersize=3.5)
+    if (~settled).any():
+        ax.plot(power[~settled], value[~settled], "o", markerfacecolor="white", color=colour,
+                markersize=4.5)
+
+
+def read_model(path):
+    """Model curve: a CSV with pin_dbm, iload_ua, vload_v and eff_pct columns."""
+    try:
+        with open(path, newline="") as f:
+            rows = list(csv.DictReader(f))
+    except OSError as err:
+        raise SheetError(f"{path}: {err.strerror}")
+    need = {"pin_dbm", "iload_ua", "vload_v", "eff_pct"}
+    if not rows or not need <= set(rows[0]):
+        raise SheetError(f"{path}: needs the columns {', '.join(sorted(need))}")
+    try:
+        return [{key: float(row[key]) for key in need} for row in rows]
+    except (TypeError, ValueError):
+        raise SheetError(f"{path}: a value is not a number")
+
+
+def curves(runs, png, model=None):
+    folder = runs / "sheet"
+    points = sweep_points(read_values(folder / "values.csv"), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES))
+    plt = pyplot()
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
+    for corner in CORNER_COLOURS:
+        for load, style in LOAD_STYLES.items():
+            mine = [p for p in points if p.corner == corner and p.group == load]
+            if not mine:
+                continue
+            label = f"{corner}, {load[:2]} uA"
+            plot_series(top, mine, "vload", CORNER_COLOURS[corner], style, label)
+            plot_series(bottom, mine, "eff", CORNER_COLOURS[corner], style, label)
+    if model:
+        for load, style in LOAD_STYLES.items():
+            rows = sorted((r for r in model if r["iload_ua"] == float(load[:2])), key=lambda r: r["pin_dbm"])
+            if rows:
+                power = [r["pin_dbm"] for r in rows]
+                top.plot(power, [r["vload_v"] for r in rows], style, color="black", linewidth=0.8,
+                         label=f"model, tt, {load[:2]} uA")
+                bottom.plot(power, [r["eff_pct"] for r in rows], style, color="black", linewidth=0.8)
+    top.axhline(1.0, color="grey", linewidth=0.6)
+    top.set_ylabel("vload (V)")
+    bottom.set_ylabel("efficiency (%)")
+    bottom.set_xlabel("available power (dBm)")
+    top.set_title("Output and efficiency against available power (hollow: not settled)")
+    top.legend(fontsize=7, loc="lower right")
+    for ax in (top, bottom):
+        ax.grid(alpha=0.3)
+    finish(fig, run_label(folder), png)
+
+
+def impedance(runs, png):
+    folder = runs / "sheet"
+    points = sweep_points(read_values(folder / "values.csv"), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES))
+    plt = pyplot()
+    fig, left = plt.subplots(figsize=SIZE)
+    right = left.twinx()
+    for corner in CORNER_COLOURS:
+        mine = [p for p in points if p.corner == corner and p.group == "10ua"]
+        if not mine:
+            continue
+        plot_series(left, mine, "rp", CORNER_COLOURS[corner], "-", f"Rp, {corner}")
+        plot_series(right, mine, "cp", CORNER_COLOURS[corner], ":", f"Cp, {corner}")
+    left.set_xlabel("available power (dBm)")
+    left.set_ylabel("Rp (ohm), solid")
+    right.set_ylabel("Cp (pF), dotted")
+    left.set_title("rf pin as a parallel R and C, 10 uA (hollow: not settled)")
+    left.grid(alpha=0.3)
+    finish(fig, run_label(folder), png)
+
+
+def pg_histogram(ci, png, limits=(0.80, 1.05)):
+    samples = mc_thresholds(read_values(ci / "values.csv"))
+    rise = [pair[0] for pair in samples.values()]
+    fall = [pair[1] for pair in samples.values()]
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=SIZE)
+    bins = np.arange(min(fall) - 0.0025, max(rise) + 0.0075, 0.005)
+    ax.hist(fall, bins=bins, color="tab:orange", label=f"falling, {len(fall)} samples")
+    ax.hist(rise, bins=bins, color="tab:blue", label=f"rising, {len(rise)} samples")
+    for limit in limits:
+        ax.axvline(limit, color="grey", linewidth=0.8, linestyle="--")
+    ax.set_xlabel("vout at the pg edge (V)")
+    ax.set_ylabel("samples")
+    ax.set_title("Power-good thresholds, mismatch at -40 and 85 C, typical process")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    finish(fig, f"CI record {ci}", png)
+
+
+def compare(runs, png):
+    folder = runs / "compare"
+    points = compare_points(read_values(folder / "values.csv"))
+    plt = pyplot()
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True)
+    for chain, colour, label in (("comp", "tab:blue", "threshold-compensated"),
+                                 ("plain", "tab:grey", "plain diode-connected")):
+        mine = [p for p in points if p.group == chain]
+        if mine:
+            plot_series(top, mine, "vout", colour, "-", label)
+            plot_series(bottom, mine, "eff", colour, "-", label)
+    top.axhline(1.0, color="grey", linewidth=0.6)
+    top.set_ylabel("vout (V)")
+    bottom.set_ylabel("efficiency (%)")
+    bottom.set_xlabel("available power (dBm)")
+    top.set_title("Rectifier alone into 10 uA, each chain behind its own match, typical")
+    top.legend(fontsize=7, loc="upper left")
+    for ax in (top, bottom):
+        ax.grid(alpha=0.3)
+    finish(fig, run_label(folder), png)
+
+
+def clamp(runs, png):
+    folder = runs / "clamp"
+    values = read_values(folder / "values.csv")
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=SIZE)
+    for row, label, marker in (("clamp12", "1.2 V range", "o"), ("clamp18", "1.8 V range", "s")):
+        for corner, colour in CORNER_COLOURS.items():
+            mine = sorted((v.at("pin_dbm"), v.value) for v in values if v.row == row and v.corner == corner)
+            if mine:
+                power, level = zip(*mine)
+                ax.plot(power, level, "-" + marker, color=colour, markersize=4, label=f"{label}, {corner}")
+    ax.set_xlabel("available power (dBm)")
+    ax.set_ylabel("vout, no load (V)")
+    ax.set_title("Clamp level against available power")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    finish(fig, run_label(folder), png)
+
+
+def load_wave(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise SheetError(f"{path}: {err}")
+    if data.shape[1] != 2 * columns or len(data) < 10:
+        raise SheetError(f"{path}: expected {columns} vectors in wrdata form")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def surge(waves, png, label):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=SIZE)
+    for path, name in waves:
+        time, (vout,) = load_wave(path, 1)
+        ax.plot(time * 1e6, vout, label=name, linewidth=1.0)
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("vout (V)")
+    ax.set_title("Surge to +10 dBm, 1.2 V range, typical")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    finish(fig, label, png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", type=Path, default=Path("runs/datasheet"))
+    parser.add_argument("--ci", type=Path, required=True, help="folder of a CI run's values.csv")
+    parser.add_argument("--img", type=Path, default=Path("doc/img"))
+    parser.add_argument("--model", type=Path, help="model curve at tt: CSV of pin_dbm, iload_ua, vload_v, eff_pct")
+    parser.add_argument("--surge", nargs=2, action="append", default=[], metavar=("WAVE", "NAME"),
+                        help="a surge bench wrdata file of vout and its legend")
+    args = parser.parse_args(argv)
+    try:
+        model = read_model(args.model) if args.model else None
+        curves(args.runs, args.img / "sheet_output.png", model)
+        impedance(args.runs, args.img / "sheet_impedance.png")
+        pg_histogram(args.ci, args.img / "sheet_pg_mc.png")
+        if (args.runs / "compare/values.csv").exists():
+            compare(args.runs, args.img / "sheet_compare.png")
+        if (args.runs / "clamp/values.csv").exists():
+            clamp(args.runs, args.img / "sheet_clamp.png")
+        if args.surge:
+            surge(args.surge, args.img / "sheet_surge.png", run_label(args.runs / "surge"))
+    except SheetError as err:
+        print(f"plot_datasheet: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
