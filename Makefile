@@ -4,7 +4,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 START_RUN := build/signoff/start_plot/spec/start/tt_pin_dbm_-8.0
 
-.PHONY: test pytest layout layout-png signoff start pgramp presets crossings cputime clean
+.PHONY: test pytest layout layout-png signoff start pgramp presets crossings datasheet datasheet-runs datasheet-doc cputime clean
 
 test: pytest layout signoff
 
@@ -52,6 +52,46 @@ crossings: layout
 	  mkdir -p runs/crossings/$$part; \
 	  cp build/signoff/crossings/$$part/spec/table.md build/signoff/crossings/$$part/spec/values.csv runs/crossings/$$part/; \
 	done
+
+# the datasheet's sweeps (benches/datasheet.toml), kept in runs/datasheet/, then its tables and plots
+# Every part runs at the corners in DATASHEET_CORNERS, the comparison at typical only. A part
+# that cannot start leaves no table, and its copy then fails. DATASHEET_CI is the CI record
+# whose rows the datasheet lists.
+DATASHEET_CI ?= runs/ci-0db38b2
+DATASHEET_CORNERS ?= tt,slow_cold,fast_hot
+SHEET_JOBS ?= 2
+SHEET := build/signoff/datasheet
+SHEET_ALL := $(DATASHEET_CORNERS),ss_hot,ff_cold,sf,fs,ss_cold_fast_passives,ff_hot_slow_passives
+define sheet_record
+	mkdir -p runs/datasheet/$(1)
+	cp $(SHEET)/$(1)/spec/table.md $(SHEET)/$(1)/spec/values.csv runs/datasheet/$(1)/
+	echo "$(2) at commit $$(git rev-parse --short HEAD)" > runs/datasheet/$(1)/run.txt
+endef
+SHEET_SIM = signoff sim benches/datasheet.toml sheet --corner $(DATASHEET_CORNERS) -j $(SHEET_JOBS)
+COMPARE_SIM = signoff sim benches/datasheet.toml compare --corner tt -j $(SHEET_JOBS)
+CLAMP_SIM = signoff sim benches/datasheet.toml clamp --corner $(DATASHEET_CORNERS) --at pin_dbm=-4,3,10 -j $(SHEET_JOBS)
+PG_SIM = signoff sim benches/records.toml pg --corner $(SHEET_ALL) --samples 0 -j $(SHEET_JOBS)
+SURGE_SIM = signoff sim benches/datasheet.toml surgewave --corner tt -j $(SHEET_JOBS)
+
+datasheet: datasheet-runs datasheet-doc
+
+datasheet-runs: layout
+	$(PYTHON) tools/sheet_deck.py benches/steady.sp build/datasheet/sheet.sp
+	-$(SHEET_SIM) --out $(SHEET)/sheet
+	$(call sheet_record,sheet,$(SHEET_SIM))
+	-$(COMPARE_SIM) --out $(SHEET)/compare
+	$(call sheet_record,compare,$(COMPARE_SIM))
+	-$(CLAMP_SIM) --out $(SHEET)/clamp
+	$(call sheet_record,clamp,$(CLAMP_SIM))
+	-$(PG_SIM) --out $(SHEET)/pg
+	$(call sheet_record,pg,$(PG_SIM))
+	-$(SURGE_SIM) --out $(SHEET)/surge
+	$(call sheet_record,surge,$(SURGE_SIM))
+
+# tables and plots from the records alone; the surge plot needs the surge runs in build/
+datasheet-doc:
+	$(PYTHON) -m tools.datasheet $(DATASHEET_CI)
+	$(PYTHON) -m tools.plot_datasheet --ci $(DATASHEET_CI) --surge $(SHEET)/surge/spec/surgewave
 
 # CPU time of each bench in the last whole sign-off run
 cputime:

@@ -9,9 +9,12 @@ ALLUR rectifier alone, threshold-compensated or with plain diode-connected trans
 .param pav = {1e-3*pwr(10, pin_dbm/10)}
 
 * Each chain has its own match, solved by tools/lmatch.py from the pin's parallel R and C that
-* tools/impedance.py read at -8 dBm, tt, 10 uA behind the match before it.
-.param lmatch = {plain > 0.5 ? 51.2n : 51.2n}
-.param cmatch = {plain > 0.5 ? 0.233p : 0.233p}
+* tools/impedance.py read at -8 dBm, tt, 10 uA behind the match before it, until it moved by
+* under 1%. Compensated: 2512 ohm and 0.232 pF behind 55.36 nH and 0.3243 pF. Plain: 6063 ohm
+* and 0.0705 pF behind 80.56 nH and 0.3154 pF. Behind the product's match (51.2 nH, 0.233 pF)
+* the plain pin read 186 kohm and 0.074 pF and took 0.4% of the available power.
+.param lmatch = {plain > 0.5 ? 80.56n : 55.36n}
+.param cmatch = {plain > 0.5 ? 0.3154p : 0.3243p}
 
 * start values and run length
 .param vset = {plain > 0.5 ? 0.4 : 1.45}

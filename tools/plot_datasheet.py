@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.datasheet import (COMPARE_FIGURES, SHEET_FIGURES, SheetError, compare_points,
-                             mc_thresholds, read_values, sweep_points)
+from tools.datasheet import SHEET_FIGURES, SheetError, compare_points, mc_thresholds, read_values, sweep_points
+from tools.devstress import InputError, read_raw
 
 CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
 LOAD_STYLES = {"10ua": "-", "20ua": "--"}
@@ -136,7 +136,7 @@ def pg_histogram(ci, png, limits=(0.80, 1.05)):
     ax.set_title("Power-good thresholds, mismatch at -40 and 85 C, typical process")
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    finish(fig, f"CI record {ci}", png)
+    finish(fig, f"CI run of signoff/allur.toml, recorded in {ci}", png)
 
 
 def compare(runs, png):
@@ -180,25 +180,37 @@ def clamp(runs, png):
     finish(fig, run_label(folder), png)
 
 
-def load_wave(path, columns):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise SheetError(f"{path}: {err}")
-    if data.shape[1] != 2 * columns or len(data) < 10:
-        raise SheetError(f"{path}: expected {columns} vectors in wrdata form")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+SURGE_CASES = {"from_dbm_-99": "empty store", "from_dbm_-8": "from -8 dBm",
+               "tedge_1e-08": "10 ns edge", "tedge_1e-06": "1 us ramp"}
 
 
-def surge(waves, png, label):
+def surge_label(name):
+    words = [label for key, label in SURGE_CASES.items() if key in name]
+    if len(words) != 2:
+        raise SheetError(f"surge run '{name}' is not one of the datasheet's cases")
+    return ", ".join(words)
+
+
+def surge(folder, png, label):
+    """vout from the surge edge on, each case from its run's raw file."""
+    runs = sorted(path for path in Path(folder).glob("*/surge.raw"))
+    if not runs:
+        raise SheetError(f"{folder}: no surge.raw")
     plt = pyplot()
     fig, ax = plt.subplots(figsize=SIZE)
-    for path, name in waves:
-        time, (vout,) = load_wave(path, 1)
-        ax.plot(time * 1e6, vout, label=name, linewidth=1.0)
-    ax.set_xlabel("time (us)")
+    for raw in runs:
+        try:
+            columns, data = read_raw(raw)
+        except InputError as err:
+            raise SheetError(str(err))
+        if "vout" not in columns:
+            raise SheetError(f"{raw}: no vout")
+        time = np.asarray(data[:, 0])
+        ax.plot((time - time[0]) * 1e6, np.asarray(data[:, columns["vout"]]), linewidth=1.0,
+                label=surge_label(raw.parent.name))
+    ax.set_xlabel("time from the start of the surge (us)")
     ax.set_ylabel("vout (V)")
-    ax.set_title("Surge to +10 dBm, 1.2 V range, typical")
+    ax.set_title("Surge to +10 dBm, 1.2 V range, no load, typical")
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     finish(fig, label, png)
@@ -210,8 +222,7 @@ def main(argv=None):
     parser.add_argument("--ci", type=Path, required=True, help="folder of a CI run's values.csv")
     parser.add_argument("--img", type=Path, default=Path("doc/img"))
     parser.add_argument("--model", type=Path, help="model curve at tt: CSV of pin_dbm, iload_ua, vload_v, eff_pct")
-    parser.add_argument("--surge", nargs=2, action="append", default=[], metavar=("WAVE", "NAME"),
-                        help="a surge bench wrdata file of vout and its legend")
+    parser.add_argument("--surge", type=Path, help="folder of the surge runs, each with its surge.raw")
     args = parser.parse_args(argv)
     try:
         model = read_model(args.model) if args.model else None
@@ -222,7 +233,7 @@ def main(argv=None):
             compare(args.runs, args.img / "sheet_compare.png")
         if (args.runs / "clamp/values.csv").exists():
             clamp(args.runs, args.img / "sheet_clamp.png")
-        if args.surge:
+        if args.surge and args.surge.is_dir():
             surge(args.surge, args.img / "sheet_surge.png", run_label(args.runs / "surge"))
     except SheetError as err:
         print(f"plot_datasheet: {err}", file=sys.stderr)
