@@ -88,10 +88,12 @@ datasheet-runs: layout
 	-$(SURGE_SIM) --out $(SHEET)/surge
 	$(call sheet_record,surge,$(SURGE_SIM))
 
-# tables and plots from the records alone; the surge plot needs the surge runs in build/
+# tables and plots from the records alone; the surge plot needs the surge runs in build/, and
+# MODEL_CURVE (a CSV of pin_dbm, iload_ua, vload_v, eff_pct) adds the model's curve at tt
 datasheet-doc:
 	$(PYTHON) -m tools.datasheet $(DATASHEET_CI)
-	$(PYTHON) -m tools.plot_datasheet --ci $(DATASHEET_CI) --surge $(SHEET)/surge/spec/surgewave
+	$(PYTHON) -m tools.plot_datasheet --ci $(DATASHEET_CI) --surge $(SHEET)/surge/spec/surgewave \
+	  $(if $(MODEL_CURVE),--model $(MODEL_CURVE))
 
 # CPU time of each bench in the last whole sign-off run
 cputime:

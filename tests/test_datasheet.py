@@ -224,6 +224,14 @@ def test_sweep_table_marks_unsettled():
     assert lines[3].endswith("| yes |")
 
 
+def test_switch_open_is_not_settled():
+    # vload still at 0 V with vout up: pg fell and the load is off
+    open_switch = Point("tt", "10ua", -12, {"vload": 0.0005, "vout": 0.9, "drift": 0.1, "preset": 1.0})
+    assert not open_switch.settled and open_switch.state == "no, switch open"
+    closed = Point("tt", "10ua", -10, {"vload": 1.011, "vout": 1.013, "drift": 0.1, "preset": 1.0})
+    assert closed.settled and closed.state == "yes"
+
+
 def points(pairs, unsettled=()):
     return [Point("tt", "comp", power, {"vout": vout, "drift": 9.0 if power in unsettled else 1.0,
                                         "preset": 1.0})
@@ -325,3 +333,32 @@ def test_fill_unknown_and_unplaced_blocks():
 
 def test_pending_rows():
     assert read_pending(CASES / "pending") == {"model_agree", "surge_thin_vgs"}
+
+
+def test_part_in_pieces(tmp_path):
+    for piece in ("10ua", "20ua"):
+        (tmp_path / piece).mkdir()
+        shutil.copy(CASES / "ci/values.csv", tmp_path / piece / "values.csv")
+    assert len(datasheet.part_values(tmp_path)) == 2 * len(read_values(CASES / "ci/values.csv"))
+    with pytest.raises(SheetError, match="no values.csv"):
+        datasheet.part_values(tmp_path / "10ua" / "none")
+
+
+def clamp_value(row, power, range18, value):
+    return Value(row, "tt", (("pin_dbm", power), ("range18", range18)), None, value, "V")
+
+
+def test_clamp_levels_by_range():
+    values = [clamp_value("clamp12", 10.0, 0.0, 1.271), clamp_value("clamp18", 10.0, 1.0, 1.801),
+              clamp_value("clamp12", -4.0, 0.0, 1.268)]
+    lines = datasheet.clamp_table(values).splitlines()
+    assert lines[2] == "| tt | -4 | 1.268 | not run |"
+    assert lines[3] == "| tt | 10 | 1.271 | 1.801 |"
+
+
+def test_clamp_levels_under_at():
+    # --at range18=1 puts clamp12 on the 1.8 V range too: the run's range counts, not the row
+    values = [clamp_value("clamp12", 10.0, 1.0, 1.801), clamp_value("clamp18", 10.0, 1.0, 1.801)]
+    assert datasheet.clamp_levels(values) == {"tt": {10.0: {1.0: 1.801}}}
+    with pytest.raises(SheetError, match="two clamp levels"):
+        datasheet.clamp_levels(values + [clamp_value("clamp18", 10.0, 1.0, 1.2)])

@@ -40,3 +40,10 @@ def test_surge_label():
     assert surge_label("tt_from_dbm_-99.0_range18_0_tedge_1e-08") == "empty store, 10 ns edge"
     with pytest.raises(SheetError):
         surge_label("tt_range18_0")
+
+
+def test_run_label_of_pieces(tmp_path):
+    for piece, line in (("10ua", "signoff sim A at commit 1"), ("20ua", "signoff sim B at commit 1")):
+        (tmp_path / piece).mkdir()
+        (tmp_path / piece / "run.txt").write_text(line + "\n")
+    assert run_label(tmp_path) == "signoff sim A at commit 1\nsignoff sim B at commit 1"

@@ -22,6 +22,7 @@ CMATCH = 0.233e-12
 
 DRIFT_MV = 5.0
 PRESET_MV = 20.0
+SWITCH_SHARE = 0.5
 TARGET_V = 1.0
 
 EXTRACTED = "extracted rectifier"
@@ -103,6 +104,16 @@ def read_values(path):
     if not values:
         raise SheetError(f"{path}: no values")
     return values
+
+
+def part_values(folder):
+    """Values of one part of runs/datasheet/: its values.csv, or those of its subfolders when the
+    part was run in pieces (one per load, say)."""
+    folder = Path(folder)
+    files = [folder / "values.csv"] if (folder / "values.csv").exists() else sorted(folder.glob("*/values.csv"))
+    if not files:
+        raise SheetError(f"{folder}: no values.csv")
+    return [value for path in files for value in read_values(path)]
 
 
 @dataclass(frozen=True)
@@ -280,8 +291,21 @@ class Point:
     figures: dict
 
     @property
+    def switch_open(self):
+        """vload far under vout: pg fell and the switch let go of the load, so vout runs unloaded
+        and the point is no steady state, however still vload is."""
+        return "vload" in self.figures and self.figures["vload"] < SWITCH_SHARE * self.figures["vout"]
+
+    @property
     def settled(self):
-        return (self.figures["drift"] <= DRIFT_MV and self.figures["preset"] <= PRESET_MV)
+        return (self.figures["drift"] <= DRIFT_MV and self.figures["preset"] <= PRESET_MV
+                and not self.switch_open)
+
+    @property
+    def state(self):
+        if self.switch_open:
+            return "no, switch open"
+        return "yes" if self.settled else "no"
 
 
 SHEET_FIGURES = ("vload", "vout", "eff", "drift", "settle", "preset", "rp", "cp")
@@ -339,12 +363,12 @@ def sweep_table(points, corner, load):
     chosen = [p for p in points if p.corner == corner and p.group == load]
     if not chosen:
         raise SheetError(f"no points at {corner}, {load}")
-    lines = ["| Available power (dBm) | vload (V) | Efficiency (%) | Drift (mV) | Run (us) | Settled |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Available power (dBm) | vload (V) | vout (V) | Efficiency (%) | Drift (mV) | Run (us) | Settled |",
+             "|---|---|---|---|---|---|---|"]
     for p in chosen:
         f = p.figures
-        lines.append(f"| {p.power:g} | {f['vload']:.3f} | {f['eff']:.2f} | {f['drift']:.2f} | "
-                     f"{f['settle']:.1f} | {'yes' if p.settled else 'no'} |")
+        lines.append(f"| {p.power:g} | {f['vload']:.3f} | {f['vout']:.3f} | {f['eff']:.2f} | {f['drift']:.2f} | "
+                     f"{f['settle']:.1f} | {p.state} |")
     return "\n".join(lines) + "\n"
 
 
@@ -365,7 +389,7 @@ def impedance_table(points, corner, load):
         except MatchError:
             match = "none | none"
         share = pin_share(rp, cp, LMATCH, CMATCH, FREQ)
-        mark = "" if p.settled else " (not settled)"
+        mark = "" if p.settled else " (switch open)" if p.switch_open else " (not settled)"
         lines.append(f"| {p.power:g}{mark} | {rp:.0f} | {cp * 1e12:.3f} | {match} | {100 * share:.1f} |")
     return "\n".join(lines) + "\n"
 
@@ -396,7 +420,7 @@ def compare_table(points):
     chains = {"comp": "threshold-compensated (allur_rect and allur_aux)",
               "plain": "plain diode-connected transistors"}
     lines = ["| Chain | Sensitivity (dBm) | Output at -8 dBm (V) | Efficiency at -8 dBm (%) | "
-             "Pin at -8 dBm | L-match |",
+             "Pin at -8 dBm | Match that fits this pin |",
              "|---|---|---|---|---|---|"]
     for key, label in chains.items():
         mine = [p for p in points if p.group == key]
@@ -467,18 +491,30 @@ def mc_table(samples):
 
 # clamp level
 
-def clamp_table(values):
-    rows = {"clamp12": "1.2 V", "clamp18": "1.8 V"}
+def clamp_levels(values):
+    """{corner: {power: {range18: vout}}} from the clamp rows, by each run's own range18, since
+    --at range18 would put both rows on one range."""
     found = {}
     for v in values:
-        if v.row in rows and v.sample is None:
-            found.setdefault(v.corner, {}).setdefault(v.at("pin_dbm"), {})[v.row] = v.value
+        if v.row not in ("clamp12", "clamp18") or v.sample is not None:
+            continue
+        power, range18 = v.at("pin_dbm"), v.at("range18")
+        if power is None or range18 is None:
+            raise SheetError(f"{v.row} at {v.corner} has no pin_dbm or range18")
+        slot = found.setdefault(v.corner, {}).setdefault(power, {})
+        if range18 in slot and not math.isclose(slot[range18], v.value, rel_tol=1e-9):
+            raise SheetError(f"two clamp levels at {v.corner}, {power:g} dBm, range18={range18:g}")
+        slot[range18] = v.value
     if not found:
         raise SheetError("no clamp12 or clamp18 values")
+    return found
+
+
+def clamp_table(values):
     lines = ["| Corner | Available power (dBm) | 1.2 V range (V) | 1.8 V range (V) |", "|---|---|---|---|"]
-    for corner, powers in found.items():
+    for corner, powers in clamp_levels(values).items():
         for power in sorted(powers):
-            cells = [f"{powers[power][row]:.3f}" if row in powers[power] else "not run" for row in rows]
+            cells = [f"{powers[power][r]:.3f}" if r in powers[power] else "not run" for r in (0.0, 1.0)]
             lines.append(f"| {corner} | {power:g} | {' | '.join(cells)} |")
     return "\n".join(lines) + "\n"
 
@@ -515,7 +551,7 @@ def build_blocks(ci, runs, root):
     pending = read_pending(root / "signoff/pending")
     blocks["rows"] = rows_table(ci, root / "signoff/allur.toml", root, pending)
 
-    sheet = sweep_points(read_values(runs / "sheet/values.csv"), "sheet", SHEET_FIGURES, ("10ua", "20ua"))
+    sheet = sweep_points(part_values(runs / "sheet"), "sheet", SHEET_FIGURES, ("10ua", "20ua"))
     for corner in sorted({p.corner for p in sheet}):
         for load in ("10ua", "20ua"):
             if any(p.corner == corner and p.group == load for p in sheet):
@@ -524,16 +560,14 @@ def build_blocks(ci, runs, root):
 
     ci_values = read_values(ci / "values.csv")
     blocks["pg-mc"] = mc_table(mc_thresholds(ci_values))
-    pg = read_values(runs / "pg/values.csv")
+    pg = part_values(runs / "pg")
     corners = list(dict.fromkeys(v.corner for v in pg if v.row == "pg_rise"))
     blocks["pg-corners"] = pg_corner_table(pg, corners)
 
-    compare = runs / "compare/values.csv"
-    if compare.exists():
-        blocks["compare"] = compare_table(compare_points(read_values(compare)))
-    clamp = runs / "clamp/values.csv"
-    if clamp.exists():
-        blocks["clamp"] = clamp_table(read_values(clamp))
+    if (runs / "compare").is_dir():
+        blocks["compare"] = compare_table(compare_points(part_values(runs / "compare")))
+    if (runs / "clamp").is_dir():
+        blocks["clamp"] = clamp_table(part_values(runs / "clamp"))
     return blocks
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.datasheet import SHEET_FIGURES, SheetError, compare_points, mc_thresholds, read_values, sweep_points
+from tools.datasheet import (SHEET_FIGURES, SheetError, clamp_levels, compare_points, mc_thresholds,
+                             part_values, read_values, sweep_points)
 from tools.devstress import InputError, read_raw
 
 CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
@@ -16,15 +17,22 @@ SIZE = (6.4, 3.6)
 
 
 def run_label(folder):
-    """First line of a record's run.txt: the command and commit that made it."""
-    path = Path(folder) / "run.txt"
-    try:
-        line = path.read_text().splitlines()[0].strip()
-    except (OSError, IndexError):
-        raise SheetError(f"{path}: no run line")
-    if not line:
-        raise SheetError(f"{path}: empty run line")
-    return line
+    """The command and commit that made a record, from the first line of its run.txt, or of
+    each of its pieces' run.txt, one line each."""
+    folder = Path(folder)
+    paths = [folder / "run.txt"] if (folder / "run.txt").exists() else sorted(folder.glob("*/run.txt"))
+    if not paths:
+        raise SheetError(f"{folder}: no run.txt")
+    lines = []
+    for path in paths:
+        try:
+            line = path.read_text().splitlines()[0].strip()
+        except (OSError, IndexError):
+            line = ""
+        if not line:
+            raise SheetError(f"{path}: no run line")
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def pyplot():
@@ -35,21 +43,28 @@ def pyplot():
 
 
 def finish(fig, label, png):
+    lines = label.count("\n") + 1
     fig.text(0.01, 0.01, label, fontsize=6, color="dimgrey")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, 0.02 + 0.02 * lines, 1, 1))
     fig.savefig(png, dpi=100)
 
 
 def plot_series(ax, points, key, colour, style, label):
-    """A curve through every point, settled points filled and the others hollow."""
-    power = np.array([p.power for p in points])
-    value = np.array([p.figures[key] for p in points])
-    settled = np.array([p.settled for p in points])
+    """A curve through the points, settled ones filled and the others hollow. A point whose load
+    switch opened is drawn as a cross off the curve, at vout in place of vload."""
+    closed = [p for p in points if not p.switch_open]
+    power = np.array([p.power for p in closed])
+    value = np.array([p.figures[key] for p in closed])
+    settled = np.array([p.settled for p in closed], dtype=bool)
     ax.plot(power, value, style, color=colour, label=label, linewidth=1.2)
     ax.plot(power[settled], value[settled], "o", color=colour, markersize=3.5)
     if (~settled).any():
         ax.plot(power[~settled], value[~settled], "o", markerfacecolor="white", color=colour,
                 markersize=4.5)
+    shown = "vout" if key == "vload" else key
+    for p in points:
+        if p.switch_open:
+            ax.plot(p.power, p.figures[shown], "x", color=colour, markersize=6)
 
 
 def read_model(path):
@@ -70,7 +85,7 @@ def read_model(path):
 
 def curves(runs, png, model=None):
     folder = runs / "sheet"
-    points = sweep_points(read_values(folder / "values.csv"), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES))
+    points = sweep_points(part_values(folder), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES))
     plt = pyplot()
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     for corner in CORNER_COLOURS:
@@ -93,7 +108,8 @@ def curves(runs, png, model=None):
     top.set_ylabel("vload (V)")
     bottom.set_ylabel("efficiency (%)")
     bottom.set_xlabel("available power (dBm)")
-    top.set_title("Output and efficiency against available power (hollow: not settled)")
+    top.set_title("Output and efficiency (hollow: not settled, cross: switch open, vout)", fontsize=10)
+    bottom.set_xlim(-12.5, 10.5)
     top.legend(fontsize=7, loc="lower right")
     for ax in (top, bottom):
         ax.grid(alpha=0.3)
@@ -102,7 +118,7 @@ def curves(runs, png, model=None):
 
 def impedance(runs, png):
     folder = runs / "sheet"
-    points = sweep_points(read_values(folder / "values.csv"), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES))
+    points = sweep_points(part_values(folder), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES))
     plt = pyplot()
     fig, left = plt.subplots(figsize=SIZE)
     right = left.twinx()
@@ -115,7 +131,11 @@ def impedance(runs, png):
     left.set_xlabel("available power (dBm)")
     left.set_ylabel("Rp (ohm), solid")
     right.set_ylabel("Cp (pF), dotted")
-    left.set_title("rf pin as a parallel R and C, 10 uA (hollow: not settled)")
+    left.set_title("rf pin as a parallel R and C, 10 uA (cross: switch open)")
+    left.set_xlim(-12.5, 10.5)
+    left.set_yscale("log")
+    left.set_yticks([100, 200, 500, 1000, 2000, 5000, 10000], ["100", "200", "500", "1k", "2k", "5k", "10k"])
+    left.minorticks_off()
     left.grid(alpha=0.3)
     finish(fig, run_label(folder), png)
 
@@ -133,6 +153,7 @@ def pg_histogram(ci, png, limits=(0.80, 1.05)):
         ax.axvline(limit, color="grey", linewidth=0.8, linestyle="--")
     ax.set_xlabel("vout at the pg edge (V)")
     ax.set_ylabel("samples")
+    ax.yaxis.get_major_locator().set_params(integer=True)
     ax.set_title("Power-good thresholds, mismatch at -40 and 85 C, typical process")
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
@@ -141,7 +162,7 @@ def pg_histogram(ci, png, limits=(0.80, 1.05)):
 
 def compare(runs, png):
     folder = runs / "compare"
-    points = compare_points(read_values(folder / "values.csv"))
+    points = compare_points(part_values(folder))
     plt = pyplot()
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True)
     for chain, colour, label in (("comp", "tab:blue", "threshold-compensated"),
@@ -163,15 +184,16 @@ def compare(runs, png):
 
 def clamp(runs, png):
     folder = runs / "clamp"
-    values = read_values(folder / "values.csv")
+    levels = clamp_levels(part_values(folder))
     plt = pyplot()
     fig, ax = plt.subplots(figsize=SIZE)
-    for row, label, marker in (("clamp12", "1.2 V range", "o"), ("clamp18", "1.8 V range", "s")):
-        for corner, colour in CORNER_COLOURS.items():
-            mine = sorted((v.at("pin_dbm"), v.value) for v in values if v.row == row and v.corner == corner)
+    for range18, label, marker in ((0.0, "1.2 V range", "o"), (1.0, "1.8 V range", "s")):
+        for corner, powers in levels.items():
+            mine = sorted((power, level[range18]) for power, level in powers.items() if range18 in level)
             if mine:
                 power, level = zip(*mine)
-                ax.plot(power, level, "-" + marker, color=colour, markersize=4, label=f"{label}, {corner}")
+                ax.plot(power, level, "-" + marker, color=CORNER_COLOURS.get(corner, "black"), markersize=4,
+                        label=f"{label}, {corner}")
     ax.set_xlabel("available power (dBm)")
     ax.set_ylabel("vout, no load (V)")
     ax.set_title("Clamp level against available power")
@@ -229,9 +251,9 @@ def main(argv=None):
         curves(args.runs, args.img / "sheet_output.png", model)
         impedance(args.runs, args.img / "sheet_impedance.png")
         pg_histogram(args.ci, args.img / "sheet_pg_mc.png")
-        if (args.runs / "compare/values.csv").exists():
+        if (args.runs / "compare").is_dir():
             compare(args.runs, args.img / "sheet_compare.png")
-        if (args.runs / "clamp/values.csv").exists():
+        if (args.runs / "clamp").is_dir():
             clamp(args.runs, args.img / "sheet_clamp.png")
         if args.surge and args.surge.is_dir():
             surge(args.surge, args.img / "sheet_surge.png", run_label(args.runs / "surge"))

@@ -13,3 +13,4 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `steady-slow_cold/` | `signoff sim signoff/allur.toml steady --corner slow_cold -j 2` at commit 4f4ee03 | the steady bench at slow_cold, run until settled: at -8 dBm and 10 uA it stops at its 10 us cap with 3.4 mV of drift, vload 1.127 V; at -6 dBm and 20 uA it settles at 8 us, vload 1.214 V. Each bias node's height above its reference at -8 dBm: b1 0.495, b2 0.635, b3 0.660, b4 0.550, b5 0.537 V (in `values.csv` as bias1_v to bias5_v), so b4 and b5 still sit about 0.1 V under b2 and b3, and every row holds there. |
 | `surge/tt/`, `surge/slow_cold/` | `signoff sim signoff/allur.toml surge --corner tt` (and `slow_cold`) `-j 2` at commit 4f4ee03 | the 8 surge cases at each corner. Every 1 us ramp case meets the device rows; the 10 ns edge cases miss them (listed in `signoff/pending`). The peak of vout comes within 0.4 us of the end of the edge in every case. |
 | `drop/` | `signoff sim signoff/allur.toml drop --corner tt,slow_cold,fast_hot -j 2` at commit 4f4ee03 | the drop from +10 to -8 dBm in both ranges: vout's lowest point 1.037 V (slow_cold, 1.2 V range); in the 1.8 V range vout is still 20 to 130 mV above its level and moving before the step at tt and slow_cold (vout_pre_drift_mv). |
+| `datasheet/` | `make datasheet-runs` (`benches/datasheet.toml`), or at typical alone the commands in each part's `run.txt` | the sweeps behind `doc/datasheet.md`: output, efficiency and input impedance against power (`sheet/`), the rectifier with and without threshold compensation (`compare/`), power-good thresholds at the nine corners (`pg/`), and the surge waveforms (`surge/`). Every row there is a stretch row, so its status says nothing. Each part's `run.txt` names the command and commit that made it. |
