@@ -362,3 +362,27 @@ def test_clamp_levels_under_at():
     assert datasheet.clamp_levels(values) == {"tt": {10.0: {1.0: 1.801}}}
     with pytest.raises(SheetError, match="two clamp levels"):
         datasheet.clamp_levels(values + [clamp_value("clamp18", 10.0, 1.0, 1.2)])
+
+
+def test_product_match_from_the_source_deck():
+    inductance, capacitance = datasheet.product_match(ROOT / "benches/rf_source.sp")
+    assert inductance == pytest.approx(51.2e-9) and capacitance == pytest.approx(0.233e-12)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (".param lmatch = 51.2n\n", "0 lines of .param cmatch"),
+    (".param lmatch = 51.2n\n.param cmatch = 0.2p\n.param cmatch = 0.3p\n", "2 lines"),
+    (".param lmatch = 51.2q\n.param cmatch = 0.2p\n", "not a SPICE number"),
+])
+def test_product_match_garbled(tmp_path, text, reason):
+    path = tmp_path / "rf_source.sp"
+    path.write_text(text)
+    with pytest.raises(SheetError, match=reason):
+        datasheet.product_match(path)
+
+
+def test_spice_numbers():
+    assert datasheet.spice_number("51.2n") == pytest.approx(51.2e-9)
+    assert datasheet.spice_number("2meg") == pytest.approx(2e6)
+    assert datasheet.spice_number("1e-3") == pytest.approx(1e-3)
+    assert datasheet.spice_number("3m") == pytest.approx(3e-3)

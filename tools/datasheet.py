@@ -16,9 +16,8 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 FREQ = 900e6
 
-# the product's match, from benches/rf_source.sp
-LMATCH = 51.2e-9
-CMATCH = 0.233e-12
+SOURCE_DECK = "benches/rf_source.sp"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
 DRIFT_MV = 5.0
 PRESET_MV = 20.0
@@ -355,10 +354,6 @@ def point_group(value):
     return f"{round(iload * 1e6):d}ua"
 
 
-def _load_label(load):
-    return f"{load[:-2]} uA" if load.endswith("ua") else load
-
-
 def sweep_table(points, corner, load):
     chosen = [p for p in points if p.corner == corner and p.group == load]
     if not chosen:
@@ -372,7 +367,29 @@ def sweep_table(points, corner, load):
     return "\n".join(lines) + "\n"
 
 
-def impedance_table(points, corner, load):
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)", text.strip().lower())
+    if not match:
+        raise SheetError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES[match.group(2)]
+
+
+def product_match(path):
+    """(L, C) of the product's match, from the .param lines of the bench's source deck."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SheetError(f"{path}: {err.strerror}")
+    values = []
+    for name in ("lmatch", "cmatch"):
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        if len(found) != 1:
+            raise SheetError(f"{path}: {len(found)} lines of .param {name}, expected one")
+        values.append(spice_number(found[0]))
+    return tuple(values)
+
+
+def impedance_table(points, corner, load, match):
     """The pin's parallel R and C at each power, the L-match that would fit it, and the share of
     the available power that reaches the pin through the product's fixed match."""
     chosen = [p for p in points if p.corner == corner and p.group == load]
@@ -385,12 +402,12 @@ def impedance_table(points, corner, load):
         rp, cp = p.figures["rp"], p.figures["cp"] * 1e-12
         try:
             inductance, capacitance = lmatch(rp, cp, FREQ)
-            match = f"{inductance * 1e9:.1f} | {capacitance * 1e12:.3f}"
+            fits = f"{inductance * 1e9:.1f} | {capacitance * 1e12:.3f}"
         except MatchError:
-            match = "none | none"
-        share = pin_share(rp, cp, LMATCH, CMATCH, FREQ)
+            fits = "none | none"
+        share = pin_share(rp, cp, *match, FREQ)
         mark = "" if p.settled else " (switch open)" if p.switch_open else " (not settled)"
-        lines.append(f"| {p.power:g}{mark} | {rp:.0f} | {cp * 1e12:.3f} | {match} | {100 * share:.1f} |")
+        lines.append(f"| {p.power:g}{mark} | {rp:.0f} | {cp * 1e12:.3f} | {fits} | {100 * share:.1f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -475,17 +492,15 @@ def mc_thresholds(values):
 
 
 def mc_table(samples):
+    columns = {"rising": [rise for rise, _ in samples.values()],
+               "falling": [fall for _, fall in samples.values()],
+               "hysteresis": [rise - fall for rise, fall in samples.values()]}
     lines = ["| Threshold | Samples | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |",
              "|---|---|---|---|---|---|"]
-    for index, name in ((0, "rising"), (1, "falling")):
-        data = [pair[index] for pair in samples.values()]
+    for name, data in columns.items():
         sigma = statistics.stdev(data) if len(data) > 1 else 0.0
         lines.append(f"| {name} | {len(data)} | {statistics.mean(data):.3f} | {1000 * sigma:.1f} | "
                      f"{min(data):.3f} | {max(data):.3f} |")
-    hyst = [r - f for r, f in samples.values()]
-    lines.append(f"| hysteresis | {len(hyst)} | {statistics.mean(hyst):.3f} | "
-                 f"{1000 * statistics.stdev(hyst) if len(hyst) > 1 else 0:.1f} | "
-                 f"{min(hyst):.3f} | {max(hyst):.3f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -552,11 +567,12 @@ def build_blocks(ci, runs, root):
     blocks["rows"] = rows_table(ci, root / "signoff/allur.toml", root, pending)
 
     sheet = sweep_points(part_values(runs / "sheet"), "sheet", SHEET_FIGURES, ("10ua", "20ua"))
+    match = product_match(root / SOURCE_DECK)
     for corner in sorted({p.corner for p in sheet}):
         for load in ("10ua", "20ua"):
             if any(p.corner == corner and p.group == load for p in sheet):
                 blocks[f"sweep-{corner}-{load}"] = sweep_table(sheet, corner, load)
-        blocks[f"impedance-{corner}"] = impedance_table(sheet, corner, "10ua")
+        blocks[f"impedance-{corner}"] = impedance_table(sheet, corner, "10ua", match)
 
     ci_values = read_values(ci / "values.csv")
     blocks["pg-mc"] = mc_table(mc_thresholds(ci_values))

@@ -1,0 +1,263 @@
+# ALLUR datasheet
+
+ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It takes 900 MHz RF power from an antenna through an external L-match and delivers the start-up supply of a power-management chip. A four-stage Dickson rectifier of thick-oxide NMOS charges a 10 pF store, and a small auxiliary chain biases each rectifying gate about one threshold above its drain, so the chain conducts at pin swings well below the 0.7 V threshold of the devices. A shunt clamp holds the output at 1.275 V or 1.80 V (range18 strap), and at high power it also closes an RF limiter that detunes the input. A power-good detector with hysteresis watches the output, and a PMOS load switch connects the load once power-good is high. Nothing in ALLUR is clocked.
+
+The headline figure is sensitivity, the lowest available power at 900 MHz that holds 1.0 V into 10 uA. It is -10 dBm at the typical corner on the extracted rectifier, against the specification's stretch goal of -12 dBm.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf | input | RF input, from the antenna through the L-match |
+| gnd | supply | ground |
+| gnds | supply | return of the shunt clamp. Tie it to gnd. It is a separate pin so that the clamp's sink current can be measured apart from the quiescent current. |
+| vout | output | rectifier output and store node, to the 10 pF store |
+| vload | output | switched output to the load, connected to vout while pg is high |
+| pg | output | power-good, high (at vout) once vout has passed the rising threshold, low below the falling threshold |
+| range18 | input | range strap: to vout for the 1.8 V clamp level, to gnd for 1.275 V |
+| vref | input | 0.6 V from the chip's nanopower reference |
+| ibias | input | 50 nA into the pin, from the same reference |
+
+## Application
+
+The integrator supplies the parts below. Every figure of the whole circuit in this datasheet was simulated with these parts in the testbenches (`benches/rf_source.sp`).
+
+| Part | Value | Note |
+|---|---|---|
+| series coil of the L-match | 51.2 nH, Q = 30 at 900 MHz | from the 50 ohm source to rf |
+| shunt capacitor of the L-match | 0.233 pF | from rf to gnd |
+| store | 10 pF (cap_cmim, 81.6 um square) | from vout to gnd |
+| reference | vref = 0.6 V, ibias = 50 nA | |
+
+The match was set once, at -8 dBm, typical corner and 10 uA, from the pin's large-signal impedance, and is never retuned for a corner or a power. The input impedance section below gives the pin at other powers and the match that would fit each of them.
+
+## Characteristics
+
+Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 0db38b2 (`runs/ci-0db38b2/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). This table is written by `tools/datasheet.py` from the record.
+
+<!-- begin rows -->
+| Row | Limit | Value | Corner and condition | From | Status |
+|---|---|---|---|---|---|
+| out_8dbm | at least 1 V | 1.1183 V | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| eff_6dbm | at least 8 % | 12.735 % | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| out_6dbm_20ua | at least 1 V | 1.2647 V | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| eff_6dbm_all | at least 8 % | 11.609 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
+| sensitivity | at most -12 dBm | -10 dBm | tt | extracted rectifier | missed (stretch) |
+| clamp12 | at most 1.45 V | 1.2742 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp18 | at most 2.05 V | 1.8049 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| shunt_leak | at most 0.5 uA | 0.0066344 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
+| pm_light | at least 45 deg | 71.205 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
+| pm_full | at least 45 deg | 98.235 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
+| pg_rise | at least 0.8, at most 1.05 V | 0.93499 V | slow_cold range18=0 | schematic | met |
+| pg_hyst | at least 0.05 V | 0.079999 V | slow_cold range18=0 | schematic | met |
+| pg_rise_mc | at least 0.8, at most 1.05 V | 0.94999 V | tt temp=-40 sample 29 | schematic | met |
+| pg_hyst_mc | at least 0.05 V | 0.079999 V | tt temp=-40 sample 7 | schematic | met |
+| pg_time | at most 1 us | 0.97041 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
+| start_8dbm_time | at most 2 us | 1.1346 us | tt pin_dbm=-8 | extracted rectifier | met |
+| start_8dbm_hold | at least 1 V | 1.2669 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_6dbm_hold | at least 1 V | 1.2577 V | tt pin_dbm=-6 | extracted rectifier | met |
+| iq | at most 2 uA | 1.0803 uA | tt range18=0 vout_dc=1.0 | schematic | met |
+| model_agree | at most 50 mV | not measured | | | pending |
+| pg_hold18 | at least 0.9 of vout | 0.99906 of vout | slow_cold range18=1 | schematic | met |
+| pg_hold18_mc | at least 0.9 of vout | 0.99913 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
+| surge_vout | at most 3.3 V | 2.0265 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
+| surge_thick | at most 3.3 V | 3.4787 V | fast_hot from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vgs | at most 1.65 V | 2.735 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vds | at most 2 V | 2.7842 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| drop_pg | at least 0.8 V | 1.0718 V | fast_hot range18=0 | extracted rectifier | met |
+| steady_settled_8dbm | at most 5 mV | 3.416 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_settled_6dbm | at most 5 mV | 2.941 mV | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| steady_preset_8dbm | at most 20 mV | 1.38 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_preset_6dbm | at most 20 mV | 2.569 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| clamp_settled | at most 5 mV | 2.51 mV | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_preset | at most 20 mV | 1.5805 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp_thick | at most 3.3 V | 3.1033 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vgs | at most 1.65 V | 1.1542 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vds | at most 2 V | 1.5001 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_replica | at most 250 nA | 163.05 nA | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
+| vref_load | at most 500 nA | 51.324 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| start_settled_8dbm | at most 5 mV | 1.703 mV | tt pin_dbm=-8 | extracted rectifier | met |
+| start_settled_6dbm | at most 5 mV | 2.538 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
+| start_peak_8dbm | at most 1.45 V | 1.3122 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_peak_6dbm | at most 1.45 V | 1.3475 V | tt pin_dbm=-6 | extracted rectifier | met |
+| drop_vout | at least 0.885 V | 1.0716 V | fast_hot range18=0 | extracted rectifier | met |
+| drop_settled | at most 5 mV | 4.15 mV | fast_hot range18=1 | extracted rectifier | met |
+| drop_from_settled | at most 5 mV | 3.677 mV | tt range18=0 | extracted rectifier | met |
+| drop_preset | at most 20 mV | 2.001 mV | fast_hot range18=1 | extracted rectifier | met |
+| surge_preset | at most 20 mV | 0.2005 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
+<!-- end -->
+
+## Output and efficiency against power
+
+![Output and efficiency against available power](img/sheet_output.png)
+
+Each point is a run of the steady bench (`benches/steady.sp`, with the rf pin's last 20 periods written for the impedance) on the whole circuit with the extracted rectifier, the 10 pF store preset to 1.25 V and the load behind the switch. A run goes on until vload has settled, up to 10 us, and its figures are read over the last 0.5 us. A point is shown as settled when vload moved by at most 5 mV over that window and the presets held. Efficiency is load power over available power, so it includes the match.
+
+At the typical corner with 10 uA, the output sits at the clamp level (1.265 to 1.268 V) from -8 to +10 dBm and at 1.011 V at -10 dBm, where the rectifier alone sets it. At -12 dBm the rectifier cannot carry the load: vout fell through the falling threshold, pg went low and the switch let go of the load, and the run stopped at 4.5 us with vload still at 0 V and the unloaded store at 0.76 V. That point (a cross in the plot) is no steady state. The sensitivity search of the CI run puts the limit at -10 dBm (-10.25 dBm gave 0.961 V). Efficiency is highest near sensitivity (10.2% at -10 dBm) and falls as the power rises, because the clamp holds the output and the limiter and the shunt take the rest. With 20 uA the output is 0.999 V at -8 dBm, just short of 1.0 V, and at the clamp level from -6 dBm, where the sweep repeats the eff_6dbm row exactly (1.2647 V, 12.735%).
+
+The sweeps at slow_cold and fast_hot are not run yet. `make datasheet` runs them, but at about 1.5 CPU-minutes per simulated microsecond for the whole circuit they take several CPU-hours (see below). Until then, the rows above give those corners at -8 and -6 dBm.
+
+Typical corner, 10 uA:
+
+<!-- begin sweep-tt-10ua -->
+| Available power (dBm) | vload (V) | vout (V) | Efficiency (%) | Drift (mV) | Run (us) | Settled |
+|---|---|---|---|---|---|---|
+| -12 | 0.001 | 0.759 | 0.00 | 0.99 | 4.5 | no, switch open |
+| -10 | 1.011 | 1.015 | 10.22 | 2.79 | 9.5 | yes |
+| -8 | 1.267 | 1.270 | 10.13 | 0.04 | 4.5 | yes |
+| -6 | 1.268 | 1.272 | 6.41 | 0.29 | 2.5 | yes |
+| -4 | 1.265 | 1.268 | 4.02 | 2.75 | 2.5 | yes |
+| -2 | 1.267 | 1.270 | 2.54 | 1.52 | 3.0 | yes |
+| 0 | 1.267 | 1.270 | 1.61 | 1.42 | 3.0 | yes |
+| 2 | 1.265 | 1.268 | 1.01 | 2.84 | 2.5 | yes |
+| 4 | 1.266 | 1.269 | 0.64 | 2.15 | 2.5 | yes |
+| 6 | 1.266 | 1.269 | 0.40 | 2.08 | 2.5 | yes |
+| 8 | 1.267 | 1.270 | 0.25 | 1.99 | 2.5 | yes |
+| 10 | 1.267 | 1.270 | 0.16 | 1.51 | 2.5 | yes |
+<!-- end -->
+
+Typical corner, 20 uA:
+
+<!-- begin sweep-tt-20ua -->
+| Available power (dBm) | vload (V) | vout (V) | Efficiency (%) | Drift (mV) | Run (us) | Settled |
+|---|---|---|---|---|---|---|
+| -8 | 0.999 | 1.008 | 12.60 | 2.68 | 3.5 | yes |
+| -6 | 1.265 | 1.271 | 12.73 | 2.94 | 4.0 | yes |
+| -4 | 1.264 | 1.271 | 8.03 | 0.52 | 2.5 | yes |
+| 0 | 1.261 | 1.267 | 3.18 | 2.39 | 2.5 | yes |
+| 4 | 1.262 | 1.268 | 1.27 | 2.00 | 2.5 | yes |
+<!-- end -->
+
+## Input impedance and matching
+
+![rf pin as a parallel R and C](img/sheet_impedance.png)
+
+The pin's large-signal impedance is the ratio of the fundamental Fourier terms of v(rf) and i(rf) over the last 20 periods of each steady run (`tools/impedance.py`), given as a parallel R and C. For each power, `tools/lmatch.py` gives the L-match that would fit the pin there (series coil of Q = 30, shunt capacitor at the pin), and the last column gives the share of the available power that reaches the pin through the product's fixed match. The rest is lost in the coil or reflected.
+
+The pin falls from about 3 kohm near sensitivity to 147 ohm at +10 dBm, and its capacitance rises from 0.41 to 1.16 pF. Above -4 dBm this is mostly the limiter, whose detuning capacitor is switched in as the clamp's shunt current rises. At -8 dBm, the match point, the extracted pin reads 2193 ohm and 0.409 pF. The product's match was solved from 2117 ohm and 0.366 pF, read on an earlier state of the circuit (`benches/rf_source.sp` gives the run), so it now passes 74.6% of the available power to the pin where a match for this pin (52.0 nH, 0.181 pF) would pass 80.4%, a loss of 0.33 dB. At -12 dBm the pin's own capacitance is already more than an L-match of this form can take, which the table shows as "none".
+
+Typical corner, 10 uA:
+
+<!-- begin impedance-tt -->
+| Available power (dBm) | Rp (ohm) | Cp (pF) | L for this power (nH) | C for this power (pF) | Into the pin through the product's match (%) |
+|---|---|---|---|---|---|
+| -12 (switch open) | 7989 | 0.402 | none | none | 39.2 |
+| -10 | 2987 | 0.407 | 59.8 | 0.110 | 67.9 |
+| -8 | 2193 | 0.409 | 52.0 | 0.181 | 74.6 |
+| -6 | 1415 | 0.419 | 42.5 | 0.295 | 78.1 |
+| -4 | 941 | 0.430 | 34.9 | 0.425 | 75.2 |
+| -2 | 665 | 0.445 | 29.4 | 0.549 | 68.1 |
+| 0 | 487 | 0.469 | 25.0 | 0.664 | 59.4 |
+| 2 | 367 | 0.510 | 21.5 | 0.764 | 50.3 |
+| 4 | 282 | 0.576 | 18.5 | 0.835 | 41.7 |
+| 6 | 221 | 0.685 | 16.0 | 0.856 | 33.8 |
+| 8 | 177 | 0.866 | 13.8 | 0.787 | 26.6 |
+| 10 | 147 | 1.163 | 12.2 | 0.571 | 20.2 |
+<!-- end -->
+
+## Power-good thresholds
+
+![Power-good thresholds over mismatch](img/sheet_pg_mc.png)
+
+The thresholds are read on the pg bench, which steps vout in 5 mV steps. The histogram holds the 80 mismatch samples of the CI run of commit 0db38b2 (40 seeds at -40 C and 40 at 85 C, typical process, untrimmed). The dashed lines are the specification's window for the rising threshold, 0.80 to 1.05 V.
+
+<!-- begin pg-mc -->
+| Threshold | Samples | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |
+|---|---|---|---|---|---|
+| rising | 80 | 0.934 | 8.3 | 0.915 | 0.950 |
+| falling | 80 | 0.845 | 8.2 | 0.825 | 0.860 |
+| hysteresis | 80 | 0.089 | 3.3 | 0.080 | 0.095 |
+<!-- end -->
+
+At every corner, including the six crossings of `benches/records.toml`, without mismatch:
+
+<!-- begin pg-corners -->
+| Corner | Range | Rising (V) | Falling (V) | Hysteresis (mV) |
+|---|---|---|---|---|
+| tt | 1.2 V | 0.935 | 0.845 | 90 |
+| tt | 1.8 V | 0.935 | 0.845 | 90 |
+| slow_cold | 1.2 V | 0.935 | 0.855 | 80 |
+| slow_cold | 1.8 V | 0.935 | 0.855 | 80 |
+| fast_hot | 1.2 V | 0.935 | 0.845 | 90 |
+| fast_hot | 1.8 V | 0.935 | 0.845 | 90 |
+| ss_hot | 1.2 V | 0.930 | 0.840 | 90 |
+| ss_hot | 1.8 V | 0.930 | 0.840 | 90 |
+| ff_cold | 1.2 V | 0.935 | 0.845 | 90 |
+| ff_cold | 1.8 V | 0.935 | 0.845 | 90 |
+| sf | 1.2 V | 0.935 | 0.845 | 90 |
+| sf | 1.8 V | 0.935 | 0.845 | 90 |
+| fs | 1.2 V | 0.935 | 0.845 | 90 |
+| fs | 1.8 V | 0.935 | 0.845 | 90 |
+| ss_cold_fast_passives | 1.2 V | 0.935 | 0.855 | 80 |
+| ss_cold_fast_passives | 1.8 V | 0.935 | 0.855 | 80 |
+| ff_hot_slow_passives | 1.2 V | 0.935 | 0.845 | 90 |
+| ff_hot_slow_passives | 1.8 V | 0.935 | 0.845 | 90 |
+<!-- end -->
+
+Over the nine corners the rising threshold moves by one 5 mV step and the falling threshold by 15 mV, so the hysteresis stays between 80 and 90 mV in both ranges. Over mismatch the rising threshold spreads over 35 mV, well inside its window, and the hysteresis never falls under 80 mV. Both thresholds are resolved to the bench's 5 mV step, which is part of the sigma above.
+
+## Start-up and surge
+
+![Start-up at -8 dBm](img/start_8dbm.png)
+
+From an empty 10 pF store at -8 dBm, typical corner, with 10 uA behind the switch, vout passes the rising threshold at about 0.97 us, pg rises at 1.13 us and the switch connects the load. vout then climbs to about 1.31 V and settles at the clamp level, 1.27 V, by 4.5 us. This plot is drawn by `make start` from the start bench, in the run of commit 0db38b2 that the README shows. The start-up rows above (start_8dbm_time, pg_time and the holds) give the other powers and corners.
+
+![Surge to +10 dBm](img/sheet_surge.png)
+
+The surge runs step the source to +10 dBm in the 1.2 V range with no load, onto an empty store or after 1 us at -8 dBm from the steady presets, with a 10 ns edge or a 1 us envelope ramp. Each run ends 0.4 us after the edge. The peak of vout is 1.37 V (from -8 dBm, 1 us ramp) to 1.44 V (empty store, 1 us ramp), and the clamp has caught vout by the end of every run. The device voltages of the same cases are the surge rows above: with a 10 ns edge the thin-oxide devices of the auxiliary chain see more than their budget before the limiter closes, which is on the open list. The 1.8 V range is not run here.
+
+## Clamp level
+
+![Clamp level against power](img/sheet_clamp.png)
+
+The clamp bench (`benches/clamp.sp`) runs the whole circuit with no load, so the shunt takes everything the rectifier delivers above the level. Each run goes on from 2 us until vout has settled and reads the highest vout of its last 0.5 us.
+
+<!-- begin clamp -->
+| Corner | Available power (dBm) | 1.2 V range (V) | 1.8 V range (V) |
+|---|---|---|---|
+| tt | -4 | 1.271 | 1.808 |
+| tt | 3 | 1.272 | 1.803 |
+| tt | 10 | 1.273 | 1.802 |
+<!-- end -->
+
+At the typical corner the level is 1.271 to 1.273 V in the 1.2 V range and 1.802 to 1.808 V in the 1.8 V range from -4 to +10 dBm, so it moves by less than 10 mV over 14 dB. Every run settled within 4 us with at most 2.9 mV of drift. The clamp rows above (clamp12, clamp18) give the worst level at +10 dBm over the three corners, 1.2742 and 1.8049 V at slow_cold. The sweep at slow_cold and fast_hot is not run yet.
+
+## What the threshold compensation buys
+
+The compensation is judged on the rectifier alone, into 10 uA and the 10 pF store with no clamp (`benches/compare.sp`). The chain is run once as built (allur_rect biased by allur_aux) and once with the same transistors, pumps and storage but each gate tied to its own drain and no bias chain. The plain chain exists only in that testbench. Each chain sits behind a match of its own: the pin was measured with `tools/impedance.py` at -8 dBm, typical, 10 uA, the match was solved with `tools/lmatch.py`, and the run was repeated until the match moved by less than 1%. This took three rounds for the plain chain, because its pin changes completely once the match lets power in. Behind the product's match the plain pin read 186 kohm and 0.074 pF and took 0.4% of the available power, so a shared match would make the comparison meaningless.
+
+<!-- begin compare -->
+| Chain | Sensitivity (dBm) | Output at -8 dBm (V) | Efficiency at -8 dBm (%) | Pin at -8 dBm | Match that fits this pin |
+|---|---|---|---|---|---|
+| threshold-compensated (allur_rect and allur_aux) | -11.0 | 1.520 | 14.58 | 2512 ohm, 0.232 pF | 55.3 nH, 0.325 pF |
+| plain diode-connected transistors | -9.1 | 1.253 | 9.90 | 6063 ohm, 0.070 pF | 80.9 nH, 0.314 pF |
+<!-- end -->
+
+![Rectifier with and without threshold compensation](img/sheet_compare.png)
+
+The matches in the testbench are 55.36 nH with 0.3243 pF (compensated) and 80.56 nH with 0.3154 pF (plain), both with a coil Q of 30. The last column is the match that the final -8 dBm run asks for, which agrees within 1%. Sensitivity is interpolated linearly in dB between the last power that did not hold 1.0 V and the next one up, so it is good to a few tenths of a dB. Note that the compensated chain here is the extracted layout and the plain chain a schematic without wiring capacitance, which favours the plain chain a little, and that without the clamp both outputs run on above 1.275 V.
+
+At -8 dBm the compensation gives 0.27 V more output and 4.7 points more efficiency, and it moves sensitivity down by about 2 dB. The plain chain does better than its 0.7 V threshold suggests because its high-resistance pin lets the match raise the swing at the pin, and it pays for that with a larger coil and a pin that moves more with power (11.4 to 4.0 kohm from -12 to -4 dBm, against 4.0 to 2.5 kohm for the compensated chain from -12 to -8 dBm). The compensated chain was not run above -8 dBm here, so the comparison says nothing about higher powers, where the plain chain reaches 16.7% at -4 dBm.
+
+## Layout
+
+![Layout of allur_rect](img/allur_rect_layout.png)
+
+The rectifier, allur_rect, is drawn by `layout/rect.py` and measures 137.7 by 92.7 um (0.0128 mm2). It is clean in DRC and LVS in the CI run of `signoff/allur_rect.toml`. The other blocks are not drawn yet, so the area of the whole front end is not known.
+
+## What was run
+
+`make datasheet` runs every sweep of this datasheet through `signoff sim` (configuration `benches/datasheet.toml`, records in `runs/datasheet/`, each part with a `run.txt` that names its command and commit), then `make datasheet-doc` writes the tables from the records with `tools/datasheet.py` and the plots with `tools/plot_datasheet.py`. The record of a newer CI run can replace the one above with `make datasheet-doc DATASHEET_CI=runs/NAME`, and `MODEL_CURVE=FILE` adds the Verilog-A model's curve at typical to the output plot once the model exists.
+
+| Part | Record | Run | Not run yet |
+|---|---|---|---|
+| output, efficiency and input impedance against power | `runs/datasheet/sheet/` | typical: 12 powers at 10 uA, 5 at 20 uA | slow_cold and fast_hot |
+| compensated against plain chain | `runs/datasheet/compare/` | typical, the specification's corner for sensitivity | |
+| power-good thresholds at the corners | `runs/datasheet/pg/` | the three sign-off corners and the six crossings, both ranges | |
+| power-good thresholds over mismatch | `runs/ci-0db38b2/` | 80 samples in CI | |
+| start-up | `make start` at commit 0db38b2 | typical, -8 dBm | |
+| surge | `runs/datasheet/surge/` | typical, 1.2 V range, four cases | 1.8 V range, other corners |
+| clamp level against power | `runs/datasheet/clamp/` | typical, -4, +3 and +10 dBm, both ranges | slow_cold and fast_hot |
+| model curve | | | the model is not written yet |
+
+The records above took 166 minutes of ngspice analysis time in all (the sum of each run's `rusage` time, which ngspice measures as elapsed time while the runs share the cores): 92 for the typical sweep, 31 for the clamp levels, 19 for the comparison, 9 for the surge runs, under 1 for the power-good corners, and 15 for the runs that set the comparison's matches and tried the testbench. The steady runs of the whole circuit cost about 1.6 minutes per simulated microsecond, and the runs near sensitivity go on to their 10 us cap. The remaining corners of `make datasheet` (the sweep and the clamp levels at slow_cold and fast_hot) should take another four to five CPU-hours, longer at slow_cold, where the bias chain settles slowest, so the whole target needs about three hours at `SHEET_JOBS=2`.
