@@ -386,3 +386,30 @@ def test_spice_numbers():
     assert datasheet.spice_number("2meg") == pytest.approx(2e6)
     assert datasheet.spice_number("1e-3") == pytest.approx(1e-3)
     assert datasheet.spice_number("3m") == pytest.approx(3e-3)
+
+
+def test_impedance_table_known_pin():
+    point = Point("tt", "10ua", -8, {"vload": 1.27, "vout": 1.27, "drift": 0.1, "preset": 1.0,
+                                     "rp": 2117.0, "cp": 0.366})
+    line = datasheet.impedance_table([point], "tt", "10ua", (51.2e-9, 0.233e-12)).splitlines()[2]
+    # the product's match fits this pin; only the coil's loss is missing from 100%
+    assert line == "| -8 | 2117 | 0.366 | 51.2 | 0.233 | 80.7 |"
+
+
+def compare_point(chain, power, vout, drift=1.0):
+    return Point("tt", chain, power, {"vout": vout, "eff": 10 * vout, "drift": drift, "preset": 1.0,
+                                      "settle": 4.0, "rp": 2500.0, "cp": 0.23})
+
+
+def test_compare_table():
+    points = [compare_point("comp", -12, 0.8), compare_point("comp", -10, 1.2), compare_point("comp", -8, 1.5),
+              compare_point("plain", -10, 0.8), compare_point("plain", -8, 1.2)]
+    lines = datasheet.compare_table(points).splitlines()
+    assert lines[2].startswith("| threshold-compensated (allur_rect and allur_aux) | -11.0 | 1.500 | 15.00 |")
+    assert lines[3].startswith("| plain diode-connected transistors | -9.0 | 1.200 | 12.00 |")
+
+
+def test_compare_table_needs_a_settled_point_at_8dbm():
+    points = [compare_point("comp", -8, 1.5, drift=8.0), compare_point("plain", -8, 1.2)]
+    with pytest.raises(SheetError, match="did not settle"):
+        datasheet.compare_table(points)
