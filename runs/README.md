@@ -16,3 +16,4 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `pgstep/step50n/`, `pgstep/step200n/`, `pgstep/step200n_rshunt/` | `signoff sim signoff/allur.toml pg --corner tt -j 2` at commit db32d47, with the pg bench's largest step at 50 ns and at 200 ns, and at 200 ns with `rshunt=1e11` (commit 5a5da7d) | the 2 corner runs and 160 mismatch runs at tt. With 200 ns steps the rising thresholds agree exactly with 50 ns steps and the hysteresis within 1.4 mV, and ngspice's analysis time summed over the runs fell from 900 s to 273 s. With rshunt as well, 15 of the 160 mismatch figures move by one 5 mV step, and every worst figure and every corner figure stays the same. The bench keeps 200 ns steps and rshunt, which the planted hysteresis fault needs to finish at slow_cold. |
 | `model/` | `signoff sim signoff/allur.toml model --corner tt` at commit 2788396 | the model bench at tt: the fitted model against the whole circuit on transistors at -8 to 0 dBm and 10 uA, err_mv 6.83 mV, and the fitted chain's 17.3 uA into 1.25 V at -8 dBm (`doc/model.md`, Results at tt) |
 | `model-fault/` | the same command at commit 2788396 with `tests/faults/rect_gate.patch` applied and `make layout` | the planted rectifier fault: the fitted chain delivers 4.85 uA into 1.25 V at -8 dBm, so rect_current_8dbm fails, and the faulted transistors do not settle at -6 dBm within the level's 2 us cap (model_settled, 7.35 mV); the model follows them within 7 mV at every power |
+| `datasheet/` | `make datasheet-runs` (`benches/datasheet.toml`), or at typical alone the commands in each part's `run.txt` | the sweeps behind `doc/datasheet.md`: output, efficiency and input impedance against power (`sheet/`), the rectifier with and without threshold compensation (`compare/`), power-good thresholds at the nine corners (`pg/`), and the surge waveforms (`surge/`). Every row there is a stretch row, so its status says nothing. Each part's `run.txt` names the command and commit that made it. |
