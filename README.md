@@ -92,7 +92,10 @@ ALLUR has no clocked or synthesised logic. It is the start-up supply, so at the 
 make start    # start-up at -8 dBm, typical corner; writes doc/img/start_8dbm.png
 make test     # unit tests, the rectifier's GDS, then `signoff run` on each configuration in signoff/
 make crossings JOBS=3  # each block's shortest bench at six corner crossings, into runs/crossings/
+make datasheet        # the datasheet's sweeps into runs/datasheet/, then its tables and plots (hours)
 ```
+
+The datasheet for integrators is [doc/datasheet.md](doc/datasheet.md), and the model's equations are in [doc/model.md](doc/model.md).
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which comes with the machine and judges every bench against the locked limits in `signoff/allur.limits.toml`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, `signoff/pending`, which CI prints. `.ci/run` installs what is missing and runs `make test`.
 
@@ -107,7 +110,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 | `model/` | the Verilog-A model `allur.va`, its fit from block runs (`fit.py`) and the model bench (`bench.py`); equations and parameters in `doc/model.md` |
 | `layout/` | `rect.py`, which draws allur_rect with klayout.db and the kit's PCells, and `png.py` for its picture (`make layout`, `make layout-png`) |
 | `runs/` | recorded runs outside CI, each with the command that made it (`runs/README.md`) |
-| `doc/` | architecture, design review, design failures and plots |
+| `doc/` | datasheet, model, architecture, design review, design failures and plots |
 
 ## CPU time
 
