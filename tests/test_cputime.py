@@ -18,6 +18,17 @@ def test_sums_each_bench(tmp_path):
     assert totals["sens"] == (30.0, 1)
 
 
+def test_command_bench_logs(tmp_path):
+    write(tmp_path / "model/tt/command.log", "err_mv = 6.8\n")
+    write(tmp_path / "model/tt/fit/rect_a/rect.log", "Total analysis time (seconds) = 30\n")
+    write(tmp_path / "model/tt/transistors/transistors.log", "Total analysis time (seconds) = 90\n")
+    write(tmp_path / "clamp/tt/run.log", "Total analysis time (seconds) = 10\n")
+    write(tmp_path / "clamp/tt/post.log", "thick_max_v = 3.1\n")
+    totals = bench_seconds(tmp_path)
+    assert totals["model"] == (120.0, 2)
+    assert totals["clamp"] == (10.0, 1)
+
+
 def test_takes_the_last_line(tmp_path):
     log = write(tmp_path / "run.log", "Total analysis time (seconds) = 5\n"
                                       "Total analysis time (seconds) = 7.5E+01\n")

@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
-LOGS = ("run.log", "point.log")
+# Every log under a bench folder is an ngspice log, but for what a command printed and what a
+# post script printed.
+NOT_NGSPICE = ("command.log", "post.log")
 
 
 class CpuTimeError(Exception):
@@ -38,7 +40,7 @@ def bench_seconds(spec_dir):
         raise CpuTimeError(f"{spec_dir}: no such folder")
     totals = {}
     for bench in sorted(p for p in spec_dir.iterdir() if p.is_dir()):
-        logs = sorted(log for name in LOGS for log in bench.rglob(name))
+        logs = sorted(log for log in bench.rglob("*.log") if log.name not in NOT_NGSPICE)
         if not logs:
             raise CpuTimeError(f"{bench}: no ngspice log")
         totals[bench.name] = (sum(log_seconds(log) for log in logs), len(logs))

@@ -16,7 +16,7 @@ ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF po
 
 ## Results
 
-Every figure below comes from transistor-level simulation in the CI run of `signoff run signoff/allur.toml` on 2026-12-23 at commit 0db38b2 (its table in `runs/ci-0db38b2/`). The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist, so out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, sensitivity, pg_time, the start rows and the clamp, surge and drop rows are extracted figures; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
+Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-24 at commit 28af42b (its table in `runs/ci-28af42b/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist, so out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, sensitivity, pg_time, the start rows and the clamp, surge and drop rows are extracted figures; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
 
 | Row | Limit | Worst value | Where (corner and condition) | From | Status |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below comes from transistor-level simulation in the CI run of `sign
 | eff_6dbm_all | at least 8 % | 11.609 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
 | sensitivity | at most -12 dBm | -10 dBm | tt | extracted rectifier | missed (stretch) |
 | clamp12 | at most 1.45 V | 1.2742 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp18 | at most 2.05 V | 1.8049 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp18 | at most 2.05 V | 1.8048 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
 | shunt_leak | at most 0.5 uA | 0.0066344 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
 | pm_light | at least 45 deg | 71.205 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
 | pm_full | at least 45 deg | 98.235 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
@@ -39,19 +39,19 @@ Every figure below comes from transistor-level simulation in the CI run of `sign
 | start_8dbm_hold | at least 1 V | 1.2669 V | tt pin_dbm=-8 | extracted rectifier | met |
 | start_6dbm_hold | at least 1 V | 1.2577 V | tt pin_dbm=-6 | extracted rectifier | met |
 | iq | at most 2 uA | 1.0803 uA | tt range18=0 vout_dc=1.0 | schematic | met |
-| model_agree | at most 50 mV | not measured |  |  | pending |
-| pg_hold18 | at least 0.9 of vout | 0.99906 of vout | slow_cold range18=1 | schematic | met |
-| pg_hold18_mc | at least 0.9 of vout | 0.99913 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
+| model_agree | at most 50 mV | 6.83 mV | tt | model against extracted rectifier | met |
+| pg_hold18 | at least 0.9 of vout | 0.99923 of vout | slow_cold range18=1 | schematic | met |
+| pg_hold18_mc | at least 0.9 of vout | 0.99926 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
 | surge_vout | at most 3.3 V | 2.0265 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
-| surge_thick | at most 3.3 V | 3.4787 V | fast_hot from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vgs | at most 1.65 V | 2.735 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vds | at most 2 V | 2.7842 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thick | at most 3.3 V | 3.4788 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vgs | at most 1.65 V | 2.734 V | slow_cold from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vds | at most 2 V | 2.784 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
 | drop_pg | at least 0.8 V | 1.0718 V | fast_hot range18=0 | extracted rectifier | met |
-| steady_settled_8dbm | at most 5 mV | 3.416 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_settled_8dbm | at most 5 mV | 3.415 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
 | steady_settled_6dbm | at most 5 mV | 2.941 mV | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
 | steady_preset_8dbm | at most 20 mV | 1.38 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
 | steady_preset_6dbm | at most 20 mV | 2.569 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| clamp_settled | at most 5 mV | 2.51 mV | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_settled | at most 5 mV | 2.512 mV | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
 | clamp_preset | at most 20 mV | 1.5805 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
 | clamp_thick | at most 3.3 V | 3.1033 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
 | clamp_thin_vgs | at most 1.65 V | 1.1542 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
@@ -67,10 +67,12 @@ Every figure below comes from transistor-level simulation in the CI run of `sign
 | drop_from_settled | at most 5 mV | 3.677 mV | tt range18=0 | extracted rectifier | met |
 | drop_preset | at most 20 mV | 2.001 mV | fast_hot range18=1 | extracted rectifier | met |
 | surge_preset | at most 20 mV | 0.2005 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
+| model_settled | at most 5 mV | 2.729 mV | tt | model against extracted rectifier | met |
+| rect_current_8dbm | at least 12 uA | 17.294 uA | tt | model fit on the extracted rectifier | met |
 
-The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met, and what fails is on the open list. The open rows are the model's agreement (no model yet) and the surge device rows, which miss on a 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first) and, for the thick-oxide row, on the 1 us ramp from -8 dBm at slow_cold in the 1.8 V range (3.345 V, the top rectifier gate, since the detector has one threshold for both ranges); every other 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -10 dBm at tt (the lowest power of the search that held 1.0 V settled; -10.25 dBm gave 0.961 V). signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the output row at tt, slow_cold and fast_hot, and the planted missing via, which lvs catches.
+The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met, and what fails is on the open list. The open rows are the surge device rows, which miss on a 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first) and, for the thick-oxide row, on the 1 us ramp from -8 dBm at slow_cold in the 1.8 V range (3.345 V, the top rectifier gate while vout overshoots to 1.99 V before the clamp's level boost starts); every other 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -10 dBm at tt (the lowest power of the search that held 1.0 V settled; -10.25 dBm gave 0.961 V). The Verilog-A model (`model/allur.va`, `doc/model.md`), fitted from block runs at tt, agrees with the transistors within 6.8 mV from -8 to 0 dBm at 10 uA, and its own sensitivity is -10.25 dBm. Both planted circuit faults are caught in the same run: the hysteresis switch on pg gives a negative or too small hysteresis, and the even rectifier gates on the wrong bias node take the fitted chain's current at -8 dBm from 17.3 to 4.8 uA. signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the output row at tt, slow_cold and fast_hot, and the planted missing via, which lvs catches.
 
-Each steady figure (steady, start and clamp benches) is read over the last 0.5 us of a run that goes on, 0.5 us at a time, until the figure moves less than 3 mV over 0.4 us and the clamp gate less than 10 mV, up to a cap (10 us for steady, 8 us for start, 5 us for clamp). The bench prints the drift and where it stopped (settle_us), and project rows hold the drift to 5 mV at every corner. The store and the main chain's DC nodes are preset at the operating point, and no bench element touches an inner node.
+Each steady figure (steady, start and clamp benches) is read over the last 0.5 us of a run that goes on, 0.5 us at a time, until the figure moves less than 3 mV over 0.4 us and the clamp gate less than 10 mV, up to a cap (10 us for steady, 8 us for start, 5 us for clamp). The bench prints the drift and where it stopped (settle_us), and project rows hold the drift to 5 mV at every corner. The store and the main chain's DC nodes are preset at the operating point, and no bench element touches an inner node. The model bench's transistor run also presets the bias and top nodes, since it compares settled states only and reads each power once it has settled (`doc/model.md`).
 
 ![Layout of allur_rect](doc/img/allur_rect_layout.png)
 
@@ -114,19 +116,20 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 
 ## CPU time
 
-The CI run of 2026-12-23 (commit 0db38b2, clean clone, empty HOME) took 35.4 minutes on 8 cores and 247.8 CPU-minutes in all (245.3 user, 2.5 system), as `time` reported for `.ci/run`. That is over the 30 minute aim, and 54 CPU-minutes more than the run before the rectifier was drawn (193.5). Per bench, ngspice's own analysis time (its `rusage time`, summed over the runs by `make cputime`) was:
+The CI run of 2026-12-24 (commit 28af42b, clean clone, empty HOME) took 46.4 minutes on 8 cores and 270.0 CPU-minutes in all (267.1 user, 2.8 system), as `time` reported for `.ci/run`. That is over the 30 minute aim and 77 CPU-minutes more than the run before the rectifier was drawn (193.5), and it is on the open list as ci_time. signoff's spec check took 34.3 minutes of it, the two planted circuit faults 10.3 minutes (the rectifier fault reruns the model bench, whose transistor run goes on for 7 us of 900 MHz under the fault), and the allur_rect configuration about 2 minutes. Per bench, ngspice's own analysis time (its `rusage time`, summed over the runs by `make cputime`) was:
 
 | Bench | ngspice runs | analysis time (min) |
 |---|---|---|
-| clamp | 6 | 29.6 |
-| drop | 6 | 39.4 |
-| idle | 4 | 0.3 |
+| clamp | 6 | 31.0 |
+| drop | 6 | 39.7 |
+| idle | 4 | 0.2 |
 | loop | 12 | 0.2 |
-| pg | 166 | 14.5 |
-| sens | 2 | 30.9 |
-| start | 4 | 23.9 |
-| steady | 6 | 54.3 |
-| surge | 24 | 61.1 |
-| all | 230 | 254.1 |
+| model | 10 | 14.6 |
+| pg | 166 | 4.6 |
+| sens | 2 | 32.6 |
+| start | 4 | 27.9 |
+| steady | 6 | 56.5 |
+| surge | 24 | 60.1 |
+| all | 240 | 267.4 |
 
-The analysis times add up to more than the CPU total because ngspice measures them as elapsed time while the runs share the cores. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier, and the whole run simulates about 140 us. The sensitivity search now starts at the last figure's bracket and ends in one round of two points (50.6 minutes before), and the clamp settles by 2 to 3 us. The drop bench grew (29.2 minutes before), because its step now comes at 2 us in both ranges and the 1.8 V range runs 2.5 us after it. The longest runs are the steady runs at slow_cold (10 us at -8 dBm, 8.5 us at -6 dBm) and the two sensitivity points (10 us each), where the bias chain still creeps with a time constant of about 5 us, so the settling loop reaches its cap. The allur_rect configuration adds about 2 minutes.
+The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. The pg bench now takes steps of up to 200 ns (14.5 minutes before, `runs/pgstep/`). The longest runs are the steady runs at slow_cold (10 us at -8 dBm, 8.5 us at -6 dBm) and the two sensitivity points (10 us each). From a store preset near its settled value the bias nodes start from their DC state and need about 1 us to build up, so with the load on the store first drops and then recharges on the little current that the chain has to spare, and the settling loop reaches its cap. The attempts to shorten these runs are in `doc/failures.md` (Benches, CI time).

@@ -33,7 +33,7 @@ The match was set once, at -8 dBm, typical corner and 10 uA, from the pin's larg
 
 ## Characteristics
 
-Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 0db38b2 (`runs/ci-0db38b2/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). This table is written by `tools/datasheet.py` from the record.
+Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 28af42b (`runs/ci-28af42b/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). This table is written by `tools/datasheet.py` from the record.
 
 <!-- begin rows -->
 | Row | Limit | Value | Corner and condition | From | Status |
@@ -44,7 +44,7 @@ Every row of the specification and every project row, as recorded by the CI run 
 | eff_6dbm_all | at least 8 % | 11.609 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
 | sensitivity | at most -12 dBm | -10 dBm | tt | extracted rectifier | missed (stretch) |
 | clamp12 | at most 1.45 V | 1.2742 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp18 | at most 2.05 V | 1.8049 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp18 | at most 2.05 V | 1.8048 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
 | shunt_leak | at most 0.5 uA | 0.0066344 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
 | pm_light | at least 45 deg | 71.205 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
 | pm_full | at least 45 deg | 98.235 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
@@ -57,19 +57,19 @@ Every row of the specification and every project row, as recorded by the CI run 
 | start_8dbm_hold | at least 1 V | 1.2669 V | tt pin_dbm=-8 | extracted rectifier | met |
 | start_6dbm_hold | at least 1 V | 1.2577 V | tt pin_dbm=-6 | extracted rectifier | met |
 | iq | at most 2 uA | 1.0803 uA | tt range18=0 vout_dc=1.0 | schematic | met |
-| model_agree | at most 50 mV | not measured | | | pending |
-| pg_hold18 | at least 0.9 of vout | 0.99906 of vout | slow_cold range18=1 | schematic | met |
-| pg_hold18_mc | at least 0.9 of vout | 0.99913 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
+| model_agree | at most 50 mV | 6.83 mV | tt | model | met |
+| pg_hold18 | at least 0.9 of vout | 0.99923 of vout | slow_cold range18=1 | schematic | met |
+| pg_hold18_mc | at least 0.9 of vout | 0.99926 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
 | surge_vout | at most 3.3 V | 2.0265 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
-| surge_thick | at most 3.3 V | 3.4787 V | fast_hot from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vgs | at most 1.65 V | 2.735 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vds | at most 2 V | 2.7842 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thick | at most 3.3 V | 3.4788 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vgs | at most 1.65 V | 2.734 V | slow_cold from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vds | at most 2 V | 2.784 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
 | drop_pg | at least 0.8 V | 1.0718 V | fast_hot range18=0 | extracted rectifier | met |
-| steady_settled_8dbm | at most 5 mV | 3.416 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_settled_8dbm | at most 5 mV | 3.415 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
 | steady_settled_6dbm | at most 5 mV | 2.941 mV | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
 | steady_preset_8dbm | at most 20 mV | 1.38 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
 | steady_preset_6dbm | at most 20 mV | 2.569 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| clamp_settled | at most 5 mV | 2.51 mV | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_settled | at most 5 mV | 2.512 mV | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
 | clamp_preset | at most 20 mV | 1.5805 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
 | clamp_thick | at most 3.3 V | 3.1033 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
 | clamp_thin_vgs | at most 1.65 V | 1.1542 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
@@ -85,6 +85,8 @@ Every row of the specification and every project row, as recorded by the CI run 
 | drop_from_settled | at most 5 mV | 3.677 mV | tt range18=0 | extracted rectifier | met |
 | drop_preset | at most 20 mV | 2.001 mV | fast_hot range18=1 | extracted rectifier | met |
 | surge_preset | at most 20 mV | 0.2005 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
+| model_settled | at most 5 mV | 2.729 mV | tt | model | met |
+| rect_current_8dbm | at least 12 uA | 17.294 uA | tt | model | met |
 <!-- end -->
 
 ## Output and efficiency against power
@@ -159,14 +161,14 @@ Typical corner, 10 uA:
 
 ![Power-good thresholds over mismatch](img/sheet_pg_mc.png)
 
-The thresholds are read on the pg bench, which steps vout in 5 mV steps. The histogram holds the 80 mismatch samples of the CI run of commit 0db38b2 (40 seeds at -40 C and 40 at 85 C, typical process, untrimmed). The dashed lines are the specification's window for the rising threshold, 0.80 to 1.05 V.
+The thresholds are read on the pg bench, which steps vout in 5 mV steps. The histogram holds the 80 mismatch samples of the CI run of commit 28af42b (40 seeds at -40 C and 40 at 85 C, typical process, untrimmed). The dashed lines are the specification's window for the rising threshold, 0.80 to 1.05 V.
 
 <!-- begin pg-mc -->
 | Threshold | Samples | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |
 |---|---|---|---|---|---|
-| rising | 80 | 0.934 | 8.3 | 0.915 | 0.950 |
-| falling | 80 | 0.845 | 8.2 | 0.825 | 0.860 |
-| hysteresis | 80 | 0.089 | 3.3 | 0.080 | 0.095 |
+| rising | 80 | 0.935 | 8.3 | 0.915 | 0.950 |
+| falling | 80 | 0.846 | 8.2 | 0.825 | 0.860 |
+| hysteresis | 80 | 0.089 | 2.9 | 0.080 | 0.095 |
 <!-- end -->
 
 At every corner, including the six crossings of `benches/records.toml`, without mismatch:
@@ -247,17 +249,17 @@ The rectifier, allur_rect, is drawn by `layout/rect.py` and measures 137.7 by 92
 
 ## What was run
 
-`make datasheet` runs every sweep of this datasheet through `signoff sim` (configuration `benches/datasheet.toml`, records in `runs/datasheet/`, each part with a `run.txt` that names its command and commit), then `make datasheet-doc` writes the tables from the records with `tools/datasheet.py` and the plots with `tools/plot_datasheet.py`. The record of a newer CI run can replace the one above with `make datasheet-doc DATASHEET_CI=runs/NAME`, and `MODEL_CURVE=FILE` adds the Verilog-A model's curve at typical to the output plot once the model exists.
+`make datasheet` runs every sweep of this datasheet through `signoff sim` (configuration `benches/datasheet.toml`, records in `runs/datasheet/`, each part with a `run.txt` that names its command and commit), then `make datasheet-doc` writes the tables from the records with `tools/datasheet.py` and the plots with `tools/plot_datasheet.py`. The record of a newer CI run can replace the one above with `make datasheet-doc DATASHEET_CI=runs/NAME`, and `MODEL_CURVE=FILE` adds the Verilog-A model's curve at typical to the output plot once a sweep of the model has been run.
 
 | Part | Record | Run | Not run yet |
 |---|---|---|---|
 | output, efficiency and input impedance against power | `runs/datasheet/sheet/` | typical: 12 powers at 10 uA, 5 at 20 uA | slow_cold and fast_hot |
 | compensated against plain chain | `runs/datasheet/compare/` | typical, the specification's corner for sensitivity | |
 | power-good thresholds at the corners | `runs/datasheet/pg/` | the three sign-off corners and the six crossings, both ranges | |
-| power-good thresholds over mismatch | `runs/ci-0db38b2/` | 80 samples in CI | |
+| power-good thresholds over mismatch | `runs/ci-28af42b/` | 80 samples in CI | |
 | start-up | `make start` at commit 0db38b2 | typical, -8 dBm | |
 | surge | `runs/datasheet/surge/` | typical, 1.2 V range, four cases | 1.8 V range, other corners |
 | clamp level against power | `runs/datasheet/clamp/` | typical, -4, +3 and +10 dBm, both ranges | slow_cold and fast_hot |
-| model curve | | | the model is not written yet |
+| model curve | | | the model (`model/allur.va`, `doc/model.md`) exists, but no sweep of it has been run for this plot |
 
 The records above took 166 minutes of ngspice analysis time in all (the sum of each run's `rusage` time, which ngspice measures as elapsed time while the runs share the cores): 92 for the typical sweep, 31 for the clamp levels, 19 for the comparison, 9 for the surge runs, under 1 for the power-good corners, and 15 for the runs that set the comparison's matches and tried the testbench. The steady runs of the whole circuit cost about 1.6 minutes per simulated microsecond, and the runs near sensitivity go on to their 10 us cap. The remaining corners of `make datasheet` (the sweep and the clamp levels at slow_cold and fast_hot) should take another four to five CPU-hours, longer at slow_cold, where the bias chain settles slowest, so the whole target needs about three hours at `SHEET_JOBS=2`.
