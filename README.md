@@ -116,20 +116,20 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 
 ## CPU time
 
-The CI run of 2026-12-24 (commit 28af42b, clean clone, empty HOME) took 46.4 minutes on 8 cores and 270.0 CPU-minutes in all (267.1 user, 2.8 system), as `time` reported for `.ci/run`. That is over the 30 minute aim and 77 CPU-minutes more than the run before the rectifier was drawn (193.5), and it is on the open list as ci_time. signoff's spec check took 34.3 minutes of it, the two planted circuit faults 10.3 minutes (the rectifier fault reruns the model bench, whose transistor run goes on for 7 us of 900 MHz under the fault), and the allur_rect configuration about 2 minutes. Per bench, ngspice's own analysis time (its `rusage time`, summed over the runs by `make cputime`) was:
+The last CI run (2026-12-24, commit a51db65, clean clone, empty HOME) took 43.6 minutes on 8 cores and 253.9 CPU-minutes in all (251.2 user, 2.7 system), as `time` reported for `.ci/run`; every figure equalled that of the run of 28af42b above (46.4 minutes and 270.0 CPU-minutes on the same machine). That is over the 30 minute aim and 60 CPU-minutes more than the run before the rectifier was drawn (193.5), and it is on the open list as ci_time. signoff's spec check took 32.3 minutes of it, the two planted circuit faults 9.5 minutes (the rectifier fault reruns the model bench, whose transistor run goes on for 7 us of 900 MHz under the fault), and the allur_rect configuration about 2 minutes. Per bench, ngspice's own analysis time (its `rusage time`, summed over the runs by `make cputime`) was:
 
 | Bench | ngspice runs | analysis time (min) |
 |---|---|---|
-| clamp | 6 | 31.0 |
-| drop | 6 | 39.7 |
+| clamp | 6 | 27.2 |
+| drop | 6 | 34.7 |
 | idle | 4 | 0.2 |
 | loop | 12 | 0.2 |
-| model | 10 | 14.6 |
-| pg | 166 | 4.6 |
-| sens | 2 | 32.6 |
-| start | 4 | 27.9 |
-| steady | 6 | 56.5 |
-| surge | 24 | 60.1 |
-| all | 240 | 267.4 |
+| model | 10 | 14.9 |
+| pg | 166 | 4.9 |
+| sens | 2 | 31.0 |
+| start | 4 | 28.8 |
+| steady | 6 | 53.4 |
+| surge | 24 | 56.9 |
+| all | 240 | 252.5 |
 
 The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. The pg bench now takes steps of up to 200 ns (14.5 minutes before, `runs/pgstep/`). The longest runs are the steady runs at slow_cold (10 us at -8 dBm, 8.5 us at -6 dBm) and the two sensitivity points (10 us each). From a store preset near its settled value the bias nodes start from their DC state and need about 1 us to build up, so with the load on the store first drops and then recharges on the little current that the chain has to spare, and the settling loop reaches its cap. The attempts to shorten these runs are in `doc/failures.md` (Benches, CI time).

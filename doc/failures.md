@@ -74,7 +74,7 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **`op` ignores `.ic`.** A bare `op` does not show whether the presets held, so the presets are checked 1 ns into the transient.
 - **Sensitivity points not settled.** At 3 us no point from -12 to -7 dBm was settled (7.8 to 17.4 mV of drift), because the bias chain creeps for microseconds, so the search never found a point that held. Points now run 6 us, and a point that still moves counts as not holding.
 - **Longer time steps.** Maximum steps of 40 and 50 ps ran slower than 25 ps and moved vout by 5 mV. 25 ps is kept.
-- **CI time.** The whole CI run took 35 to 36 minutes and about 250 CPU-minutes before the model bench and the faults, and 46.4 minutes and 270 CPU-minutes with them (commit 28af42b), against 30 minutes and 193.5. The longest runs are the two sensitivity points and the steady runs at slow_cold, which go on to their 10 us cap. From a store preset near its settled value the bias nodes start from their DC state near 0 V and need about 1 us to build up, so with the 10 uA load the store first drops (1.0 to 0.69 V in 0.5 us at -10 dBm, tt) and then recharges on the little current that the chain has to spare near sensitivity, still 2.9 mV per 0.4 us at 10 us. The pg bench now takes steps of up to 200 ns (runs/pgstep), a third of its time. Attempt 1: 50 ps steps on the steady bench at tt ran 11% slower and read vload 12.6 mV low. Attempt 2: reltol 1e-3 made the steady run at fast_hot 12% faster but the clamp run at tt 17% slower, with the same vout. Attempt 3: auxiliary pump capacitors of twice the area, or three times in the top four stages, raised vload at -10 dBm after 5 us from 0.942 V to 0.982 and 1.012 V, but it still moved 8.7 and 6.3 mV per 0.4 us, so the runs would still go on for microseconds (scratch runs). None is kept. Open.
+- **CI time.** The whole CI run took 35 to 36 minutes and about 250 CPU-minutes before the model bench and the faults, and 43.6 to 46.4 minutes and 254 to 270 CPU-minutes with them (commits a51db65 and 28af42b), against 30 minutes and 193.5. The longest runs are the two sensitivity points and the steady runs at slow_cold, which go on to their 10 us cap. From a store preset near its settled value the bias nodes start from their DC state near 0 V and need about 1 us to build up, so with the 10 uA load the store first drops (1.0 to 0.69 V in 0.5 us at -10 dBm, tt) and then recharges on the little current that the chain has to spare near sensitivity, still 2.9 mV per 0.4 us at 10 us. The pg bench now takes steps of up to 200 ns (runs/pgstep), a third of its time. Attempt 1: 50 ps steps on the steady bench at tt ran 11% slower and read vload 12.6 mV low. Attempt 2: reltol 1e-3 made the steady run at fast_hot 12% faster but the clamp run at tt 17% slower, with the same vout. Attempt 3: auxiliary pump capacitors of twice the area, or three times in the top four stages, raised vload at -10 dBm after 5 us from 0.942 V to 0.982 and 1.012 V, but it still moved 8.7 and 6.3 mV per 0.4 us, so the runs would still go on for microseconds (scratch runs). None is kept. Open.
 - **Loop bench operating point.** With 5 mA forced from a current source, the operating point ran away at slow_cold. A nodeset on vout fixes it, and the source is stepped four times so that the shunt carries exactly the row's current (one step left 0.53 uA instead of 1 uA at fast_hot).
 - **Presets under uic.** Starting the clamp, drop and surge benches with `uic` stopped at t = 0 (timestep too small), because the inner plate of each cmim starts at 0 V while the node it faces is preset. These benches then started from an operating point with vout held through a bench switch for the first 0.4 us, and the clamp gate through a second switch and a servo. Both switches are gone: the operating point holds the store and n2, n4, n6 only.
 - **Bench defaults.** A deck's own `.param range18 = 0` is written after the sign-off parameters at the top of a run, so it would hide the row's value. The sign-off command writes the row's parameters again at the end of the deck, where they win, and the defaults only serve the mismatch rows, which give no range.

@@ -6,7 +6,7 @@ Results of runs that are too long for CI or that serve the design review, kept w
 |---|---|---|
 | `pgramp/` | `make pgramp` | the pg bench on a 0.05 V/us ramp at slow_cold. Its thresholds carry the detector's delay, so they are not the sign-off figures, which come from the stepped supply. The row verdicts in `table.md` apply to the stepped bench only. |
 | `ci-2026-12-23/` | `.ci/run` on a clean clone of commit 2956560 (`signoff run signoff/allur.toml`) | every row at every corner; the figures in the README's results table |
-| `ci-28af42b/` | `.ci/run` on a clean clone of commit 28af42b with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the model bench and both planted circuit faults; the figures in the README's results table and the datasheet |
+| `ci-28af42b/` | `.ci/run` on a clean clone of commit 28af42b with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the model bench and both planted circuit faults; the figures in the README's results table and the datasheet. The CI run of a51db65 gave every figure the same |
 | `ci-0db38b2/` | `.ci/run` on a clean clone of commit 0db38b2 with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the clamp's shunt copy closing the limiter; the figures in the README's results table |
 | `ci-f420b3e/` | `.ci/run` on a clean clone of commit f420b3e with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner after the clamp's boost dead zone and the benches that run until settled |
 | `presets/` | `make presets` | vout 1 ps and 2 ns into a run at -8 dBm with the store preset to 1.08 V, under uic with `.ic` on the outer nodes (use_uic=1, as the steady bench started before) and from an operating point with the same nodes held (use_uic=0), at sf, slow_cold and fast_hot. Under uic the store reads 0.06 to 0.07 V after 1 ps. At tt the uic run stops at t = 0 with 'timestep too small', so tt is left out. |
