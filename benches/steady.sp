@@ -8,8 +8,9 @@ ALLUR steady state from a charged store
 * The store starts 2% under the 1.275 V clamp level, so that the clamp amplifier holds the
 * shunt gate off at the operating point.
 .param vset = 1.25
+.param tfirst = 2.5u
 .csparam vset = {vset}
-.csparam tmin = 2.5u
+.csparam tmin = {tfirst}
 .csparam tmax = 10u
 
 xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n
@@ -27,11 +28,22 @@ vrref rref 0 1
 * efficiency: load power over available power, in percent
 beff eff 0 v = {100*iload/pav}*v(vload)*v(vload)
 
-* Presets on the store and the main chain's DC nodes only, held during the operating point so
-* that the capacitors' inner plates charge too; every other node starts from its DC state with
-* no RF. Under uic the kit's cap_cmim shares a preset on its outer node into its empty inner
-* plate within a picosecond.
+* bias heights above each stage's reference
+.param h1 = 0.40 h2 = 0.55 h3 = 0.65 h4 = 0.71 h5 = 0.61 htop = 0.28
+.csparam h1 = {h1}
+.csparam h2 = {h2}
+.csparam h3 = {h3}
+.csparam h4 = {h4}
+.csparam h5 = {h5}
+.csparam htop = {htop}
+
+* Presets on the store, the main chain's DC nodes and the bias and top nodes, held during the
+* operating point so that the capacitors' inner plates charge too. Under uic the kit's cap_cmim
+* shares a preset on its outer node into its empty inner plate within a picosecond. Without the
+* bias presets the chain starts from 0 V and the store sags under the load for microseconds.
 .ic v(vout)={vset} v(xdut.xrect.n2)={vset/4} v(xdut.xrect.n4)={vset/2} v(xdut.xrect.n6)={3*vset/4}
+.ic v(xdut.b1)={h1} v(xdut.b2)={vset/4 + h2} v(xdut.b3)={vset/2 + h3} v(xdut.b4)={3*vset/4 + h4}
+.ic v(xdut.b5)={vset + h5} v(xdut.xaux.top)={vset + h5 + htop}
 
 * 100 Gohm from every node to gnd lets the operating point converge with the presets (about
 * 10 pA per node). With 1 Tohm it fell back to a transient operating point at tt.
@@ -42,7 +54,7 @@ save v(vout) v(vload) v(eff) v(rf) i(vsense) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(
 + v(xdut.xrect.n1) v(xdut.xrect.n3) v(xdut.xrect.n5) v(xdut.xrect.n7)
 + v(xdut.xrect.g1) v(xdut.xrect.g3) v(xdut.xrect.g5) v(xdut.xrect.g7)
 + v(xdut.xrect.l1) v(xdut.xrect.l2) v(xdut.xrect.l3) v(xdut.xrect.l4) v(xdut.xrect.l5) i(vrref)
-+ v(xdut.xclamp.gate)
++ v(xdut.xclamp.gate) v(xdut.xaux.top)
 * Run until v(vload) has settled: the run pauses at tmin, and goes on 0.5 us at a time while the
 * drift of v(vload) over the last 0.4 us (mean of its last 0.1 us less that of the 0.1 us 0.4 us
 * earlier) exceeds 3 mV, or the clamp's gate still moves more than 10 mV (vout can stand still
@@ -94,8 +106,23 @@ let preset_err = abs(vout_start_v - vset)
 let preset_err = max(preset_err, abs(n2_start - vset/4))
 let preset_err = max(preset_err, abs(n4_start - vset/2))
 let preset_err = max(preset_err, abs(n6_start - 3*vset/4))
+meas tran b1_start find v(xdut.b1) at=1n
+meas tran b2_start find v(xdut.b2) at=1n
+meas tran b3_start find v(xdut.b3) at=1n
+meas tran b4_start find v(xdut.b4) at=1n
+meas tran b5_start find v(xdut.b5) at=1n
+meas tran top_start find v(xdut.xaux.top) at=1n
+let preset_err = max(preset_err, abs(b1_start - h1))
+let preset_err = max(preset_err, abs(b2_start - vset/4 - h2))
+let preset_err = max(preset_err, abs(b3_start - vset/2 - h3))
+let preset_err = max(preset_err, abs(b4_start - 3*vset/4 - h4))
+let preset_err = max(preset_err, abs(b5_start - vset - h5))
+let preset_err = max(preset_err, abs(top_start - vset - h5 - htop))
 let preset_err_mv = 1000*preset_err
 echo "preset_err_mv = $&preset_err_mv"
+
+* lowest vload of the run, after the source's 10 ns edge
+meas tran vload_low_v min v(vload) from=20n to=$&tend
 
 * output and efficiency over the last 0.5 us
 meas tran vload_v avg v(vload) from=$&te0 to=$&tend
@@ -134,6 +161,8 @@ meas tran bias2_v avg o2 from=$&te0 to=$&tend
 meas tran bias3_v avg o3 from=$&te0 to=$&tend
 meas tran bias4_v avg o4 from=$&te0 to=$&tend
 meas tran bias5_v avg o5 from=$&te0 to=$&tend
+let otop = v(xdut.xaux.top) - v(xdut.b5)
+meas tran top_v avg otop from=$&te0 to=$&tend
 meas tran b1e avg o1 from=$&te9 to=$&tend
 meas tran b1s avg o1 from=$&te0 to=$&te1
 meas tran b2e avg o2 from=$&te9 to=$&tend
