@@ -20,44 +20,70 @@ def linear_circuit(crossing_dbm, slope=0.08, drift_mv=0.0):
 
 
 # search on a known signal
+# The cases run from the first round as set and from two other brackets, so that they still
+# hold once FIRST_DBM moves.
 
-def test_the_first_round_can_settle_it():
-    run, runs = linear_circuit(-10.1)
+BRACKETS = [sens.FIRST_DBM, (-12.5, -12.25), (-11.0, -10.75)]
+
+
+@pytest.fixture(params=BRACKETS, ids=lambda b: f"{b[0]:g}..{b[1]:g}")
+def first(request, monkeypatch):
+    monkeypatch.setattr(sens, "FIRST_DBM", request.param)
+    return request.param
+
+
+def grid(base, *offsets):
+    return tuple(round(base + offset, 4) for offset in offsets)
+
+
+def test_first_round_is_one_resolution_step_on_the_grid():
+    low, high = sens.FIRST_DBM
+    assert high - low == pytest.approx(sens.RESOLUTION_DB)
+    assert (4 * low) == pytest.approx(round(4 * low))
+
+
+def test_the_first_round_can_settle_it(first):
+    low, high = first
+    run, runs = linear_circuit(low + 0.1)
     figure, bracket = verdict(search(run))
-    assert (figure, bracket) == (-10.0, -10.25)
-    assert runs == [(-10.25, -10.0)]
+    assert (figure, bracket) == (high, low)
+    assert runs == [first]
 
 
-def test_steps_down_then_splits_the_bracket():
-    run, runs = linear_circuit(-10.6)
+def test_steps_down_then_splits_the_bracket(first):
+    low, _ = first
+    run, runs = linear_circuit(low - 0.35)
     figure, bracket = verdict(search(run))
-    assert (figure, bracket) == (-10.5, -10.75)
-    assert runs == [(-10.25, -10.0), (-11.75, -11.25, -10.75), (-10.5,)]
+    assert (figure, bracket) == grid(low, -0.25, -0.5)
+    assert runs == [first, grid(low, -1.5, -1.0, -0.5), grid(low, -0.25)]
 
 
-def test_goes_down_when_every_first_point_holds():
-    run, runs = linear_circuit(-13.3)
+def test_goes_down_when_every_first_point_holds(first):
+    low, _ = first
+    run, runs = linear_circuit(low - 3.05)
     figure, bracket = verdict(search(run))
-    assert (figure, bracket) == (-13.25, -13.5)
-    assert runs[1:] == [(-11.75, -11.25, -10.75), (-13.25, -12.75, -12.25),
-                        (-14.75, -14.25, -13.75), (-13.5,)]
+    assert (figure, bracket) == grid(low, -3.0, -3.25)
+    assert runs[1:] == [grid(low, -1.5, -1.0, -0.5), grid(low, -3.0, -2.5, -2.0),
+                        grid(low, -4.5, -4.0, -3.5), grid(low, -3.25)]
 
 
-def test_goes_up_when_no_first_point_holds():
-    run, runs = linear_circuit(-8.6)
+def test_goes_up_when_no_first_point_holds(first):
+    _, high = first
+    run, runs = linear_circuit(high + 1.4)
     figure, bracket = verdict(search(run))
-    assert (figure, bracket) == (-8.5, -8.75)
-    assert runs[1:] == [(-9.5, -9.0, -8.5), (-8.75,)]
+    assert (figure, bracket) == grid(high, 1.5, 1.25)
+    assert runs[1:] == [grid(high, 0.5, 1.0, 1.5), grid(high, 1.25)]
 
 
-def test_a_steeper_signal_gives_the_same_grid_point():
+def test_a_steeper_signal_gives_the_same_grid_point(first):
     # twice the slope moves vload at each point but not which side of 1.0 V it lies
-    run, _ = linear_circuit(-10.6, slope=0.16)
-    assert verdict(search(run)) == (-10.5, -10.75)
+    low, _ = first
+    run, _ = linear_circuit(low - 0.35, slope=0.16)
+    assert verdict(search(run)) == grid(low, -0.25, -0.5)
 
 
-def test_unsettled_points_never_hold():
-    run, _ = linear_circuit(-10.6, drift_mv=5.01)
+def test_unsettled_points_never_hold(first):
+    run, _ = linear_circuit(first[0] - 0.35, drift_mv=5.01)
     with pytest.raises(SensError, match="no power up to"):
         search(run)
 

@@ -22,8 +22,9 @@ PRESET_V = 1.0
 # Each point is a steady bench run, which goes on until vload has settled (2.5 to 10 us; near
 # 1.0 V the bias chain creeps on for microseconds, and points there run to the 10 us cap).
 
-# The first round is the last figure's bracket at tt, -10.25 and -10 dBm; a figure elsewhere
-# costs further rounds, never a wrong answer.
+# The first round is the last figure's bracket at tt, one resolution step wide, so that an
+# unchanged design needs no second round. Set it again whenever the figure moves; a figure
+# elsewhere costs further rounds (about 1.5 dB a round), never a wrong answer.
 FIRST_DBM = (-10.25, -10.0)
 STEP_DB = 0.5
 RESOLUTION_DB = 0.25
