@@ -28,7 +28,8 @@ vrref rref 0 1
 * efficiency: load power over available power, in percent
 beff eff 0 v = {100*iload/pav}*v(vload)*v(vload)
 
-* bias heights above each stage's reference
+* Bias heights above each stage's DC node, as the circuit settles at -8 dBm, tt (BIAS_ABOVE and
+* TOP_ABOVE in model/fit.py). At -10 dBm they settle within 0.11 V of these (runs/settle).
 .param h1 = 0.40 h2 = 0.55 h3 = 0.65 h4 = 0.71 h5 = 0.61 htop = 0.28
 .csparam h1 = {h1}
 .csparam h2 = {h2}
