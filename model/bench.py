@@ -19,6 +19,17 @@ from tools.sens import Point, verdict  # noqa: E402
 POWERS = (-8, -6, -4, -2, 0)
 ILOAD = 10e-6
 
+# Points below the clamp level, where the comparison follows the rectifier's own curve rather
+# than the clamp: 0.5 dB above the transistors' sensitivity into 10 uA, and the power that gives
+# about 1.1 V into 20 uA. Both move with the design, so set them again when its output does.
+LOW_10UA_DBM = -9.5
+LOW_20UA_DBM = -7.5
+LOW_POINTS = ((LOW_10UA_DBM, 10e-6), (LOW_20UA_DBM, 20e-6))
+
+# Each low point is its own transistor run from presets at about its settled state.
+LOW_VSET = 1.10
+LOW_CAP_US = 4.0
+
 # the model's sensitivity sweep
 SENS_TOP = -4.0
 SENS_BOTTOM = -14.0
@@ -123,7 +134,8 @@ let tlevel = tend
 """
 
 
-def stepped_deck(title, dut, powers, presets, first_us, level_us, cap_first, cap_level, settled_mv, gate):
+def stepped_deck(title, dut, powers, presets, first_us, level_us, cap_first, cap_level, settled_mv, gate,
+                 iload=ILOAD):
     amps = [amplitude(p) for p in powers]
     total = cap_first + cap_level * (len(powers) - 1) + 1
     control = ["let tlevel = 0", f"let tend = {first_us}u", "stop when time > $&tend",
@@ -139,8 +151,8 @@ def stepped_deck(title, dut, powers, presets, first_us, level_us, cap_first, cap
     ic = " ".join(f"v({node})={value:.4f}" for node, value in presets)
     starts = ""
     if gate:
-        starts = "\n".join(f"meas tran v0_{n} find v(xdut.xrect.{n}) at=1n\necho \"start_{n} = $&v0_{n}\""
-                           for n in ("n2", "n4", "n6"))
+        starts = "\n".join(f"meas tran v0_{k} find v({node}) at=1n\necho \"start_{k} = $&v0_{k}\""
+                           for k, (node, _) in enumerate(presets))
     return f"""{title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -158,7 +170,7 @@ vgnds gnds 0 0
 vvref vref 0 {{vref}}
 iibias 0 ibias {{ibias}}
 xstore vout 0 cap_cmim w=81.6u l=81.6u
-xload vload 0 rload iload={ILOAD}
+xload vload 0 rload iload={iload:g}
 
 * presets held during the operating point
 .ic {ic}
@@ -166,8 +178,6 @@ xload vload 0 rload iload={ILOAD}
 .control
 save v(vout) v(vload) v(rf) {'v(xdut.xclamp.gate) v(xdut.xrect.n2) v(xdut.xrect.n4) v(xdut.xrect.n6)' if gate else ''}
 {chr(10).join(control)}
-meas tran v0_vout find v(vout) at=1n
-echo "start_vout = $&v0_vout"
 {starts}
 rusage time
 .endc
@@ -208,13 +218,23 @@ def run(folder, name, deck, osdi=None):
     return fit.simulate(folder, name, deck, init)
 
 
-def transistor_presets():
-    n = [VSET / 4, VSET / 2, 3 * VSET / 4]
-    dc = [0.0] + n + [VSET]
-    presets = [("vout", VSET), ("xdut.xrect.n2", n[0]), ("xdut.xrect.n4", n[1]), ("xdut.xrect.n6", n[2])]
+def transistor_presets(vset=VSET):
+    n = [vset / 4, vset / 2, 3 * vset / 4]
+    dc = [0.0] + n + [vset]
+    presets = [("vout", vset), ("xdut.xrect.n2", n[0]), ("xdut.xrect.n4", n[1]), ("xdut.xrect.n6", n[2])]
     presets += [(f"xdut.b{k + 1}", dc[k] + above) for k, above in enumerate(fit.BIAS_ABOVE)]
-    presets.append(("xdut.xaux.top", VSET + fit.BIAS_ABOVE[4] + fit.TOP_ABOVE))
+    presets.append(("xdut.xaux.top", vset + fit.BIAS_ABOVE[4] + fit.TOP_ABOVE))
     return presets
+
+
+def preset_error(log, presets):
+    """Largest distance in mV of a preset node from its preset, 1 ns into a transistor run."""
+    if not presets:
+        raise BenchError("no presets to check")
+    try:
+        return max(1000 * abs(fit.figure(log, f"start_{k}") - value) for k, (_, value) in enumerate(presets))
+    except FitError as err:
+        raise BenchError(f"presets: {err}")
 
 
 def main():
@@ -230,9 +250,17 @@ def main():
         "xdut rf 0 gnds vout vload pg 0 vref ibias allur", POWERS, transistor_presets(),
         FIRST_US, LEVEL_US, FIRST_CAP_US, LEVEL_CAP_US, SETTLED_MV, gate=True)
 
+    low_presets = transistor_presets(LOW_VSET)
+    low_decks = [stepped_deck(
+        f"ALLUR model bench: the whole circuit on transistors at {power:g} dBm into {iload * 1e6:g} uA",
+        "xdut rf 0 gnds vout vload pg 0 vref ibias allur", [power], low_presets,
+        FIRST_US, LEVEL_US, LOW_CAP_US, LOW_CAP_US, SETTLED_MV, gate=True, iload=iload)
+        for power, iload in LOW_POINTS]
+
     with ThreadPoolExecutor(max_workers=fit.JOBS) as pool:
         try:
             reference = pool.submit(run, workdir / "transistors", "transistors", transistors_deck)
+            low_runs = [pool.submit(run, workdir / f"low_{k}", "transistors", deck) for k, deck in enumerate(low_decks)]
             params, points, chain = fit.fit(workdir / "fit", pool)
             card = fit.model_card("allur_fit", params)
             dut = "\n".join([
@@ -249,21 +277,30 @@ def main():
                 "ALLUR model bench: the model stepped down to find its sensitivity", dut, sens_powers,
                 [("vout", VSET)], MODEL_FIRST_US, MODEL_FIRST_US, MODEL_CAP_US, MODEL_CAP_US,
                 MODEL_SETTLED_MV, gate=False)
+            low_model_decks = [stepped_deck(
+                f"ALLUR model bench: the model at {power:g} dBm into {iload * 1e6:g} uA", dut, [power],
+                [("vout", LOW_VSET)], MODEL_FIRST_US, MODEL_FIRST_US, MODEL_CAP_US, MODEL_CAP_US,
+                MODEL_SETTLED_MV, gate=False, iload=iload) for power, iload in LOW_POINTS]
             model = pool.submit(run, workdir / "model", "model", model_deck, osdi)
             sens = pool.submit(run, workdir / "sens", "sens", sens_deck, osdi)
+            low_models = [pool.submit(run, workdir / f"low_model_{k}", "model", deck, osdi)
+                          for k, deck in enumerate(low_model_decks)]
             model_levels = read_levels(model.result(), len(POWERS))
             sens_levels = read_levels(sens.result(), len(sens_powers))
+            low_model_levels = [read_levels(job.result(), 1)[0] for job in low_models]
             log = reference.result()
             levels = read_levels(log, len(POWERS))
+            low_logs = [job.result() for job in low_runs]
+            low_levels = [read_levels(low_log, 1)[0] for low_log in low_logs]
+
+            # a preset that did not hold means that the operating point failed
+            preset_err = max([preset_error(log, transistor_presets())]
+                             + [preset_error(low_log, low_presets) for low_log in low_logs])
         except (FitError, BenchError) as err:
             pool.shutdown(wait=False, cancel_futures=True)
             fit.stop_all()
             sys.exit(f"model: {err}")
 
-    # a preset that did not hold means that the operating point failed
-    starts = {name: fit.figure(log, f"start_{name}") for name in ("vout", "n2", "n4", "n6")}
-    expected = {"vout": VSET, "n2": VSET / 4, "n4": VSET / 2, "n6": 3 * VSET / 4}
-    preset_err = max(1000 * abs(starts[k] - expected[k]) for k in starts)
     if preset_err > PRESET_MV:
         sys.exit(f"model: transistor presets off by {preset_err:.1f} mV, so the operating point failed")
 
@@ -276,6 +313,9 @@ def main():
     for power, (vt, dt, st, pt), (vm, dm, sm, pm) in zip(POWERS, levels, model_levels):
         print(f"{power:+d} dBm: transistors {vt:.4f} V (drift {dt:.2f} mV, {st:.1f} us, pin {pt:.3f} V), "
               f"model {vm:.4f} V (drift {dm:.2f} mV, pin {pm:.3f} V)")
+    for (power, iload), (vt, dt, st, pt), (vm, dm, sm, pm) in zip(LOW_POINTS, low_levels, low_model_levels):
+        print(f"{power:+.2f} dBm into {iload * 1e6:g} uA: transistors {vt:.4f} V (drift {dt:.2f} mV, {st:.1f} us, "
+              f"pin {pt:.3f} V), model {vm:.4f} V (drift {dm:.2f} mV, pin {pm:.3f} V)")
     sens_points = [Point(p, v, d) for p, (v, d, _, _) in zip(sens_powers, sens_levels)]
     figure, bracket = verdict(sens_points)
     if figure is None or bracket is None:
@@ -286,6 +326,11 @@ def main():
     print(f"err_mv = {worst_error([v for v, *_ in levels], [v for v, *_ in model_levels]):.3f}")
     print(f"drift_mv = {drift:.3f}")
     print(f"preset_err_mv = {preset_err:.3f}")
+    low_transistors = [v for v, *_ in low_levels]
+    print(f"err_low_mv = {worst_error(low_transistors, [v for v, *_ in low_model_levels]):.3f}")
+    print(f"drift_low_mv = {max(d for _, d, _, _ in low_levels + low_model_levels):.3f}")
+    print(f"vload_low_min_v = {min(low_transistors):.4f}")
+    print(f"vload_low_max_v = {max(low_transistors):.4f}")
     print(f"model_vload_8dbm_v = {model_levels[0][0]:.4f}")
     print(f"model_sens_dbm = {figure:.2f}")
     print(f"model_pin_8dbm_v = {pin_8dbm:.4f}")

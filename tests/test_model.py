@@ -268,3 +268,56 @@ def test_stepped_deck_runs_each_power_once_in_order(monkeypatch):
     assert first.index("tran ") < first.index("while busy")
     assert control.count("\nresume\nlet busy") == 2
     assert f"vamp actl 0 dc {bench.amplitude(-8):.6g}" in deck
+
+
+# presets of the transistor runs
+
+PRESETS = [("vout", 1.10), ("xdut.b1", 0.40), ("xdut.xaux.top", 2.0)]
+
+
+def starts_log(values):
+    return "".join(f"start_{k} = {value}\n" for k, value in enumerate(values))
+
+
+@pytest.mark.parametrize("values, worst", [
+    ((1.10, 0.40, 2.0), 0.0),
+    ((1.09, 0.40, 2.0), 10.0),
+    ((1.10, 0.43, 1.99), 30.0),
+    ((1.10, 0.39, 2.03), 30.0),
+])
+def test_preset_error_is_the_largest_distance_of_any_node(values, worst):
+    assert bench.preset_error(starts_log(values), PRESETS) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("log", [starts_log((1.10, 0.40)), starts_log((1.10, 0.40, 2.0)) + "start_2 = 2.0\n",
+                                 "start_0 = 1.1\nstart_1 = 0.4x\nstart_2 = 2.0\n", ""])
+def test_a_missing_twice_or_garbled_start_fails(log):
+    with pytest.raises(BenchError):
+        bench.preset_error(log, PRESETS)
+
+
+def test_transistor_presets_scale_with_the_store():
+    low = dict(bench.transistor_presets(1.0))
+    high = dict(bench.transistor_presets(1.2))
+    assert low["vout"] == 1.0 and high["vout"] == 1.2
+    assert low["xdut.xrect.n4"] == pytest.approx(0.5)
+    assert high["xdut.b5"] - low["xdut.b5"] == pytest.approx(0.2)
+    assert high["xdut.b1"] == low["xdut.b1"]
+
+
+def test_every_preset_node_is_checked_and_the_load_is_set(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    presets = bench.transistor_presets(1.1)
+    deck = bench.stepped_deck("title", "xdut rf 0 gnds vout vload pg 0 vref ibias allur", (-9.5,),
+                              presets, 1.2, 0.6, 4.0, 4.0, 3.0, gate=True, iload=20e-6)
+    for k, (node, _) in enumerate(presets):
+        assert f"meas tran v0_{k} find v({node}) at=1n" in deck
+        assert f'echo "start_{k} = $&v0_{k}"' in deck
+    assert "xload vload 0 rload iload=2e-05" in deck
+
+
+def test_low_points_lie_on_two_loads():
+    assert [iload for _, iload in bench.LOW_POINTS] == [10e-6, 20e-6]
+    assert bench.LOW_POINTS[0][0] == bench.LOW_10UA_DBM
+    assert bench.LOW_POINTS[1][0] == bench.LOW_20UA_DBM
