@@ -19,8 +19,8 @@ PRESET_MV = 20.0
 # The store starts at the target, so that points near the figure have the least to settle.
 PRESET_V = 1.0
 
-# Each point is a steady bench run, which goes on until vload has settled (2.5 to 10 us; near
-# 1.0 V the bias chain creeps on for microseconds, and points there run to the 10 us cap).
+# Each point is a steady bench run, which goes on until vload has settled (10 us at most). With
+# the bias and top nodes preset, the points near 1.0 V settle by the first check at 2.5 us.
 
 # The first round is the last figure's bracket at tt, one resolution step wide, so that an
 # unchanged design needs no second round. Set it again whenever the figure moves; a figure

@@ -132,4 +132,4 @@ The last CI run (2026-12-24, commit a51db65, clean clone, empty HOME) took 43.6 
 | surge | 24 | 56.9 |
 | all | 240 | 252.5 |
 
-The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. The pg bench now takes steps of up to 200 ns (14.5 minutes before, `runs/pgstep/`). The longest runs are the steady runs at slow_cold (10 us at -8 dBm, 8.5 us at -6 dBm) and the two sensitivity points (10 us each). From a store preset near its settled value the bias nodes start from their DC state and need about 1 us to build up, so with the load on the store first drops and then recharges on the little current that the chain has to spare, and the settling loop reaches its cap. The attempts to shorten these runs are in `doc/failures.md` (Benches, CI time).
+The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. The pg bench now takes steps of up to 200 ns (14.5 minutes before, `runs/pgstep/`). The longest runs are the steady runs at slow_cold (10 us at -8 dBm, 8.5 us at -6 dBm) and the two sensitivity points (10 us each). From a store preset near its settled value the bias nodes start from their DC state and need about 1 us to build up, so with the load on the store first drops and then recharges on the little current that the chain has to spare, and the settling loop reaches its cap. The attempts to shorten these runs are in `doc/failures.md` (Benches, CI time). The steady and sensitivity runs now preset the bias and top nodes too, and in single runs at tt and slow_cold they stop at their first or second check, 2.5 to 3 us (`runs/settle/`); the table above is from the CI run before that change.

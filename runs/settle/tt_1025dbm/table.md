@@ -1,0 +1,10 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output at -8 dBm available into 10 uA (extracted rectifier) | at least 1 | 0.99897 | V | tt iload=1e-05 pin_dbm=-10.25 vset=1.0 | 0.99897 | 0.99897 | missed on the schematic |
+| Efficiency at -6 dBm available into 20 uA, 1.2 V range (extracted rectifier) | at least 8 | 10.571 | % | tt iload=1e-05 pin_dbm=-10.25 vset=1.0 | 10.571 | 10.571 | met on the schematic |
+| Output at -6 dBm available into 20 uA, 1.2 V range (extracted rectifier) | at least 1 | 0.99897 | V | tt iload=1e-05 pin_dbm=-10.25 vset=1.0 | 0.99897 | 0.99897 | missed on the schematic |
+| Efficiency at -6 dBm available into 20 uA at every corner (stretch) | at least 8 | 10.571 | % | tt iload=1e-05 pin_dbm=-10.25 vset=1.0 | 10.571 | 10.571 | met on the schematic (stretch) |
+| Drift of vload over the steady window at -8 dBm, 10 uA | at most 5 | 0.2075 | mV | tt iload=1e-05 pin_dbm=-10.25 vset=1.0 | 0.2075 | 0.2075 | met on the schematic |
+| Drift of vload over the steady window at -6 dBm, 20 uA | at most 5 | 0.2075 | mV | tt iload=1e-05 pin_dbm=-10.25 vset=1.0 | 0.2075 | 0.2075 | met on the schematic |
+| Store and chain presets 1 ns into the steady run at -8 dBm, largest error | at most 20 | 14.293 | mV | tt iload=1e-05 pin_dbm=-10.25 vset=1.0 | 14.293 | 14.293 | met on the schematic |
+| Store and chain presets 1 ns into the steady run at -6 dBm, largest error | at most 20 | 14.293 | mV | tt iload=1e-05 pin_dbm=-10.25 vset=1.0 | 14.293 | 14.293 | met on the schematic |
