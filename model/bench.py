@@ -152,7 +152,9 @@ def stepped_deck(title, dut, powers, presets, first_us, level_us, cap_first, cap
         control.append(settle_level(index, level_us, cap_level, settled_mv, gate))
     ic = " ".join(f"v({node})={value:.4f}" for node, value in presets)
     starts = ""
+    saved = ""
     if gate:
+        saved = " ".join(["v(xdut.xclamp.gate)"] + [f"v({node})" for node, _ in presets if node != "vout"])
         starts = "\n".join(f"meas tran v0_{k} find v({node}) at=1n\necho \"start_{k} = $&v0_{k}\""
                            for k, (node, _) in enumerate(presets))
     return f"""{title}
@@ -178,7 +180,7 @@ xload vload 0 rload iload={iload:g}
 .ic {ic}
 .options method=gear reltol=1e-4 rshunt=1e11
 .control
-save v(vout) v(vload) v(rf) {'v(xdut.xclamp.gate) v(xdut.xrect.n2) v(xdut.xrect.n4) v(xdut.xrect.n6)' if gate else ''}
+save v(vout) v(vload) v(rf) {saved}
 {chr(10).join(control)}
 {starts}
 rusage time

@@ -290,7 +290,8 @@ def test_preset_error_is_the_largest_distance_of_any_node(values, worst):
 
 
 @pytest.mark.parametrize("log", [starts_log((1.10, 0.40)), starts_log((1.10, 0.40, 2.0)) + "start_2 = 2.0\n",
-                                 "start_0 = 1.1\nstart_1 = 0.4x\nstart_2 = 2.0\n", ""])
+                                 "start_0 = 1.1\nstart_1 = 0.4x\nstart_2 = 2.0\n",
+                                 "start_0 = 1.1\nstart_1 = \nstart_2 = 2.0\n", ""])
 def test_a_missing_twice_or_garbled_start_fails(log):
     with pytest.raises(BenchError):
         bench.preset_error(log, PRESETS)
@@ -311,7 +312,10 @@ def test_every_preset_node_is_checked_and_the_load_is_set(monkeypatch):
     presets = bench.transistor_presets(1.1)
     deck = bench.stepped_deck("title", "xdut rf 0 gnds vout vload pg 0 vref ibias allur", (-9.5,),
                               presets, 1.2, 0.6, 4.0, 4.0, 3.0, gate=True, iload=20e-6)
+    saved = [line for line in deck.splitlines() if line.startswith("save ")]
+    assert len(saved) == 1
     for k, (node, _) in enumerate(presets):
+        assert f"v({node})" in saved[0].split()
         assert f"meas tran v0_{k} find v({node}) at=1n" in deck
         assert f'echo "start_{k} = $&v0_{k}"' in deck
     assert "xload vload 0 rload iload=2e-05" in deck
