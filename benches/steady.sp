@@ -28,8 +28,13 @@ vrref rref 0 1
 * efficiency: load power over available power, in percent
 beff eff 0 v = {100*iload/pav}*v(vload)*v(vload)
 
-* Bias heights above each stage's DC node, as the circuit settles at -8 dBm, tt (BIAS_ABOVE and
-* TOP_ABOVE in model/fit.py). At -10 dBm they settle within 0.11 V of these (runs/settle).
+* Bias presets, off unless bias_preset = 1, with the heights above each stage's DC node at which
+* the circuit settles at -8 dBm, tt (BIAS_ABOVE and TOP_ABOVE in model/fit.py). With no RF yet
+* the compensated auxiliary diodes conduct between neighbouring bias nodes, which move 13 to 26 mV
+* in the first ns at tt and up to 46 mV at fast_hot (runs/settle/presets.md), so the presets pass
+* the 20 mV preset check at tt and store voltages up to about 1.1 V only.
+.param bias_preset = 0
+.csparam bias_preset = {bias_preset}
 .param h1 = 0.40 h2 = 0.55 h3 = 0.65 h4 = 0.71 h5 = 0.61 htop = 0.28
 .csparam h1 = {h1}
 .csparam h2 = {h2}
@@ -38,13 +43,16 @@ beff eff 0 v = {100*iload/pav}*v(vload)*v(vload)
 .csparam h5 = {h5}
 .csparam htop = {htop}
 
-* Presets on the store, the main chain's DC nodes and the bias and top nodes, held during the
-* operating point so that the capacitors' inner plates charge too. Under uic the kit's cap_cmim
-* shares a preset on its outer node into its empty inner plate within a picosecond. Without the
-* bias presets the chain starts from 0 V and the store sags under the load for microseconds.
+* Presets on the store and the main chain's DC nodes, and with bias_preset on the bias and top
+* nodes, held during the operating point so that the capacitors' inner plates charge too. Under
+* uic the kit's cap_cmim shares a preset on its outer node into its empty inner plate within a
+* picosecond. Without the bias presets the bias nodes start from their DC state with no RF, and
+* near 1.0 V the store sags under the load and recharges for microseconds.
 .ic v(vout)={vset} v(xdut.xrect.n2)={vset/4} v(xdut.xrect.n4)={vset/2} v(xdut.xrect.n6)={3*vset/4}
+.if (bias_preset > 0.5)
 .ic v(xdut.b1)={h1} v(xdut.b2)={vset/4 + h2} v(xdut.b3)={vset/2 + h3} v(xdut.b4)={3*vset/4 + h4}
 .ic v(xdut.b5)={vset + h5} v(xdut.xaux.top)={vset + h5 + htop}
+.endif
 
 * 100 Gohm from every node to gnd lets the operating point converge with the presets (about
 * 10 pA per node). With 1 Tohm it fell back to a transient operating point at tt.
@@ -107,18 +115,20 @@ let preset_err = abs(vout_start_v - vset)
 let preset_err = max(preset_err, abs(n2_start - vset/4))
 let preset_err = max(preset_err, abs(n4_start - vset/2))
 let preset_err = max(preset_err, abs(n6_start - 3*vset/4))
-meas tran b1_start find v(xdut.b1) at=1n
-meas tran b2_start find v(xdut.b2) at=1n
-meas tran b3_start find v(xdut.b3) at=1n
-meas tran b4_start find v(xdut.b4) at=1n
-meas tran b5_start find v(xdut.b5) at=1n
-meas tran top_start find v(xdut.xaux.top) at=1n
-let preset_err = max(preset_err, abs(b1_start - h1))
-let preset_err = max(preset_err, abs(b2_start - vset/4 - h2))
-let preset_err = max(preset_err, abs(b3_start - vset/2 - h3))
-let preset_err = max(preset_err, abs(b4_start - 3*vset/4 - h4))
-let preset_err = max(preset_err, abs(b5_start - vset - h5))
-let preset_err = max(preset_err, abs(top_start - vset - h5 - htop))
+if bias_preset > 0.5
+  meas tran b1_start find v(xdut.b1) at=1n
+  meas tran b2_start find v(xdut.b2) at=1n
+  meas tran b3_start find v(xdut.b3) at=1n
+  meas tran b4_start find v(xdut.b4) at=1n
+  meas tran b5_start find v(xdut.b5) at=1n
+  meas tran top_start find v(xdut.xaux.top) at=1n
+  let preset_err = max(preset_err, abs(b1_start - h1))
+  let preset_err = max(preset_err, abs(b2_start - vset/4 - h2))
+  let preset_err = max(preset_err, abs(b3_start - vset/2 - h3))
+  let preset_err = max(preset_err, abs(b4_start - 3*vset/4 - h4))
+  let preset_err = max(preset_err, abs(b5_start - vset - h5))
+  let preset_err = max(preset_err, abs(top_start - vset - h5 - htop))
+end
 let preset_err_mv = 1000*preset_err
 echo "preset_err_mv = $&preset_err_mv"
 

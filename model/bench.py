@@ -26,20 +26,20 @@ LOW_10UA_DBM = -9.5
 LOW_20UA_DBM = -7.5
 LOW_POINTS = ((LOW_10UA_DBM, 10e-6), (LOW_20UA_DBM, 20e-6))
 
-# The 10 uA point is the first level of the stepped runs, which then climb to the clamp level at
-# -8 dBm in a few hundred ns. The 20 uA point needs a transistor run of its own. Both start from
-# presets at about their settled state.
+# Each low point is its own transistor run from presets at about its settled state. As a first
+# level of the stepped run, the 10 uA point left the -8 dBm level overshooting the clamp level
+# by 10 mV and still falling 38 mV over 0.4 us at its 2 us cap.
 LOW_VSET = 1.10
 LOW_CAP_US = 4.0
-STEPPED = (LOW_10UA_DBM,) + POWERS
 
 # the model's sensitivity sweep
 SENS_TOP = -4.0
 SENS_BOTTOM = -14.0
 SENS_STEP_DB = 0.25
 
-# Presets: the store, the chain's DC nodes at its quarters, and the bias and top nodes as in the
-# rectifier block runs. The model's sensitivity sweep starts just under the 1.275 V clamp level.
+# Presets: the store just under the 1.275 V clamp level, so that the clamp amplifier holds the
+# shunt gate off at the operating point, the chain's DC nodes at its quarters, and the bias and
+# top nodes as in the rectifier block runs.
 VSET = 1.27
 
 # Settling, as in the steady bench: a level ends once vload moves less than SETTLED_MV over the
@@ -57,6 +57,9 @@ MODEL_FIRST_US = 1.0
 MODEL_CAP_US = 6.0
 
 PRESET_MV = 20.0
+
+# the store, n2, n4 and n6 come first among the transistor presets
+CHAIN_PRESETS = 4
 
 # output at which the fitted chain's current at -8 dBm is printed, just under the clamp level
 VCHECK = 1.25
@@ -231,12 +234,14 @@ def transistor_presets(vset=VSET):
     return presets
 
 
-def preset_error(log, presets):
-    """Largest distance in mV of a preset node from its preset, 1 ns into a transistor run."""
-    if not presets:
+def preset_error(log, presets, nodes=None):
+    """Largest distance in mV of a preset node (of the indices in nodes, or any) from its preset,
+    1 ns into a transistor run."""
+    nodes = range(len(presets)) if nodes is None else nodes
+    if not presets or not nodes:
         raise BenchError("no presets to check")
     try:
-        return max(1000 * abs(fit.figure(log, f"start_{k}") - value) for k, (_, value) in enumerate(presets))
+        return max(1000 * abs(fit.figure(log, f"start_{k}") - presets[k][1]) for k in nodes)
     except FitError as err:
         raise BenchError(f"presets: {err}")
 
@@ -249,20 +254,22 @@ def main():
     if compiled.returncode != 0 or not osdi.exists():
         sys.exit(f"model: openvaf failed\n{compiled.stdout}{compiled.stderr}")
 
-    low_presets = transistor_presets(LOW_VSET)
     transistors_deck = stepped_deck(
         "ALLUR model bench: the whole circuit on transistors, stepped in power",
-        "xdut rf 0 gnds vout vload pg 0 vref ibias allur", STEPPED, low_presets,
+        "xdut rf 0 gnds vout vload pg 0 vref ibias allur", POWERS, transistor_presets(),
         FIRST_US, LEVEL_US, FIRST_CAP_US, LEVEL_CAP_US, SETTLED_MV, gate=True)
-    low_deck = stepped_deck(
-        f"ALLUR model bench: the whole circuit on transistors at {LOW_20UA_DBM:g} dBm into 20 uA",
-        "xdut rf 0 gnds vout vload pg 0 vref ibias allur", [LOW_20UA_DBM], low_presets,
-        FIRST_US, LEVEL_US, LOW_CAP_US, LOW_CAP_US, SETTLED_MV, gate=True, iload=20e-6)
+
+    low_presets = transistor_presets(LOW_VSET)
+    low_decks = [stepped_deck(
+        f"ALLUR model bench: the whole circuit on transistors at {power:g} dBm into {iload * 1e6:g} uA",
+        "xdut rf 0 gnds vout vload pg 0 vref ibias allur", [power], low_presets,
+        FIRST_US, LEVEL_US, LOW_CAP_US, LOW_CAP_US, SETTLED_MV, gate=True, iload=iload)
+        for power, iload in LOW_POINTS]
 
     with ThreadPoolExecutor(max_workers=fit.JOBS) as pool:
         try:
             reference = pool.submit(run, workdir / "transistors", "transistors", transistors_deck)
-            low_run = pool.submit(run, workdir / "low", "transistors", low_deck)
+            low_runs = [pool.submit(run, workdir / f"low_{k}", "transistors", deck) for k, deck in enumerate(low_decks)]
             params, points, chain = fit.fit(workdir / "fit", pool)
             card = fit.model_card("allur_fit", params)
             dut = "\n".join([
@@ -272,30 +279,35 @@ def main():
                 card,
                 ".ends allur_model"])
             model_deck = stepped_deck(
-                "ALLUR model bench: the model, stepped in power", dut, STEPPED, [("vout", LOW_VSET)],
+                "ALLUR model bench: the model, stepped in power", dut, POWERS, [("vout", VSET)],
                 MODEL_FIRST_US, MODEL_FIRST_US, MODEL_CAP_US, MODEL_CAP_US, MODEL_SETTLED_MV, gate=False)
             sens_powers = [SENS_TOP - SENS_STEP_DB * k for k in range(round((SENS_TOP - SENS_BOTTOM) / SENS_STEP_DB) + 1)]
             sens_deck = stepped_deck(
                 "ALLUR model bench: the model stepped down to find its sensitivity", dut, sens_powers,
                 [("vout", VSET)], MODEL_FIRST_US, MODEL_FIRST_US, MODEL_CAP_US, MODEL_CAP_US,
                 MODEL_SETTLED_MV, gate=False)
-            low_model_deck = stepped_deck(
-                f"ALLUR model bench: the model at {LOW_20UA_DBM:g} dBm into 20 uA", dut, [LOW_20UA_DBM],
+            low_model_decks = [stepped_deck(
+                f"ALLUR model bench: the model at {power:g} dBm into {iload * 1e6:g} uA", dut, [power],
                 [("vout", LOW_VSET)], MODEL_FIRST_US, MODEL_FIRST_US, MODEL_CAP_US, MODEL_CAP_US,
-                MODEL_SETTLED_MV, gate=False, iload=20e-6)
+                MODEL_SETTLED_MV, gate=False, iload=iload) for power, iload in LOW_POINTS]
             model = pool.submit(run, workdir / "model", "model", model_deck, osdi)
             sens = pool.submit(run, workdir / "sens", "sens", sens_deck, osdi)
-            low_model = pool.submit(run, workdir / "low_model", "model", low_model_deck, osdi)
-            model_levels = read_levels(model.result(), len(STEPPED))
+            low_models = [pool.submit(run, workdir / f"low_model_{k}", "model", deck, osdi)
+                          for k, deck in enumerate(low_model_decks)]
+            model_levels = read_levels(model.result(), len(POWERS))
             sens_levels = read_levels(sens.result(), len(sens_powers))
-            low_model_levels = [model_levels.pop(0)] + read_levels(low_model.result(), 1)
+            low_model_levels = [read_levels(job.result(), 1)[0] for job in low_models]
             log = reference.result()
-            levels = read_levels(log, len(STEPPED))
-            low_log = low_run.result()
-            low_levels = [levels.pop(0)] + read_levels(low_log, 1)
+            levels = read_levels(log, len(POWERS))
+            low_logs = [job.result() for job in low_runs]
+            low_levels = [read_levels(low_log, 1)[0] for low_log in low_logs]
 
-            # a preset that did not hold means that the operating point failed
-            preset_err = max(preset_error(log, low_presets), preset_error(low_log, low_presets))
+            # A preset of the store or chain that did not hold means that the operating point
+            # failed. The bias nodes conduct into each other with no RF and move 13 to 26 mV in
+            # the first ns at tt, so their distance is printed but does not stop the bench.
+            runs = [(log, transistor_presets())] + [(low_log, low_presets) for low_log in low_logs]
+            preset_err = max(preset_error(text, presets, range(CHAIN_PRESETS)) for text, presets in runs)
+            bias_err = max(preset_error(text, presets, range(CHAIN_PRESETS, len(presets))) for text, presets in runs)
         except (FitError, BenchError) as err:
             pool.shutdown(wait=False, cancel_futures=True)
             fit.stop_all()
@@ -326,6 +338,7 @@ def main():
     print(f"err_mv = {worst_error([v for v, *_ in levels], [v for v, *_ in model_levels]):.3f}")
     print(f"drift_mv = {drift:.3f}")
     print(f"preset_err_mv = {preset_err:.3f}")
+    print(f"bias_preset_mv = {bias_err:.3f}")
     low_transistors = [v for v, *_ in low_levels]
     print(f"err_low_mv = {worst_error(low_transistors, [v for v, *_ in low_model_levels]):.3f}")
     print(f"drift_low_mv = {max(d for _, d, _, _ in low_levels + low_model_levels):.3f}")

@@ -325,3 +325,19 @@ def test_low_points_lie_on_two_loads():
     assert [iload for _, iload in bench.LOW_POINTS] == [10e-6, 20e-6]
     assert bench.LOW_POINTS[0][0] == bench.LOW_10UA_DBM
     assert bench.LOW_POINTS[1][0] == bench.LOW_20UA_DBM
+
+
+@pytest.mark.parametrize("nodes, worst", [(range(1), 10.0), (range(1, 3), 30.0), ([2], 5.0)])
+def test_preset_error_over_chosen_nodes(nodes, worst):
+    log = starts_log((1.09, 0.43, 2.005))
+    assert bench.preset_error(log, PRESETS, nodes) == pytest.approx(worst)
+
+
+def test_preset_error_over_no_nodes_fails():
+    with pytest.raises(BenchError):
+        bench.preset_error(starts_log((1.1, 0.4, 2.0)), PRESETS, range(0))
+
+
+def test_the_chain_presets_come_first():
+    nodes = [node for node, _ in bench.transistor_presets()[:bench.CHAIN_PRESETS]]
+    assert nodes == ["vout", "xdut.xrect.n2", "xdut.xrect.n4", "xdut.xrect.n6"]

@@ -19,8 +19,12 @@ PRESET_MV = 20.0
 # The store starts at the target, so that points near the figure have the least to settle.
 PRESET_V = 1.0
 
-# Each point is a steady bench run, which goes on until vload has settled (10 us at most). With
-# the bias and top nodes preset, the points near 1.0 V settle by the first check at 2.5 us.
+# The bias and top nodes start near their settled heights too, which ends a point near 1.0 V at
+# 2.5 us instead of the 10 us cap. The search runs at tt only, where they hold within 15 mV
+# 1 ns into the run; the start-up and steady rows still start the bias chain from 0 V.
+BIAS_PRESET = 1
+
+# Each point is a steady bench run, which goes on until vload has settled (10 us at most).
 
 # The first round is the last figure's bracket at tt, one resolution step wide, so that an
 # unchanged design needs no second round. Set it again whenever the figure moves; a figure
@@ -161,7 +165,7 @@ def run_point(root, workdir, power):
         f".include {root / 'benches/rf_source.sp'}",
         f".param pin_dbm={power} iload={ILOAD}",
         steady_body(root),
-        f".param pin_dbm={power} iload={ILOAD} vset={PRESET_V}",
+        f".param pin_dbm={power} iload={ILOAD} vset={PRESET_V} bias_preset={BIAS_PRESET}",
         ".end",
     ])
     (folder / "point.sp").write_text(deck + "\n")

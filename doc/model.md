@@ -92,9 +92,9 @@ The rectifier runs preset n2, n4 and n6 at quarters of vout, the bias nodes b1 t
 
 ## Model bench
 
-The bench `model` in `signoff/allur.toml` runs `model/bench.py`. It compiles the model into the run folder, fits it, and then runs the whole circuit and the model through the same deck: the bench source of `benches/rf_source.sp`, whose sine takes its amplitude from a control node, steps through -9.5, -8, -6, -4, -2 and 0 dBm with 10 uA on vload and the 10 pF store. Each level runs until vload moves less than 3 mV over 0.4 us (and, on transistors, the clamp gate less than 10 mV), at least 1.2 us for the first level and 0.6 us for the others, and its figure is the mean over that last 0.4 us. The transistor runs preset the store, the chain at its quarters, and the bias and top nodes as the block runs do. A third run takes the model from -4 down to -14 dBm in 0.25 dB steps to find its sensitivity by the rule of `tools/sens.py`.
+The bench `model` in `signoff/allur.toml` runs `model/bench.py`. It compiles the model into the run folder, fits it, and then runs the whole circuit and the model through the same deck: the bench source of `benches/rf_source.sp`, whose sine takes its amplitude from a control node, steps through -8, -6, -4, -2 and 0 dBm with 10 uA on vload and the 10 pF store. Each level runs until vload moves less than 3 mV over 0.4 us (and, on transistors, the clamp gate less than 10 mV), at least 1.2 us for the first level and 0.6 us for the others, and its figure is the mean over that last 0.4 us. The stepped transistor run presets the store at 1.27 V, just under the clamp level, the chain at its quarters, and the bias and top nodes as the block runs do. A third run takes the model from -4 down to -14 dBm in 0.25 dB steps to find its sensitivity by the rule of `tools/sens.py`.
 
-From -8 dBm up every level sits at the clamp level, so those five powers compare clamp laws. Two more points below the clamp level compare the rectifier's own curve: LOW_10UA_DBM (-9.5 dBm, 0.5 dB above the transistors' sensitivity) into 10 uA, and LOW_20UA_DBM (-7.5 dBm, about 1.1 V) into 20 uA, both set in `model/bench.py`. They move with the design, so they are set again whenever its output does. The 10 uA point is the first level of the stepped runs, which start with the store preset at 1.10 V and reach the clamp level within the -8 dBm level. The 20 uA point is a transistor run of its own with the same presets, and a model run beside it. The transistors must give 1.0 to 1.2 V at both points, so that the row really compares a point below the clamp.
+From -8 dBm up every level sits at the clamp level, so those five powers compare clamp laws. Two more points below the clamp level compare the rectifier's own curve: LOW_10UA_DBM (-9.5 dBm, 0.5 dB above the transistors' sensitivity) into 10 uA, and LOW_20UA_DBM (-7.5 dBm, about 1.1 V) into 20 uA, both set in `model/bench.py`. They move with the design, so they are set again whenever its output does. Each point is a transistor run of its own, preset like the stepped run but with the store at 1.10 V, and a model run beside it. Taken as a first level of the stepped run, the 10 uA point left the transistors 10 mV above the clamp level and still falling at the end of the -8 dBm level, since the clamp then has to catch an overshoot from below. The transistors must give 1.0 to 1.2 V at both points, so that the row really compares a point below the clamp.
 
 | Figure | Meaning |
 |---|---|
