@@ -72,7 +72,7 @@ Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 
 
 The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met, and what fails is on the open list. The open rows are the surge device rows, which miss on a 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first) and, for the thick-oxide row, on the 1 us ramp from -8 dBm at slow_cold in the 1.8 V range (3.345 V, the top rectifier gate while vout overshoots to 1.99 V before the clamp's level boost starts); every other 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -10 dBm at tt (the lowest power of the search that held 1.0 V settled; -10.25 dBm gave 0.961 V). The Verilog-A model (`model/allur.va`, `doc/model.md`), fitted from block runs at tt, agrees with the transistors within 6.8 mV from -8 to 0 dBm at 10 uA, and its own sensitivity is -10.25 dBm. Both planted circuit faults are caught in the same run: the hysteresis switch on pg gives a negative or too small hysteresis, and the even rectifier gates on the wrong bias node take the fitted chain's current at -8 dBm from 17.3 to 4.8 uA. signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the output row at tt, slow_cold and fast_hot, and the planted missing via, which lvs catches.
 
-Each steady figure (steady, start and clamp benches) is read over the last 0.5 us of a run that goes on, 0.5 us at a time, until the figure moves less than 3 mV over 0.4 us and the clamp gate less than 10 mV, up to a cap (10 us for steady, 8 us for start, 5 us for clamp). The bench prints the drift and where it stopped (settle_us), and project rows hold the drift to 5 mV at every corner. The store, the main chain's DC nodes, the bias nodes b1 to b5 and the auxiliary chain's top node are preset at the operating point and checked 1 ns into the run, and no bench element touches an inner node. Since the steady, sensitivity and model runs start with the bias chain already up, they cannot show a chain that fails to start from 0 V, so the start-up from an empty store at -8 dBm runs at every corner (rows start_8dbm_time_all and start_8dbm_hold_all).
+Each steady figure (steady, start and clamp benches) is read over the last 0.5 us of a run that goes on, 0.5 us at a time, until the figure moves less than 3 mV over 0.4 us and the clamp gate less than 10 mV, up to a cap (10 us for steady, 8 us for start, 5 us for clamp). The bench prints the drift and where it stopped (settle_us), and project rows hold the drift to 5 mV at every corner. The store and the main chain's DC nodes are preset at the operating point and checked 1 ns into the run, and no bench element touches an inner node. The sensitivity points and the model bench's transistor runs, which run at tt only, also preset the bias and top nodes near their settled heights, so that they settle in 1 to 3 us; the steady and start runs at every corner still build the bias chain from 0 V (`runs/settle/`).
 
 ![Layout of allur_rect](doc/img/allur_rect_layout.png)
 
@@ -132,4 +132,4 @@ The last CI run (2026-12-24, commit a51db65, clean clone, empty HOME) took 43.6 
 | surge | 24 | 56.9 |
 | all | 240 | 252.5 |
 
-The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. The pg bench now takes steps of up to 200 ns (14.5 minutes before, `runs/pgstep/`). The longest runs are the steady runs at slow_cold (10 us at -8 dBm, 8.5 us at -6 dBm) and the two sensitivity points (10 us each). From a store preset near its settled value the bias nodes start from their DC state and need about 1 us to build up, so with the load on the store first drops and then recharges on the little current that the chain has to spare, and the settling loop reaches its cap. The attempts to shorten these runs are in `doc/failures.md` (Benches, CI time). The steady and sensitivity runs now preset the bias and top nodes too, and in single runs at tt and slow_cold they stop at their first or second check, 2.5 to 3 us (`runs/settle/`); the table above is from the CI run before that change.
+The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. The pg bench now takes steps of up to 200 ns (14.5 minutes before, `runs/pgstep/`). The longest runs are the steady runs at slow_cold (10 us at -8 dBm, 8.5 us at -6 dBm) and the two sensitivity points (10 us each). From a store preset near its settled value the bias nodes start from their DC state and need about 1 us to build up, so with the load on the store first drops and then recharges on the little current that the chain has to spare, and the settling loop reaches its cap. The attempts to shorten these runs are in `doc/failures.md` (Benches, CI time). The sensitivity points now preset the bias and top nodes too and stop at their first check, 2.5 us (`runs/settle/`); the table above is from the CI run before that change.
