@@ -135,7 +135,7 @@ Below the clamp level (`runs/model-low/`, the same bench at commit 49c9bb6, whic
 | -9.5 dBm into 10 uA | 1.1165 V | 1.1079 V | 0.639 V | 0.641 V |
 | -7.5 dBm into 20 uA | 1.0799 V | 1.0471 V | 0.670 V | 0.675 V |
 
-err_low_mv is 32.8 mV against 50 mV, and both transistor points settled at their first check, 1.2 us, with at most 2.5 mV of drift. The model is low at 20 uA, where its Thevenin chain, fitted between 1.0 and 1.25 V, is read at 1.05 V with twice the current of its 10 uA points. The model was not refitted. The bias nodes of the three transistor runs move up to 27 mV in the first ns (bias_preset_mv), because the compensated auxiliary diodes conduct between them before the RF is up, so only the store and chain presets stop the bench at 20 mV.
+err_low_mv is 32.8 mV against 50 mV, and both transistor points settled at their first check, 1.2 us, with at most 2.5 mV of drift. The model reads 33 mV low at 20 uA, which has not been traced yet, and it was not refitted since the row is met. The bias nodes of the three transistor runs move up to 27 mV in the first ns (bias_preset_mv), because the compensated auxiliary diodes conduct between them before the RF is up, so only the store and chain presets stop the bench at 20 mV.
 
 The fitted chain, from the six rectifier block runs of that run:
 
