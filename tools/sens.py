@@ -21,7 +21,7 @@ PRESET_V = 1.0
 
 # The bias and top nodes start near their settled heights too, which ends a point near 1.0 V at
 # 2.5 us instead of the 10 us cap. The search runs at tt only, where they hold within 15 mV
-# 1 ns into the run; the start-up and steady rows still start the bias chain from 0 V.
+# 1 ns into the run; the start-up and steady rows still build the bias chain from its DC state.
 BIAS_PRESET = 1
 
 # Each point is a steady bench run, which goes on until vload has settled (10 us at most).
