@@ -33,6 +33,26 @@ beff eff 0 v = {100*iload/pav}*v(vload)*v(vload)
 * plate within a picosecond.
 .ic v(vout)={vset} v(xdut.xrect.n2)={vset/4} v(xdut.xrect.n4)={vset/2} v(xdut.xrect.n6)={3*vset/4}
 
+* Reverse-current probes: a copy of each odd rectifying transistor, outside the circuit, whose
+* gate and drain are set after the run from the window's gate and DC node, with 1 V from its pump
+* side to its drain. Its bulk is where the rectifier's is.
+vrevd1 revd1 0 0
+vrevg1 revg1 0 0
+vrevs1 revs1 0 1
+xrev1 revs1 revg1 revd1 0 sg13_hv_nmos w=10u l=0.45u
+vrevd2 revd2 0 0
+vrevg2 revg2 0 0
+vrevs2 revs2 0 1
+xrev2 revs2 revg2 revd2 0 sg13_hv_nmos w=10u l=0.45u
+vrevd3 revd3 0 0
+vrevg3 revg3 0 0
+vrevs3 revs3 0 1
+xrev3 revs3 revg3 revd3 0 sg13_hv_nmos w=10u l=0.45u
+vrevd4 revd4 0 0
+vrevg4 revg4 0 0
+vrevs4 revs4 0 1
+xrev4 revs4 revg4 revd4 0 sg13_hv_nmos w=10u l=0.45u
+
 * 100 Gohm from every node to gnd lets the operating point converge with the presets (about
 * 10 pA per node). With 1 Tohm it fell back to a transient operating point at tt.
 .options method=gear reltol=1e-4 rshunt=1e11
@@ -42,7 +62,7 @@ save v(vout) v(vload) v(eff) v(rf) i(vsense) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(
 + v(xdut.xrect.n1) v(xdut.xrect.n3) v(xdut.xrect.n5) v(xdut.xrect.n7)
 + v(xdut.xrect.g1) v(xdut.xrect.g3) v(xdut.xrect.g5) v(xdut.xrect.g7)
 + v(xdut.xrect.l1) v(xdut.xrect.l2) v(xdut.xrect.l3) v(xdut.xrect.l4) v(xdut.xrect.l5) i(vrref)
-+ v(xdut.xclamp.gate)
++ v(xdut.xclamp.gate) i(vrevs1) i(vrevs2) i(vrevs3) i(vrevs4)
 * Run until v(vload) has settled: the run pauses at tmin, and goes on 0.5 us at a time while the
 * drift of v(vload) over the last 0.4 us (mean of its last 0.1 us less that of the 0.1 us 0.4 us
 * earlier) exceeds 3 mV, or the clamp's gate still moves more than 10 mV (vout can stand still
@@ -212,6 +232,47 @@ let rd5 = v(xdut.b5) - v(xdut.xrect.l5)
 meas tran rv5 avg rd5 from=$&te0 to=$&tend
 let irep5_na = 1e9*rv5/rlim
 echo "irep5_na = $&irep5_na"
+
+* reverse current of each odd transistor at its window's gate and DC node, 1 V across
+meas tran revg1 avg v(xdut.xrect.g1) from=$&te0 to=$&tend
+meas tran revg2 avg v(xdut.xrect.g3) from=$&te0 to=$&tend
+meas tran revg3 avg v(xdut.xrect.g5) from=$&te0 to=$&tend
+meas tran revg4 avg v(xdut.xrect.g7) from=$&te0 to=$&tend
+let revd1 = 0
+let revd2 = step1_v
+meas tran revd3 avg v(xdut.xrect.n4) from=$&te0 to=$&tend
+meas tran revd4 avg v(xdut.xrect.n6) from=$&te0 to=$&tend
+let revs1 = revd1 + 1
+let revs2 = revd2 + 1
+let revs3 = revd3 + 1
+let revs4 = revd4 + 1
+alter vrevd1 dc = $&revd1
+alter vrevg1 dc = $&revg1
+alter vrevs1 dc = $&revs1
+alter vrevd2 dc = $&revd2
+alter vrevg2 dc = $&revg2
+alter vrevs2 dc = $&revs2
+alter vrevd3 dc = $&revd3
+alter vrevg3 dc = $&revg3
+alter vrevs3 dc = $&revs3
+alter vrevd4 dc = $&revd4
+alter vrevg4 dc = $&revg4
+alter vrevs4 dc = $&revs4
+* the settling loop's last stop condition reads time, which the op has not
+delete all
+set tranplot = $curplot
+op
+let irev1_ua = -1e6*i(vrevs1)
+let irev2_ua = -1e6*i(vrevs2)
+let irev3_ua = -1e6*i(vrevs3)
+let irev4_ua = -1e6*i(vrevs4)
+let irev_max_ua = max(max(irev1_ua, irev2_ua), max(irev3_ua, irev4_ua))
+echo "irev1_ua = $&irev1_ua"
+echo "irev2_ua = $&irev2_ua"
+echo "irev3_ua = $&irev3_ua"
+echo "irev4_ua = $&irev4_ua"
+echo "irev_max_ua = $&irev_max_ua"
+setplot $tranplot
 
 rusage time
 .endc
