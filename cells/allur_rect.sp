@@ -25,13 +25,13 @@ XD8 n7 g8 vout gnd sg13_hv_nmos w=10u l=0.45u $ same as D1
 * odd gates
 * The rhigh resistors are drawn in stripes, so l is one stripe and b the bends. The kit model's
 * length, (b+1) l plus 0.68u a bend, is within 0.01% of the straight 110u and 220u.
-XRG1 b1 g1 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm, 52 ns with CG1 and Cgs
+XRG1 l1 g1 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm, 52 ns with CG1 and Cgs
 XCG1 g1 gnd cap_cmim w=10u l=10u $ 150 fF, holds the gate at RF
-XRG3 b2 g3 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm
+XRG3 l2 g3 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm
 XCG3 g3 n2 cap_cmim w=10u l=10u $ 150 fF
-XRG5 b3 g5 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm
+XRG5 l3 g5 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm
 XCG5 g5 n4 cap_cmim w=10u l=10u $ 150 fF
-XRG7 b4 g7 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm
+XRG7 l4 g7 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm
 XCG7 g7 n6 cap_cmim w=10u l=10u $ 150 fF
 
 * even gates

@@ -279,7 +279,7 @@ def draw_stage(layout, kit, parts, p):
     b_low, b_high = resistor(tile, kit, parts["pair"], p.res["even_b"], p.res_y)
 
     # bias: own node on the left part of the track, the next stage's on the right part
-    for head in (limit_low, odd_low, a_low, b_low):
+    for head in (limit_low, a_low, b_low):
         tile.cut(1, *head)
         tile.vwire(2, head[0], p.bias_y, head[1])
     tile.hwire(2, 0, a_low[0], p.bias_y)
@@ -294,7 +294,12 @@ def draw_stage(layout, kit, parts, p):
         tile.cut(1, x, y)
         tile.vwire(2, x, y, p.track[track])
         tile.cut(2, x, p.track[track])
-    tile.hwire(3, limit_high[0], replica_gate[0], p.track["limit"])
+    tile.hwire(3, min(limit_high[0], odd_low[0]), max(replica_gate[0], odd_low[0]), p.track["limit"])
+
+    # the odd gate's resistor starts at the replica's gate, past the current limit
+    tile.cut(1, *odd_low)
+    tile.vwire(2, odd_low[0], odd_low[1], p.track["limit"])
+    tile.cut(2, odd_low[0], p.track["limit"])
     tile.hwire(3, p.cg_landing, max(odd_high[0], odd_gate[0]), p.track["odd"])
     tile.hwire(3, min(a_high[0], even_gate[0]), b_high[0], p.track["even"])
 
