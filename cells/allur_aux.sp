@@ -13,8 +13,8 @@ XCP6 rf r6 cap_cmim w=5.5u l=5.5u $ 45 fF
 * Thin oxide, so the chain starts from 0 V at -8 dBm, slow_cold. Thick-oxide diodes
 * here leave vout at 0.44 V in that case.
 XA1 gnd h1 r1 gnd sg13_lv_nmos w=0.5u l=0.5u $ small, keeps r1 parasitics low
-XA2 r1 k1 b1 gnd sg13_lv_nmos w=0.5u l=0.5u $ same as A1
-XA3 b1 h2 r2 gnd sg13_lv_nmos w=0.5u l=0.5u $ same as A1
+XA2 r1 k1 c1 gnd sg13_lv_nmos w=0.5u l=0.5u $ same as A1
+XA3 c1 h2 r2 gnd sg13_lv_nmos w=0.5u l=0.5u $ same as A1
 XA4 r2 k2 b2 gnd sg13_lv_nmos w=0.5u l=0.5u $ same as A1
 XA5 b2 h3 r3 gnd sg13_lv_nmos w=0.5u l=0.5u $ same as A1
 XA6 r3 k3 b3 gnd sg13_lv_nmos w=0.5u l=0.5u $ same as A1
@@ -30,10 +30,10 @@ XCT top gnd cap_cmim w=3.65u l=3.65u $ 20 fF
 XMT top top b5 gnd sg13_lv_nmos w=0.5u l=2u $ long, weak clamp
 
 * odd gates from the stage output
-XRH1 b1 h1 gnd rhigh w=0.5u l=184u $ 500 kohm, 9 ns with XCH1
+XRH1 c1 h1 gnd rhigh w=0.5u l=184u $ 500 kohm, 9 ns with XCH1
 XCH1 h1 gnd cap_cmim w=3.2u l=3.2u $ 15 fF to the anode
 XRH2 b2 h2 gnd rhigh w=0.5u l=184u $ 500 kohm
-XCH2 h2 b1 cap_cmim w=3.2u l=3.2u $ 15 fF
+XCH2 h2 c1 cap_cmim w=3.2u l=3.2u $ 15 fF
 XRH3 b3 h3 gnd rhigh w=0.5u l=184u $ 500 kohm
 XCH3 h3 b2 cap_cmim w=3.2u l=3.2u $ 15 fF
 XRH4 b4 h4 gnd rhigh w=0.5u l=184u $ 500 kohm
@@ -56,6 +56,10 @@ XRK5 top k5 gnd rhigh w=0.5u l=184u $ 500 kohm
 XCK5 r5 k5 cap_cmim w=3.2u l=3.2u $ 15 fF
 XRK6 top k6 gnd rhigh w=0.5u l=184u $ 500 kohm
 XCK6 r6 k6 cap_cmim w=3.2u l=3.2u $ 15 fF
+
+* b1 from the first stage through 1.2 Mohm, so that the main chain's ladder from b2 (RA2 and
+* RB2, 1.2 Mohm) lifts it to about the midpoint of c1 and b2, one replica VGS above gnd
+XRX1 c1 b1 gnd rhigh w=0.5u l=442u $ 1.2 Mohm, same as the ladder
 
 * wire loads
 * rf along the five pump capacitors, about 50 um
