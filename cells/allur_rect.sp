@@ -25,7 +25,7 @@ XD8 n7 g8 vout gnd sg13_hv_nmos w=10u l=0.45u $ same as D1
 * odd gates
 * The rhigh resistors are drawn in stripes, so l is one stripe and b the bends. The kit model's
 * length, (b+1) l plus 0.68u a bend, is within 0.01% of the straight 110u and 220u.
-XRG1 l1 g1 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm, 52 ns with CG1 and Cgs
+XRG1 l1 g1 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm, about 90 ns with RL1, MR1 and CG1
 XCG1 g1 gnd cap_cmim w=10u l=10u $ 150 fF, holds the gate at RF
 XRG3 l2 g3 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm
 XCG3 g3 n2 cap_cmim w=10u l=10u $ 150 fF

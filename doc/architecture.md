@@ -39,7 +39,7 @@ Nodes run n0 = gnd, n1 (pump capacitor to rf), n2 (storage), up to n8 = vout. Tr
 
 Bias node bk sits one replica gate-source voltage above n(2k-2), and b5 one above vout. Each replica is a diode-connected sg13_hv_nmos from its gate lk to its DC node, fed from bk through a 300 kohm current limit, so lk tracks the threshold over process, temperature and body effect. The odd transistor's gate is taken from lk, past the limit, so that it sits at exactly the replica's VGS and reverses about twice the replica current (the width ratio) when its pump node swings 1 V above its drain. Taken from bk, it sat I x 300 kohm higher, and a 10 um transistor 49 mV above a 163 nA replica reverses about 1.2 uA, not 0.33 uA. The steady bench prints each odd transistor's reverse current (irev1_ua to irev4_ua) from a copy of it outside the circuit, with the window's gate and DC node voltages and 1 V across, and the budget is 0.5 uA.
 
-The odd transistor D(2k-1) takes lk through 300 kohm of rhigh, with about 150 fF of cmim from its gate to n(2k-2) to hold the gate still at RF. The even transistor D(2k) takes the midpoint of bk and b(k+1) through two equal rhigh resistors, which is its drain's DC level plus one replica VGS, and its RF through a coupling capacitor from n(2k-1). Gate-network time constants stay under 60 ns at typical.
+The odd transistor D(2k-1) takes lk through 300 kohm of rhigh, with about 150 fF of cmim from its gate to n(2k-2) to hold the gate still at RF. The even transistor D(2k) takes the midpoint of bk and b(k+1) through two equal rhigh resistors, which is its drain's DC level plus one replica VGS, and its RF through a coupling capacitor from n(2k-1). The even gates' time constants are about 52 ns at typical, and the odd gates', which see the limit and the replica behind their own resistor, about 90 ns.
 
 The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly. Its diodes are thin-oxide (0.5u by 0.5u), which conduct before any bias exists, and are compensated from their own outputs and the next node up through rhigh. It has six stages: c1, b2 to b5 and a top node, held about 0.6 V above b5 by a long thin-oxide diode, that biases the last gates. Each auxiliary stage adds about 0.36 V at -10 dBm, tt, and each node sits near the DC level of its pump node, so the bias nodes stand at whole steps above gnd. b2 to b5 end up 0.5 to 0.67 V above their own DC nodes, because the auxiliary steps outrun the main chain's, but the first stage node is only one step above gnd. b1 is therefore fed from c1 through 1.2 Mohm, and the main chain's ladder to g2 and b2 (RA2 and RB2) lifts it to about 0.5 V above gnd. The main chain uses 10u by 0.45u transistors, 0.6 pF pumps and 1.2 pF storage on n2, n4 and n6, and 5u replicas behind 300 kohm.
 
