@@ -1,0 +1,12 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output at -8 dBm available into 10 uA (extracted rectifier) | at least 1 | 1.2667 | V | tt iload=1e-05 pin_dbm=-8.0 | 1.2667 | 1.2667 | met on the schematic |
+| Efficiency at -6 dBm available into 20 uA, 1.2 V range (extracted rectifier) | at least 8 | 10.125 | % | tt iload=1e-05 pin_dbm=-8.0 | 10.125 | 10.125 | met on the schematic |
+| Output at -6 dBm available into 20 uA, 1.2 V range (extracted rectifier) | at least 1 | 1.2667 | V | tt iload=1e-05 pin_dbm=-8.0 | 1.2667 | 1.2667 | met on the schematic |
+| Efficiency at -6 dBm available into 20 uA at every corner (stretch) | at least 8 | 10.125 | % | tt iload=1e-05 pin_dbm=-8.0 | 10.125 | 10.125 | met on the schematic (stretch) |
+| Drift of vload over the steady window at -8 dBm, 10 uA | at most 5 | 0.222 | mV | tt iload=1e-05 pin_dbm=-8.0 | 0.222 | 0.222 | met on the schematic |
+| Drift of vload over the steady window at -6 dBm, 20 uA | at most 5 | 0.222 | mV | tt iload=1e-05 pin_dbm=-8.0 | 0.222 | 0.222 | met on the schematic |
+| Store and chain presets 1 ns into the steady run at -8 dBm, largest error | at most 20 | 1.223 | mV | tt iload=1e-05 pin_dbm=-8.0 | 1.223 | 1.223 | met on the schematic |
+| Store and chain presets 1 ns into the steady run at -6 dBm, largest error | at most 20 | 1.223 | mV | tt iload=1e-05 pin_dbm=-8.0 | 1.223 | 1.223 | met on the schematic |
+| Largest reverse current of an odd rectifying transistor at its steady gate and drain voltages with 1 V across, -8 dBm, 10 uA | at most 0.5 | 0.24691 | uA | tt iload=1e-05 pin_dbm=-8.0 | 0.24691 | 0.24691 | met on the schematic |
+| Largest reverse current of an odd rectifying transistor at its steady gate and drain voltages with 1 V across, -6 dBm, 20 uA | at most 0.5 | 0.24691 | uA | tt iload=1e-05 pin_dbm=-8.0 | 0.24691 | 0.24691 | met on the schematic |
