@@ -18,4 +18,4 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `model/` | `signoff sim signoff/allur.toml model --corner tt` at commit 2788396 | the model bench at tt: the fitted model against the whole circuit on transistors at -8 to 0 dBm and 10 uA, err_mv 6.83 mV, and the fitted chain's 17.3 uA into 1.25 V at -8 dBm (`doc/model.md`, Results at tt) |
 | `model-fault/` | the same command at commit 2788396 with `tests/faults/rect_gate.patch` applied and `make layout` | the planted rectifier fault: the fitted chain delivers 4.85 uA into 1.25 V at -8 dBm, so rect_current_8dbm fails, and the faulted transistors do not settle at -6 dBm within the level's 2 us cap (model_settled, 7.35 mV); the model follows them within 7 mV at every power |
 | `datasheet/` | `make datasheet-runs` (`benches/datasheet.toml`), or at typical alone the commands in each part's `run.txt` | the sweeps behind `doc/datasheet.md`: output, efficiency and input impedance against power (`sheet/`), the rectifier with and without threshold compensation (`compare/`), power-good thresholds at the nine corners (`pg/`), and the surge waveforms (`surge/`). Every row there is a stretch row, so its status says nothing. Each part's `run.txt` names the command and commit that made it. |
-| `sizes/` | `python3 -m tools.sizes` once a point, as its `README.md` lists | allur_rect with allur_aux at tt, -10 and -11 dBm, 10 uA, each size behind a match solved from its own pin: transistor width, pumps, gate capacitors and auxiliary pumps on the schematic, and the drawn chain against the one of commit cd096cc on their extracted layouts |
+| `sizes/` | `python3 -m tools.sizes` once a point, as its `README.md` lists | allur_rect with allur_aux at tt, -10 and -11 dBm, 10 uA, each size behind a match solved from its own pin: transistor width, pumps, gate capacitors and auxiliary pumps on the schematic, and the drawn chain against the one of commit cd096cc on their extracted layouts; in `checks/` the whole-circuit start and clamp runs of that chain and one surge attempt in the auxiliary chain |

@@ -26,9 +26,38 @@ Every point up to w20_p0.6_a1_l1_g2_halfr simulates the schematic. The sweep ran
 | extracted_old | 10 | 150 | 0.6 | 1x | 1x | 58.80, 0.2967 | 3 | 2870 | 0.2279 | 1.2044 | 0.30 | 1.0520 | 0.73 | 0 |
 | extracted_new | 20 | 300 | 0.6 | 1x | 1x | 57.99, 0.2433 | 3 | 2781 | 0.2884 | 1.2726 | -0.10 | 1.1186 | 0.04 | +0.44 |
 
-The pumps do not matter between 0.45 and 0.9 pF. Width helps up to about 20u and then falls off, because with fixed 150 fF gate capacitors the even gates follow their pump node less closely as the gate grows. Twice the gate capacitance is worth 0.24 dB at 10u and 0.27 dB at 20u. Three times the top four auxiliary pumps loses 0.08 dB behind its own match. The +30 mV seen earlier with that change came from a whole-circuit run behind the product's match, which the added pin capacitance retunes. Three times the bottom two auxiliary pumps lifts b1 and gains 0.05 to 0.06 dB, which is too little to be kept. Halving the gate resistors takes away the whole gain of the larger gate capacitors (w20_p0.6_a1_l1_g2_halfr against w20_p0.6_a1_l1_g2), so the design keeps 300 and 600 kohm and accepts gate time constants of about 100 ns.
+The pumps do not matter between 0.45 and 0.9 pF. Width helps up to about 20u and then falls off, because with fixed 150 fF gate capacitors the even gates follow their pump node less closely as the gate grows. Twice the gate capacitance is worth 0.24 dB at 10u and 0.27 dB at 20u. Three times the top four auxiliary pumps loses 0.08 dB behind its own match. The +30 mV seen earlier with that change came from a whole-circuit run behind the product's match, which the added pin capacitance retunes. Three times the bottom two auxiliary pumps lifts b1 and gains 0.05 to 0.06 dB, which is too little to be kept. Halving the gate resistors takes away the whole gain of the larger gate capacitors (w20_p0.6_a1_l1_g2_halfr against w20_p0.6_a1_l1_g2), so the larger capacitors only pay with 300 and 600 kohm, which gives gate time constants of about 100 ns.
 
-On the extracted layouts the new chain gains 0.44 dB at -10 dBm. At -11 dBm it still gives 1.119 V into 10 uA, against 1.052 V for the chain of commit cd096cc.
+On the extracted layouts the 20u chain with 300 fF gate capacitors gains 0.44 dB at -10 dBm. At -11 dBm it still gives 1.119 V into 10 uA, against 1.052 V for the chain of commit cd096cc.
+
+## Whole-circuit checks of the 20u chain with 300 fF gate capacitors
+
+The chain was drawn (173.7 by 97.7 um, 43 um tiles) and `signoff run signoff/allur_rect.toml` passed: drc, lvs, extraction, rect_out of 1.519, 1.535 and 1.358 V at tt, slow_cold and fast_hot, and the planted missing via (`checks/allur_rect_signoff.txt`). The whole circuit was then run on that extracted layout behind the product's match, which was solved for the chain of commit cd096cc. The printed output of each command is kept in `checks/`.
+
+| Command | Figure | 20u, 300 fF | Commit cd096cc chain |
+|---|---|---|---|
+| `signoff sim signoff/allur.toml start --corner slow_cold --at pin_dbm=-6` | pg_time | 1.357 us (missed, at most 1.0) | 0.970 us (CI run of 28af42b) |
+| the same behind 50.46 nH and 0.181 pF | pg_time | 0.932 us | |
+| `signoff sim signoff/allur.toml clamp --corner slow_cold --at range18=1 --at pin_dbm=10` | top gate to bulk (clamp_thick) | 3.071 V | 3.103 V |
+| same | largest replica current | 0.62 nA | 12.5 nA |
+| same | vout | 1.818 V | 1.805 V |
+
+The clamp level is not at risk. The limiter's loop holds the larger chain's current into the 1.8 V level to the same shunt current (14 uA). Power-good is at risk, but only through the match. The larger chain adds about 0.06 pF to the pin (extracted, at -10 dBm), which detunes the product's match, and behind it power-good comes 0.39 us late at slow_cold and -6 dBm. Behind a match moved by that capacitance it comes in 0.932 us, earlier than today. That match (50.46 nH, 0.181 pF) was estimated by adding the block runs' change in Rp and Cp to the whole-circuit pin of 2117 ohm and 0.366 pF that the product's match was solved for, then solving it with `tools/lmatch.py`. It was not solved on the whole circuit, and the run was made with a scratch edit of `benches/rf_source.sp` that is not committed.
+
+The cells therefore stay at the sizes of commit cd096cc on this branch. The larger chain is commit c3ccdc8, to be taken together with the product's match solved again at -8 dBm, tt, 10 uA. A steady run at -10 dBm, tt behind the unchanged match stopped at 4.5 us on the vload drift while pg was still low (vout 0.907 V and rising), so it gives no figure.
+
+## Surge attempt in the auxiliary chain
+
+Each thin-oxide auxiliary diode was replaced by two in series, both gates on the diode's own compensation node, so that the pair might split the reverse voltage. `signoff sim signoff/allur.toml surge --corner tt --at from_dbm=-99 --at tedge=1e-8 --at range18=0` on the chain of commit cd096cc:
+
+| Figure | Two in series | One diode |
+|---|---|---|
+| thin_vgs_max_v | 2.669 V (XA11B) | 2.690 V (XA11) |
+| thin_vds_max_v | 2.988 V (XA11B) | 2.763 V (XA11) |
+| thick_max_v | 3.474 V (limiter switch) | 3.409 V (limiter switch) |
+| vout_peak_v | 1.412 V | 1.428 V |
+
+The pair does not share the voltage. With both gates on one node, the midpoint follows the terminal that is low, so the device next to the high terminal takes almost all of it and VDS got worse. The start bench at -8 dBm, slow_cold was not run for it, because the stress rows already fail. Sharing needs a midpoint held near half the swing (a gate of its own, or capacitors), which was not tried.
 
 ## Commands
 
