@@ -44,6 +44,8 @@ The chain was drawn (173.7 by 97.7 um, 43 um tiles) and `signoff run signoff/all
 
 The clamp level is not at risk. The limiter's loop holds the larger chain's current into the 1.8 V level to the same shunt current (14 uA). Power-good is at risk, but only through the match. The larger chain adds about 0.06 pF to the pin (extracted, at -10 dBm), which detunes the product's match, and behind it power-good comes 0.39 us late at slow_cold and -6 dBm. Behind a match moved by that capacitance it comes in 0.932 us, earlier than today. That match (50.46 nH, 0.181 pF) was estimated by adding the block runs' change in Rp and Cp to the whole-circuit pin of 2117 ohm and 0.366 pF that the product's match was solved for, then solving it with `tools/lmatch.py`. It was not solved on the whole circuit, and the run was made with a scratch edit of `benches/rf_source.sp` that is not committed.
 
+Behind the same moved match the steady bench at tt and 10 uA (`signoff sim signoff/allur.toml steady --corner tt --at pin_dbm=-10 --at iload=1e-5`, and at -10.5 dBm) gives vload 1.064 V at -10 dBm and 0.956 V at -10.5 dBm. Both runs reached the 10 us cap with 3.1 and 3.5 mV of drift over the last 0.4 us, still rising. The chain of commit cd096cc holds 1.0 V at -10 dBm and gives 0.961 V at -10.25 dBm in the sensitivity search, so the whole circuit gains roughly a quarter of a dB, about half of the block gain. The sensitivity search itself was not run.
+
 The cells therefore stay at the sizes of commit cd096cc on this branch. The larger chain is commit c3ccdc8, to be taken together with the product's match solved again at -8 dBm, tt, 10 uA. A steady run at -10 dBm, tt behind the unchanged match stopped at 4.5 us on the vload drift while pg was still low (vout 0.907 V and rising), so it gives no figure.
 
 ## Surge attempt in the auxiliary chain
