@@ -60,19 +60,19 @@ beff eff 0 v = {100*iload/pav}*v(vload)*v(vload)
 vrevd1 revd1 0 0
 vrevg1 revg1 0 0
 vrevs1 revs1 0 1
-xrev1 revs1 revg1 revd1 0 sg13_hv_nmos w=10u l=0.45u
+xrev1 revs1 revg1 revd1 0 sg13_hv_nmos w=20u l=0.45u
 vrevd2 revd2 0 0
 vrevg2 revg2 0 0
 vrevs2 revs2 0 1
-xrev2 revs2 revg2 revd2 0 sg13_hv_nmos w=10u l=0.45u
+xrev2 revs2 revg2 revd2 0 sg13_hv_nmos w=20u l=0.45u
 vrevd3 revd3 0 0
 vrevg3 revg3 0 0
 vrevs3 revs3 0 1
-xrev3 revs3 revg3 revd3 0 sg13_hv_nmos w=10u l=0.45u
+xrev3 revs3 revg3 revd3 0 sg13_hv_nmos w=20u l=0.45u
 vrevd4 revd4 0 0
 vrevg4 revg4 0 0
 vrevs4 revs4 0 1
-xrev4 revs4 revg4 revd4 0 sg13_hv_nmos w=10u l=0.45u
+xrev4 revs4 revg4 revd4 0 sg13_hv_nmos w=20u l=0.45u
 
 * 100 Gohm from every node to gnd lets the operating point converge with the presets (about
 * 10 pA per node). With 1 Tohm it fell back to a transient operating point at tt.

@@ -7,11 +7,11 @@ from types import SimpleNamespace
 import klayout.db as db
 
 # device sizes, as in cells/allur_rect.sp (um)
-DIODE = {"w": 10.0, "l": 0.45, "ng": 2}  # two fingers around a shared middle strip, the pump node
-REPLICA = {"w": 5.0, "l": 0.45, "ng": 1}
+DIODE = {"w": 20.0, "l": 0.45, "ng": 2}  # two fingers around a shared middle strip, the pump node
+REPLICA = {"w": 10.0, "l": 0.45, "ng": 1}
 PUMP_CAP = 20.0
 STORE_CAP = 28.3
-GATE_CAP = 10.0
+GATE_CAP = 14.14
 RES_WIDTH = 0.5
 RES_LIMIT = {"l": 21.46, "b": 4}  # 300 kohm: current limits and odd gates
 RES_PAIR = {"l": 23.84, "b": 8}  # 600 kohm: even-gate pairs
@@ -44,7 +44,7 @@ MIN_PAD = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 0.4, 6: 1.64, 7: 2.0}
 WIRE = 0.4
 
 # tile plan, in um from the tile's lower left corner; the rest follows from the devices
-TILE_W = 34.0
+TILE_W = 43.0  # set by the gate capacitors
 RAIL_TOP = 1.6
 STORE_Y = 2.2
 GATE_CAP_X = 1.2
@@ -300,7 +300,7 @@ def draw_stage(layout, kit, parts, p):
     tile.cut(1, *odd_low)
     tile.vwire(2, odd_low[0], odd_low[1], p.track["limit"])
     tile.cut(2, odd_low[0], p.track["limit"])
-    tile.hwire(3, p.cg_landing, max(odd_high[0], odd_gate[0]), p.track["odd"])
+    tile.hwire(3, min(p.cg_landing, odd_high[0]), max(odd_high[0], odd_gate[0]), p.track["odd"])
     tile.hwire(3, min(a_high[0], even_gate[0]), b_high[0], p.track["even"])
 
     # substrate taps
