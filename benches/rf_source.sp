@@ -8,8 +8,8 @@
 .param tramp2 = {tedge2 > 0 ? tedge2 : tedge}
 .param amp1 = {sqrt(400*1e-3*pwr(10, pin_dbm/10))}
 .param amp2 = {pin2_dbm < -200 ? amp1 : sqrt(400*1e-3*pwr(10, pin2_dbm/10))}
-.param lmatch = 51.2n
-.param cmatch = 0.233p
+.param lmatch = 59.14n
+.param cmatch = 0.0522p
 * Conjugate match to the rf pin at -8 dBm, tt, 10 uA on vload, with the limiter in the chip:
 * the pin measured rp_ohm = 2117 and cp_pf = 0.366 (impedance.py on v(rf) and i(vsense), last
 * 0.4 us of the 3 us steady run), and L and C solve 50 ohm at the source with the coil's own

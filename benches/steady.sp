@@ -35,7 +35,7 @@ beff eff 0 v = {100*iload/pav}*v(vload)*v(vload)
 * the 20 mV preset check at tt and store voltages up to about 1.1 V only.
 .param bias_preset = 0
 .csparam bias_preset = {bias_preset}
-.param h1 = 0.40 h2 = 0.55 h3 = 0.65 h4 = 0.71 h5 = 0.61 htop = 0.28
+.param h1 = 0.48 h2 = 0.46 h3 = 0.59 h4 = 0.65 h5 = 0.66 htop = 0.24
 .csparam h1 = {h1}
 .csparam h2 = {h2}
 .csparam h3 = {h3}

@@ -402,3 +402,155 @@ Runs of the landed design with ``signoff sim`` found that several figures read t
      - make crossings runs every block's shortest bench at the six crossings
      - runs/crossings
      - see runs/crossings and runs/README.md
+
+Findings near sensitivity
+-------------------------
+
+Runs of commit cd096cc near the sensitivity point (the sensitivity search at tt, single steady points with ``signoff sim``, and a clean CI run) found the sensitivity at -10.0 dBm against the specification's -12 dBm. Each finding, what was done, and the run that now covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Now
+   * - E1
+     - sensitivity -10.0 dBm at tt (-10.25 dBm gave 0.961 V), while the rectifier alone behind its own match reached -11.0 dBm
+     - high
+     - E2 to E6 below, then the match solved last at the new sensitivity point
+     - sens bench at tt; runs/match
+     - -11.25 dBm at tt in the sensitivity search (runs/match, and the CI run in the README)
+   * - E2
+     - the product's match was solved at -8 dBm on an earlier circuit and passed 67.9% of the available power at -10 dBm, where a match for that pin passes 77.5%
+     - high
+     - the match is solved from the pin's large-signal impedance at the lowest power that holds 1.0 V into 10 uA with pg high, tt, extracted rectifier, repeated until it moves about 1%; the rows at higher power are checked against it
+     - runs/match (each round's pin and match); every row of the CI run
+     - 59.14 nH and 52.2 fF from the pin at -11.25 dBm (2918 ohm, 0.470 pF), which passes 77.7% of the available power; the -8 dBm match passed 52.8% there
+   * - E3
+     - b1 stood 0.36 V above gnd where b2 to b5 stood 0.55 to 0.67 V above their nodes, and the first stage gave half the step of the others
+     - medium
+     - b1 is one auxiliary step above gnd, where the other bias nodes gather the surplus of two or more steps. b1 is fed from the first auxiliary node through 1.2 Mohm, so that the ladder from b2 lifts it to 0.50 V. The gain at -10 dBm was 0.02 dB, because the second stage gave back what the first gained, so the output near sensitivity is set by the auxiliary chain's whole height
+     - steady bench prints bias1_v to bias5_v and the stage steps; runs/stage
+     - first stage 0.214 V against 0.151 V at -10 dBm, tt (runs/stage)
+   * - E4
+     - each odd gate sat I x 300 kohm above its replica's gate, so the odd transistors reversed up to 1.30 uA at -6 dBm, 20 uA, fast_hot (limit 0.5 uA), which clamp_replica did not show
+     - high
+     - the odd gate resistors start at the replica's gate, past the current limit, so each odd gate sits at its replica's VGS; the steady bench prints each odd transistor's reverse current from a probe copy outside the circuit (window's gate and drain, 1 V from pump side to drain)
+     - steady_irev_8dbm and steady_irev_6dbm rows at every corner
+     - see the README
+   * - E5
+     - every bulk on gnd, so D5 to D8 work against 0.5 to 1.0 V of source-to-bulk voltage
+     - medium
+     - none: bulks on the lower DC node in isolated p-wells gain about 0.28 dB at -10 dBm, tt, each version behind its own match (1.2349 V against 1.1870 V), under the 0.3 dB that would pay for the wells; signoff's extraction also cannot carry the kit's isolbox ("Magic can't extract the isolbox"), and lvs does not know it
+     - runs/bulks
+     - bulks stay on gnd; the bulk version is kept in runs/bulks
+   * - E6
+     - sizes not weighed near sensitivity
+     - medium
+     - block sweep of width, pump, gate capacitors and auxiliary pumps at -10 dBm, tt, each point behind its own match; 20u transistors (10u replicas) with 300 fF gate capacitors gain 0.44 dB on the extracted layout, pumps and auxiliary pumps nothing worth keeping
+     - runs/sizes; allur_rect configuration (drc, lvs, extraction, rect_out)
+     - taken, with the match solved again (E2)
+   * - E7
+     - the sensitivity point dipped to 0.842 V and recovered with a 4 us time constant, still rising at its 10 us cap, so the figure was about 0.16 dB pessimistic and the points were the longest runs of CI
+     - high
+     - the sensitivity points also preset b1 to b5 and the auxiliary top node near their settled heights at the operating point, checked 1 ns in with the store and chain nodes; the search's first round is the new bracket. The steady rows keep the store and chain presets only, because the bias nodes move 13 to 58 mV in the first nanosecond at the other corners (runs/settle)
+     - sens bench, preset_err_mv of each point; runs/settle
+     - both points of the search stop at their first check, 2.5 us (runs/match)
+   * - E8
+     - quiescent current 1.08 uA at 1.0 V, 11% of the load near sensitivity
+     - low
+     - none: by block (runs/iq), only the clamp's level-boost follower and dead zone (272 nA) could wait for the clamp level, worth about 0.03 dB, while boost timing sets surge_vout and the light-load phase margin (A1)
+     - idle bench, iq row; runs/iq
+     - 1.08 uA at tt, unchanged
+   * - E9
+     - model_agree compared clamp levels only, since every point from -8 to 0 dBm sits at the clamp level
+     - medium
+     - model bench compares two points below the clamp level, each its own preset run: 10 uA at 0.5 dB above the sensitivity, and the power that gives about 1.1 V into 20 uA
+     - model_low, model_low_settled, model_low_floor and model_low_below_clamp rows at tt
+     - see the README
+   * - E10
+     - the surge device rows miss on a 10 ns edge because the thin-oxide auxiliary diodes see 2.6 to 2.8 V before the limiter's detector can act
+     - high
+     - one attempt in the auxiliary devices themselves, two thin diodes in series in each position, raised the worst thin-oxide VDS from 2.76 to 2.99 V at tt, because the midpoint follows the low terminal (doc/failures.md, Limiter); the rows stay open
+     - surge bench; runs/sizes/checks
+     - open, in signoff/pending
+
+Review of the sensitivity plan
+------------------------------
+
+The plan for E2 to E9 (a match at the sensitivity point, the first stage, bulks on DC nodes, sizes, quiescent gating, bias presets with a start-up row at every corner, the model below the clamp, and stronger auxiliary devices) was reviewed by one more reviewer, with only the specification and that plan, by hand calculation and scratch decks on the kit's models. The block runs that weighed the bulks and sizes came before the design work that followed from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Now
+   * - A1
+     - a step from -8 to +10 dBm with the clamp OTA and follower gated off below the clamp level: vout reaches 1.45 V in 30 to 60 ns, while a 50 to 90 nA branch wakes in 0.5 to 1 us; the saving is about 0.12 dB
+     - high
+     - quiescent gating dropped (E8)
+     - surge and drop benches unchanged
+     - not built
+   * - A2
+     - thick-oxide or stacked auxiliary diodes cannot reach the top node's 2.2 V from a 0.7 to 0.8 V pin at -8 dBm, slow_cold, and thick devices would see about 3.4 V in a surge
+     - high
+     - the one attempt was a stack of thin diodes, which failed in the surge bench before any start-up run (E10); a limiter path that works without vout is the next candidate
+     - surge bench at tt, runs/sizes/checks
+     - open
+   * - A3
+     - with the bias nodes preset, the sensitivity row becomes "holds once biased", and a self-biased auxiliary chain could hold at a power where it cannot start
+     - high
+     - taken in part: the steady rows keep bias nodes from their DC state, and only the sensitivity points preset them; the start-up from an empty store stays at -8 dBm, at tt in CI, and at slow_cold and fast_hot in runs/settle (power-good at 1.82 and 1.04 us). A sensitivity point from the specification's presets alone (store and chain) at the figure's power is not run yet
+     - runs/settle; start rows
+     - open for the start-up at the sensitivity power
+   * - A4
+     - through the new match the -6 dBm pin could swing past the limiter's threshold (vref/0.73, about 0.82 V) and detune the operating point
+     - medium
+     - none needed if the efficiency rows hold; eff_6dbm and out_6dbm_20ua are read at -6 dBm, 20 uA against the new match
+     - steady at -6 dBm, every corner
+     - see the README
+   * - A5
+     - a match solved near -12 dBm passes less at the heavily loaded start-up pin, and larger transistors add charge, so pg_time at slow_cold could reach about 1.0 us
+     - medium
+     - pg_time at slow_cold checked against the final match and sizes before CI
+     - pg_time row at every corner
+     - see the README
+   * - A6
+     - a series coil and shunt capacitor can match only up to about 5.3 kohm at 0.407 pF and 4.1 kohm at 0.45 pF, so a larger pin capacitance may leave no match
+     - medium
+     - tools/lmatch.py fails when the pin's capacitance exceeds what the match can take; the pin reads 0.470 pF and 2918 ohm at the sensitivity point, which leaves 52 fF for the shunt capacitor
+     - tests/test_lmatch.py; runs/match
+     - solved, with a small margin
+   * - A7
+     - in isolated p-wells a pump node 1.1 V below its well forward-biases a junction over nBuLay, a vertical NPN that the isolbox model does not carry
+     - medium
+     - bulks not taken (E5)
+     - runs/bulks
+     - not built
+   * - A8
+     - the reverse-current probe applies 1 V, while the odd transistor's reverse VDS peaks higher
+     - low
+     - none: the pump node's positive peak above the drain is about the pump amplitude plus half a stage step (0.53 to 0.9 V from -11 to -6 dBm), and the transistor reverses only over that part of the cycle, so the DC current at 1 V bounds its mean reverse current
+     - steady_irev rows
+     - see the README
+   * - A9
+     - start rows at slow_cold and fast_hot would cost 7 to 17 CPU-minutes each, and points below the clamp added as downward steps wait on bias nodes discharging through nanoamp replicas
+     - medium
+     - no start rows were added; each point below the clamp is its own preset run
+     - model bench, model_low_settled; README CPU table
+     - see the README
+   * - A10
+     - 600 kohm with 150 fF already gives about 95 ns at slow_cold, and larger hold capacitors make it longer
+     - low
+     - halving the resistors with 300 fF lost the whole 0.27 dB of the larger capacitors (runs/sizes), so the gate networks run at about 100 ns; pg_time, start and drop rows carry the cost
+     - pg_time, start and drop rows
+     - see the README

@@ -22,8 +22,8 @@ ILOAD = 10e-6
 # Points below the clamp level, where the comparison follows the rectifier's own curve rather
 # than the clamp: 0.5 dB above the transistors' sensitivity into 10 uA, and the power that gives
 # about 1.1 V into 20 uA. Both move with the design, so set them again when its output does.
-LOW_10UA_DBM = -9.5
-LOW_20UA_DBM = -7.5
+LOW_10UA_DBM = -10.75
+LOW_20UA_DBM = -8.25
 LOW_POINTS = ((LOW_10UA_DBM, 10e-6), (LOW_20UA_DBM, 20e-6))
 
 # Each low point is its own transistor run from presets at about its settled state. As a first

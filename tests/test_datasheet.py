@@ -366,7 +366,7 @@ def test_clamp_levels_under_at():
 
 def test_product_match_from_the_source_deck():
     inductance, capacitance = datasheet.product_match(ROOT / "benches/rf_source.sp")
-    assert inductance == pytest.approx(51.2e-9) and capacitance == pytest.approx(0.233e-12)
+    assert inductance == pytest.approx(59.14e-9) and capacitance == pytest.approx(0.0522e-12)
 
 
 @pytest.mark.parametrize("text, reason", [

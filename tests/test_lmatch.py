@@ -9,9 +9,9 @@ FREQ = 900e6
 
 def test_product_match():
     # the pin that benches/rf_source.sp was matched to, and the match it holds
-    inductance, capacitance = lmatch(2117, 0.366e-12, FREQ)
-    assert inductance == pytest.approx(51.2e-9, rel=0.005)
-    assert capacitance == pytest.approx(0.233e-12, rel=0.005)
+    inductance, capacitance = lmatch(2918, 0.4695e-12, FREQ)
+    assert inductance == pytest.approx(59.14e-9, rel=0.005)
+    assert capacitance == pytest.approx(0.0522e-12, rel=0.005)
 
 
 @pytest.mark.parametrize("rp, cp", [(2000, 0.3e-12), (8000, 0.1e-12), (400, 1.0e-12)])

@@ -23,7 +23,7 @@ def linear_circuit(crossing_dbm, slope=0.08, drift_mv=0.0):
 # The cases run from the first round as set and from two other brackets, so that they still
 # hold once FIRST_DBM moves.
 
-BRACKETS = [sens.FIRST_DBM, (-12.5, -12.25), (-11.0, -10.75)]
+BRACKETS = [sens.FIRST_DBM, (-12.5, -12.25), (-10.25, -10.0)]
 
 
 @pytest.fixture(params=BRACKETS, ids=lambda b: f"{b[0]:g}..{b[1]:g}")

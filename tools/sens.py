@@ -29,7 +29,7 @@ BIAS_PRESET = 1
 # The first round is the last figure's bracket at tt, one resolution step wide, so that an
 # unchanged design needs no second round. Set it again whenever the figure moves; a figure
 # elsewhere costs further rounds (about 1.5 dB a round), never a wrong answer.
-FIRST_DBM = (-10.25, -10.0)
+FIRST_DBM = (-11.5, -11.25)
 STEP_DB = 0.5
 RESOLUTION_DB = 0.25
 ROUNDS = 5
