@@ -10,12 +10,11 @@
 .param amp2 = {pin2_dbm < -200 ? amp1 : sqrt(400*1e-3*pwr(10, pin2_dbm/10))}
 .param lmatch = 59.14n
 .param cmatch = 0.0522p
-* Conjugate match to the rf pin at -8 dBm, tt, 10 uA on vload, with the limiter in the chip:
-* the pin measured rp_ohm = 2117 and cp_pf = 0.366 (impedance.py on v(rf) and i(vsense), last
-* 0.4 us of the 3 us steady run), and L and C solve 50 ohm at the source with the coil's own
-* series loss. With these values the pin measures 2145 ohm and 0.366 pF at -8 dBm, and 1417 ohm
-* and 0.376 pF at -6 dBm and 20 uA. The earlier 68.0 nH and 0.234 pF matched the pin without
-* the limiter.
+* Matched at the sensitivity point: the pin at -11.25 dBm, tt, 10 uA on vload with pg high,
+* read by impedance.py over the last 20 periods of the sensitivity deck (2918 ohm, 0.4695 pF),
+* and L and C solved for 50 ohm at the source with the coil's own series loss. Rerun behind this
+* match, the pin read 2916 ohm and 0.4695 pF (runs/match). The -8 dBm match of the earlier
+* design (51.2 nH, 0.233 pF) passed 52.8% of the available power into this pin, and this one 77.7%.
 bsrc open gnd v = {amp1}*min(1, time/{tedge})*sin(2*pi*{freq}*time)
 + + ({amp2} - {amp1})*max(0, min(1, (time - {tstep})/{tramp2}))*sin(2*pi*{freq}*time)
 rsrc open a 50

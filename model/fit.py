@@ -38,7 +38,9 @@ TOP_ABOVE = 0.28
 # settling of the block runs: the output current's first and last 0.1 us of a 0.4 us window
 RECT_FIRST_US = 0.5
 RECT_STEP_US = 0.2
-RECT_CAP_US = 2.5
+# The cap is far past the design's own settling (about 1 us); with the even gates on the wrong
+# bias node the 20u chain still moved 0.23 uA at 2.5 us, and the fit must give a figure there too.
+RECT_CAP_US = 4.0
 RECT_DRIFT_UA = 0.2
 
 # the pin's admittance is read over this many of the last periods

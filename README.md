@@ -78,6 +78,10 @@ Each steady figure (steady, start and clamp benches) is read over the last 0.5 u
 
 allur_rect as drawn: 137.7 by 92.7 um, with its own configuration `signoff/allur_rect.toml` (drc, lvs, extraction, one output row at three corners, and a planted missing via that lvs must catch).
 
+## Changes since that CI run
+
+The rectifier now has 20u transistors with 300 fF gate capacitors and 10u replicas, the odd gates take the replica's gate, b1 is fed from the first auxiliary node, and the bench's match is solved at the sensitivity point (59.14 nH, 52.2 fF; `runs/match`). The table above is from the CI run of 28af42b and is not rerun on this design yet. Single-corner runs of the new design with `signoff sim` read: sensitivity -11.25 dBm at tt (1.0138 V into 10 uA, -11.5 dBm gives 0.977 V; runs/match), out_8dbm 1.2694 V and eff_6dbm 12.71 % at tt, eff_6dbm_all 12.43 % at fast_hot, pg_time 0.819 us at slow_cold, clamp12 1.2731 V and clamp18 1.8062 V with 3.053 V on thick devices at slow_cold, the largest odd-transistor reverse current 0.468 uA at -6 dBm, fast_hot (steady_irev rows, limit 0.5 uA), and on the model bench at tt model_agree 3.97 mV, model_low 26.3 mV and rect_current_8dbm 22.7 uA. The sensitivity row is still missed against -12 dBm.
+
 ## Start-up
 
 ![Start-up at -8 dBm](doc/img/start_8dbm.png)

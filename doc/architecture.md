@@ -41,7 +41,7 @@ Bias node bk sits one replica gate-source voltage above n(2k-2), and b5 one abov
 
 The odd transistor D(2k-1) takes lk through 300 kohm of rhigh, with about 150 fF of cmim from its gate to n(2k-2) to hold the gate still at RF. The even transistor D(2k) takes the midpoint of bk and b(k+1) through two equal rhigh resistors, which is its drain's DC level plus one replica VGS, and its RF through a coupling capacitor from n(2k-1). The even gates' time constants are about 52 ns at typical, and the odd gates', which see the limit and the replica behind their own resistor, about 90 ns.
 
-The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly. Its diodes are thin-oxide (0.5u by 0.5u), which conduct before any bias exists, and are compensated from their own outputs and the next node up through rhigh. It has six stages: c1, b2 to b5 and a top node, held about 0.6 V above b5 by a long thin-oxide diode, that biases the last gates. Each auxiliary stage adds about 0.36 V at -10 dBm, tt, and each node sits near the DC level of its pump node, so the bias nodes stand at whole steps above gnd. b2 to b5 end up 0.5 to 0.67 V above their own DC nodes, because the auxiliary steps outrun the main chain's, but the first stage node is only one step above gnd. b1 is therefore fed from c1 through 1.2 Mohm, and the main chain's ladder to g2 and b2 (RA2 and RB2) lifts it to about 0.5 V above gnd. The main chain uses 10u by 0.45u transistors, 0.6 pF pumps and 1.2 pF storage on n2, n4 and n6, and 5u replicas behind 300 kohm.
+The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly. Its diodes are thin-oxide (0.5u by 0.5u), which conduct before any bias exists, and are compensated from their own outputs and the next node up through rhigh. It has six stages: c1, b2 to b5 and a top node, held about 0.6 V above b5 by a long thin-oxide diode, that biases the last gates. Each auxiliary stage adds about 0.36 V at -10 dBm, tt, and each node sits near the DC level of its pump node, so the bias nodes stand at whole steps above gnd. b2 to b5 end up 0.5 to 0.67 V above their own DC nodes, because the auxiliary steps outrun the main chain's, but the first stage node is only one step above gnd. b1 is therefore fed from c1 through 1.2 Mohm, and the main chain's ladder to g2 and b2 (RA2 and RB2) lifts it to about 0.5 V above gnd. The main chain uses 20u by 0.45u transistors with 300 fF gate capacitors, 0.6 pF pumps and 1.2 pF storage on n2, n4 and n6, and 10u replicas behind 300 kohm (runs/sizes).
 
 The thin-oxide auxiliary diodes set the largest pin swing that ALLUR can take. Runs with the output held by an ideal clamp and the pin clipped by an ideal limiter (scratch runs, not kept) give their worst |VDS| as about 1.3 (fast_hot), 1.45 (tt) and 1.6 (slow_cold) times the pin amplitude, so the amplitude must stay under about 1.25 V at slow_cold, 1.38 V at tt and 1.54 V at fast_hot. The top even transistor D8 sets the second limit. Its gate rides one body-affected threshold above vout plus its forward drop, so its gate-to-bulk voltage is about vout plus its VGS at the conduction peak. In the 1.8 V range at slow_cold this reaches 3.3 V once the chain carries a few hundred microamps, so the rectifier's current at the clamp level must be small. Unlimited, the pin swings 2.1 V within the 10 ns edge of a +10 dBm surge, the thin-oxide diodes see 2.0 V of VGS in the same 10 ns, and in steady state at +10 dBm with vout held the pin still swings 1.1 to 1.6 V.
 

@@ -11,6 +11,13 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Auxiliary top node at 4.8 V.** The node above b5 that biases the last gates rose to 4.8 V at +10 dBm behind a thick-oxide clamp. A long thin-oxide diode to b5 now holds it about 0.6 V above b5. Without that top stage vload fell from 1.43 V to 1.29 V at tt.
 - **b4 and b5 short at slow_cold.** Body effect on the upper thin-oxide auxiliary diodes left b4 and b5 0.25 to 0.3 V below their targets at -8 dBm. Larger pumps on auxiliary stages 3 to 6 (30 to 45 fF) lifted vload there from 1.22 V to 1.28 V, but b4 and b5 are still short. Open.
 - **+10 dBm stress.** With vout held at 1.9 V, the rf pin swings 2.8 V in the first 80 ns, before the gates are biased, and 1.46 V in steady state. The top pump node n7 then reaches 4.59 V to the bulk, gate g8 3.88 V, and the thin-oxide auxiliary diodes 3.38 V of VGS. Open: it needs an rf limiter that leaves -6 dBm at fast_hot alone, or a chain that loads the pin harder at high power.
+- **Odd gates above their replica.** The odd gate resistors started at bk, so each odd gate sat I x 300 kohm above its replica's gate, and the odd transistors reversed up to 1.30 uA at -6 dBm, 20 uA, fast_hot (0.5 uA limit), which the replica current alone did not show. The resistors now start at the replica's gate, and the steady bench prints each odd transistor's reverse current (runs/stage).
+- **b1 raised alone.** Feeding b1 from the first auxiliary node through 1.2 Mohm lifted it from 0.36 to 0.50 V and the first step from 0.151 to 0.214 V, but the second step fell from 0.304 to 0.248 V, for about 0.02 dB at -10 dBm, tt. Near sensitivity the output follows the auxiliary chain's whole height. Kept, since it is neutral. A thick-oxide A1, a 60 fF first pump, 30 fF on b1 and A2's gate from b1 all left b1 lower (scratch block runs).
+- **Bulks in isolated p-wells.** Bulks on the lower DC node gained about 0.28 dB at -10 dBm, tt, behind their own match, and signoff's extraction cannot carry the kit's isolbox. Not taken (runs/bulks).
+- **Halved gate resistors.** With 300 fF gate capacitors, 150 and 300 kohm gate resistors lost the whole 0.27 dB that the larger capacitors gained (runs/sizes). The gate networks keep 300 and 600 kohm and run at about 100 ns.
+- **Larger chain behind the old match.** The 20u chain with 300 fF adds about 0.06 pF to the pin, and behind the -8 dBm match pg_time at slow_cold read 1.357 us. Behind the match solved at the sensitivity point it reads 0.819 us (runs/match).
+- **Auxiliary pumps three times larger.** The 30 mV seen at -10 dBm came from a whole-circuit run behind a shared match, which the added pin capacitance retuned. Behind its own match the change loses 0.08 dB (runs/sizes).
+- **Model fit under the planted gate fault.** With the 20u chain the faulted block run still moved 0.23 uA at the fit's 2.5 us cap, so the bench gave no figure and the fault counted no catch. The cap is 4 us.
 
 ## Clamp
 
@@ -39,6 +46,8 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Boost dead zone at light load.** With a dead zone of twice XF1's current in both ranges, the boost started about 22 mV of t12 (47 mV of vout) above the level in the 1.2 V range, where XFS carries only 1.07 times XF1's current at balance. At -8 dBm the rectifier has a few uA to spare at the level, so vout sat 45 to 60 mV above it while the 50 nA class-A tail moved the gate at about 4 mV/us: the steady run at -8 dBm, tt drifted 11 mV per 0.4 us at 3 us and was still 17 mV above the level at 8 us. The dead zone is now four units in the 1.2 V range and six in the 1.8 V range (XFS carries 1.45 to 1.58 times XF1 at balance there), and the gate reaches its operating point about 1.5 us after vout passes the level. The light-load phase margin stays at 70 degrees or more. A 40 times boost mirror was also tried: the approach was faster, but vout undershot to 1.259 V at tt and its tail back to the level was slower, so 20 times was kept.
 
 ## Limiter
+
+- **Stacked thin-oxide auxiliary diodes.** Two thin diodes in series in each auxiliary position, both gates on the compensation node, gave 2.669 V of thin-oxide VGS against 2.690 V, but 2.988 V of VDS against 2.763 V and 3.474 V on thick devices against 3.409 V (tt, empty store, 10 ns edge, 1.2 V range), because the midpoint follows the low terminal. Dropped before a start-up run (runs/sizes/checks).
 
 - **Detector that never tripped.** A 40u by 4u detector's gate capacitance sat across the lower divider capacitor and k fell from 0.55 to about 0.14. Four copies of the 2u by 4u bias diode give k = 0.73 with 250 fF and 80 fF, measured on the divider alone.
 - **Switch too weak.** An 80u switch with a 5 times mirror reached only 0.64 V of gate at +10 dBm. A 200u switch with a 16 times mirror and 400 kohm holds the negative peak near 1.0 V in the 1.2 V range.
