@@ -24,3 +24,4 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `stage/` | `signoff sim signoff/allur.toml steady --corner C --at pin_dbm=P --at iload=I --out ...` for the steady points, and `SIGNOFF_POWER=-10 signoff sim runs/stage/point.toml point --corner tt` for the sensitivity point (tools/sens.py's deck, store preset 1.0 V, 10 uA); each folder's `command.txt` names its command and commit, and `figures.txt` holds every figure the run printed | the odd rectifier transistors' reverse current (irev1_ua to irev4_ua, a probe copy with the window's gate and drain voltages and 1 V across) before and after the odd gates moved to the replica's gate and b1 was fed from the first auxiliary stage through 1.2 Mohm. At fast_hot the bias nodes from bk put the largest at 1.30 uA at -6 dBm, 20 uA (0.35 uA at -8 dBm); from the replica's gate it is 0.44 uA at -6 dBm and 0.36 uA at -8 dBm, and at tt 0.40 uA and 0.25 uA, with vload within 0.6 mV of the CI run of 28af42b at tt. At -10 dBm, tt, b1 stands 0.50 V above gnd instead of 0.36 V and the first stage gives 0.214 V instead of 0.151 V, but the second gives 0.248 V instead of 0.304 V, so vload reads 1.0128 V against 1.009 V (the run reached its 10 us cap with 2.9 mV of drift). At slow_cold, -8 dBm, vload reads 1.1229 V (1.1183 V in the CI run of 28af42b, both at the 10 us cap) and the largest reverse current 0.15 uA. The start bench gives power-good at 1.154 us at tt, -8 dBm (1.135 us before) and at 0.971 us at slow_cold, -6 dBm (0.970 us before, limit 1 us). `stage/rect_signoff/` holds `signoff run signoff/allur_rect.toml` on the new layout: SIGNOFF PASS, drc, lvs, extraction, the output row at three corners and the planted missing via. |
 | `bulks/` | `python3 runs/bulks/block.py ...` (commands and table in `bulks/results.md`), and `signoff run signoff/allur_rect.toml --only drawn` with the bulk version as the schematic (`bulks/signoff_isolbox.txt`) | the rectifier block at -10 dBm, tt, 10 uA with every bulk on gnd against the bulks of D3 to D8 and their replicas on the lower DC node in isolated p-wells, each behind its own match: 1.1870 V against 1.2349 V, about 0.28 dB at the block's own slope. Magic cannot extract the isolbox and lvs does not know it, so the bulks stay on gnd; the bulk version is kept as `bulks/allur_rect_bulks.sp`. |
 | `sizes/` | `python3 -m tools.sizes` once a point, as its `README.md` lists | allur_rect with allur_aux at tt, -10 and -11 dBm, 10 uA, each size behind a match solved from its own pin: transistor width, pumps, gate capacitors and auxiliary pumps on the schematic, and the drawn chain against the one of commit cd096cc on their extracted layouts; in `checks/` the whole-circuit start and clamp runs of that chain and one surge attempt in the auxiliary chain |
+| `match/` | the sensitivity deck behind a given match, at tt, on the extracted rectifier of commit d520453 (`match/README.md`) | the match solved at the sensitivity point, round by round, and the higher-power rows checked against it |
