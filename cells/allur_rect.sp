@@ -49,8 +49,9 @@ XRB8 b5 g8 gnd rhigh w=0.5u l=23.84u b=8 $ 600 kohm
 XCC8 n7 g8 cap_cmim w=14.14u l=14.14u $ 300 fF
 
 * replicas and current limits
-* The limit is a resistor, so a strong auxiliary chain lifts bk by I x 300 kohm as
-* well. At -6 dBm, fast_hot this stays near 40 mV, and the replica current stays low.
+* The limit is a resistor, so a strong auxiliary chain lifts bk by I x 300 kohm. The odd
+* gates take lk, past the limit, so they sit at the replica's VGS however much the chain
+* delivers, and only the even gates' ladders see the lift.
 XRL1 b1 l1 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm limit
 XMR1 l1 l1 gnd gnd sg13_hv_nmos w=10u l=0.45u $ half of D1, bounds reverse current
 XRL2 b2 l2 gnd rhigh w=0.5u l=21.46u b=4 $ 300 kohm limit
