@@ -57,9 +57,11 @@ XCK5 r5 k5 cap_cmim w=3.2u l=3.2u $ 15 fF
 XRK6 top k6 gnd rhigh w=0.5u l=184u $ 500 kohm
 XCK6 r6 k6 cap_cmim w=3.2u l=3.2u $ 15 fF
 
-* b1 from the first stage through 1.2 Mohm, so that the main chain's ladder from b2 (RA2 and
-* RB2, 1.2 Mohm) lifts it to about the midpoint of c1 and b2, one replica VGS above gnd
-XRX1 c1 b1 gnd rhigh w=0.5u l=442u $ 1.2 Mohm, same as the ladder
+* b1 from the first stage. At low power c1 lifts b1 above one replica VGS. At +10 dBm in the
+* 1.8 V range the limiter holds c1 near 0.40 V while the main chain's ladder from b2 (RA2 and
+* RB2, 1.2 Mohm) pushes about n2 / 1.2 Mohm into b1, and c1 then takes part of it back from
+* the first replica: 1.2 Mohm left 292 nA in it at fast_hot, 300 kohm 219 nA (clamp bench)
+XRX1 c1 b1 gnd rhigh w=0.5u l=110u $ 300 kohm
 
 * wire loads
 * rf along the five pump capacitors, about 50 um

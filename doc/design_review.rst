@@ -554,3 +554,37 @@ The plan for E2 to E9 (a match at the sensitivity point, the first stage, bulks 
      - halving the resistors with 300 fF lost the whole 0.27 dB of the larger capacitors (runs/sizes), so the gate networks run at about 100 ns; pg_time, start and drop rows carry the cost
      - pg_time, start and drop rows
      - see the README
+
+Findings on the 20u chain
+-------------------------
+
+The CI run of commit c104cd7 and a ``signoff run --only spec`` of the same commit on this machine found two rows missed and one planted fault no longer caught. Each finding, what was done, and the run that now covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Now
+   * - G1
+     - clamp_replica 292 nA at +10 dBm, fast_hot, 1.8 V range (250 nA): the first replica. The limiter holds c1 near 0.40 V while n2 sits at 0.58 V, so the ladder from b2 (RA2 and RB2) pushes about n2 / 1.2 Mohm into b1, and 1.2 Mohm from c1 took little of it back
+     - high
+     - b1 fed from c1 through 300 kohm: 219 nA in a scratch run of the clamp deck at fast_hot, 1.8 V range (a 600 kohm limit on the first replica alone gave 232 nA, 600 kohm from c1 256 nA, no feed 304 nA). At tt the sensitivity stays -11.25 dBm (1.0100 V against 1.0138 V) and the largest reverse current at fast_hot, -6 dBm falls from 0.468 to 0.278 uA
+     - clamp_replica row at every corner
+     - see the README
+   * - G2
+     - drop_from_settled 7.9 mV at slow_cold and 6.1 mV at tt, 1.2 V range (5 mV): the stronger chain takes the clamp longer to its level, and the step at 2 us came while vout still rose
+     - medium
+     - the step comes at 2.5 us, where the clamp bench settles in both cases
+     - drop_from_settled row at every corner
+     - see the README
+   * - G3
+     - the planted rectifier fault left 18.1 uA in the fitted chain at -8 dBm (22.5 uA clean), above rect_current_8dbm's 12 uA, so the fault was not caught
+     - high
+     - a row on the model's own sensitivity, model_sens, at most -10.75 dBm (the model_low point): -11.50 dBm clean, -9.75 dBm under the fault; the fault now names that row
+     - faults check; runs/model-fault-20u
+     - see the README

@@ -199,3 +199,37 @@ def test_point_deck_body_is_the_steady_bench_without_includes_or_end():
     assert ".end" not in lines
     assert not any(line.startswith(".include") for line in lines)
     assert any(line.startswith(".ic ") for line in lines)
+
+
+def test_settings_default_to_the_ci_search():
+    assert sens.settings({}) == (sens.FIRST_DBM, sens.BIAS_PRESET)
+
+
+def test_settings_read_the_first_round_and_preset():
+    first, preset = sens.settings({"SENS_FIRST_DBM": "-9.5,-9.25", "SENS_BIAS_PRESET": "0"})
+    assert first == (-9.5, -9.25)
+    assert preset == 0
+
+
+@pytest.mark.parametrize("environ", [
+    {"SENS_FIRST_DBM": "-9.5;-9.25"},
+    {"SENS_FIRST_DBM": ""},
+    {"SENS_FIRST_DBM": "-9.5,-9.5"},
+    {"SENS_FIRST_DBM": "nan,-9"},
+    {"SENS_BIAS_PRESET": "2"},
+    {"SENS_BIAS_PRESET": "yes"},
+])
+def test_garbled_settings_fail(environ):
+    with pytest.raises(SensError):
+        sens.settings(environ)
+
+
+def test_search_starts_at_the_given_first_round():
+    seen = []
+
+    def run(powers):
+        seen.append(tuple(powers))
+        return [Point(p, 1.2 if p >= -9.25 else 0.9, 0.1) for p in powers]
+
+    search(run, (-9.5, -9.25))
+    assert seen == [(-9.5, -9.25)]

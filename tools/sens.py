@@ -96,9 +96,33 @@ def next_powers(points):
     return tuple(round(bracket + width * k / (count + 1), 4) for k in range(1, count + 1))
 
 
-def search(run):
+def settings(environ):
+    """(first round, bias preset) for a run outside CI.
+
+    SENS_FIRST_DBM ("-9.5,-9.25") moves the first round, for another corner, and
+    SENS_BIAS_PRESET ("0" or "1") starts the bias nodes from their DC state or preset. CI sets
+    neither and gets FIRST_DBM and BIAS_PRESET.
+    """
+    first, preset = FIRST_DBM, BIAS_PRESET
+    text = environ.get("SENS_FIRST_DBM")
+    if text is not None:
+        try:
+            first = tuple(float(part) for part in text.split(","))
+        except ValueError:
+            raise SensError(f"SENS_FIRST_DBM is '{text}', not powers in dBm separated by commas")
+        if not all(math.isfinite(power) for power in first) or len(set(first)) != len(first):
+            raise SensError(f"SENS_FIRST_DBM is '{text}': each power must be a number, once")
+    text = environ.get("SENS_BIAS_PRESET")
+    if text is not None:
+        if text.strip() not in ("0", "1"):
+            raise SensError(f"SENS_BIAS_PRESET is '{text}', not 0 or 1")
+        preset = int(text)
+    return first, preset
+
+
+def search(run, first=None):
     """Every point of the search; run(powers) simulates one round and returns its points."""
-    points = list(run(FIRST_DBM))
+    points = list(run(FIRST_DBM if first is None else first))
     for _ in range(ROUNDS - 1):
         powers = next_powers(points)
         if not powers:
@@ -151,7 +175,7 @@ def spiceinit():
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi}/{n}.osdi\n" for n in names)
 
 
-def run_point(root, workdir, power):
+def run_point(root, workdir, power, preset=BIAS_PRESET):
     folder = workdir / f"p{power:+.2f}"
     folder.mkdir(parents=True, exist_ok=False)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -165,7 +189,7 @@ def run_point(root, workdir, power):
         f".include {root / 'benches/rf_source.sp'}",
         f".param pin_dbm={power} iload={ILOAD}",
         steady_body(root),
-        f".param pin_dbm={power} iload={ILOAD} vset={PRESET_V} bias_preset={BIAS_PRESET}",
+        f".param pin_dbm={power} iload={ILOAD} vset={PRESET_V} bias_preset={preset}",
         ".end",
     ])
     (folder / "point.sp").write_text(deck + "\n")
@@ -180,16 +204,23 @@ def main():
     root = Path.cwd()
     workdir = Path(os.environ["SIGNOFF_DIR"])
 
+    try:
+        first, preset = settings(os.environ)
+    except SensError as err:
+        sys.exit(f"sens: {err}")
+    if (first, preset) != (FIRST_DBM, BIAS_PRESET):
+        print(f"first round {first}, bias preset {preset} (from the environment)")
+
     def run(powers):
         with ThreadPoolExecutor(max_workers=POINTS_AT_ONCE) as pool:
-            points = list(pool.map(lambda power: run_point(root, workdir, power), powers))
+            points = list(pool.map(lambda power: run_point(root, workdir, power, preset), powers))
         for point in points:
             state = "holds" if point.holds else "does not hold"
             print(f"{point.power:+.2f} dBm: vload {point.vload:.4f} V, drift {point.drift_mv:.2f} mV, {state}")
         return points
 
     try:
-        points = search(run)
+        points = search(run, first)
         figure, bracket = verdict(points)
     except SensError as err:
         sys.exit(f"sens: {err}")

@@ -41,7 +41,7 @@ Bias node bk sits one replica gate-source voltage above n(2k-2), and b5 one abov
 
 The odd transistor D(2k-1) takes lk through 300 kohm of rhigh, with about 150 fF of cmim from its gate to n(2k-2) to hold the gate still at RF. The even transistor D(2k) takes the midpoint of bk and b(k+1) through two equal rhigh resistors, which is its drain's DC level plus one replica VGS, and its RF through a coupling capacitor from n(2k-1). The even gates' time constants are about 52 ns at typical, and the odd gates', which see the limit and the replica behind their own resistor, about 90 ns.
 
-The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly. Its diodes are thin-oxide (0.5u by 0.5u), which conduct before any bias exists, and are compensated from their own outputs and the next node up through rhigh. It has six stages: c1, b2 to b5 and a top node, held about 0.6 V above b5 by a long thin-oxide diode, that biases the last gates. Each auxiliary stage adds about 0.36 V at -10 dBm, tt, and each node sits near the DC level of its pump node, so the bias nodes stand at whole steps above gnd. b2 to b5 end up 0.5 to 0.67 V above their own DC nodes, because the auxiliary steps outrun the main chain's, but the first stage node is only one step above gnd. b1 is therefore fed from c1 through 1.2 Mohm, and the main chain's ladder to g2 and b2 (RA2 and RB2) lifts it to about 0.5 V above gnd. The main chain uses 20u by 0.45u transistors with 300 fF gate capacitors, 0.6 pF pumps and 1.2 pF storage on n2, n4 and n6, and 10u replicas behind 300 kohm (runs/sizes).
+The auxiliary chain carries little current once settled, but must charge every bias node and its gate capacitors quickly. Its diodes are thin-oxide (0.5u by 0.5u), which conduct before any bias exists, and are compensated from their own outputs and the next node up through rhigh. It has six stages: c1, b2 to b5 and a top node, held about 0.6 V above b5 by a long thin-oxide diode, that biases the last gates. Each auxiliary stage adds about 0.36 V at -10 dBm, tt, and each node sits near the DC level of its pump node, so the bias nodes stand at whole steps above gnd. b2 to b5 end up 0.5 to 0.67 V above their own DC nodes, because the auxiliary steps outrun the main chain's, but the first stage node is only one step above gnd. b1 is therefore fed from c1 through 300 kohm, and the main chain's ladder to g2 and b2 (RA2 and RB2) lifts it to about 0.5 V above gnd. At +10 dBm in the 1.8 V range the same ladder pushes about n2 / 1.2 Mohm into b1, and c1, held near 0.4 V by the limiter, takes part of it back from the first replica (292 nA with 1.2 Mohm, 219 nA with 300 kohm at fast_hot). The main chain uses 20u by 0.45u transistors with 300 fF gate capacitors, 0.6 pF pumps and 1.2 pF storage on n2, n4 and n6, and 10u replicas behind 300 kohm (runs/sizes).
 
 The thin-oxide auxiliary diodes set the largest pin swing that ALLUR can take. Runs with the output held by an ideal clamp and the pin clipped by an ideal limiter (scratch runs, not kept) give their worst |VDS| as about 1.3 (fast_hot), 1.45 (tt) and 1.6 (slow_cold) times the pin amplitude, so the amplitude must stay under about 1.25 V at slow_cold, 1.38 V at tt and 1.54 V at fast_hot. The top even transistor D8 sets the second limit. Its gate rides one body-affected threshold above vout plus its forward drop, so its gate-to-bulk voltage is about vout plus its VGS at the conduction peak. In the 1.8 V range at slow_cold this reaches 3.3 V once the chain carries a few hundred microamps, so the rectifier's current at the clamp level must be small. Unlimited, the pin swings 2.1 V within the 10 ns edge of a +10 dBm surge, the thin-oxide diodes see 2.0 V of VGS in the same 10 ns, and in steady state at +10 dBm with vout held the pin still swings 1.1 to 1.6 V.
 
@@ -94,7 +94,7 @@ Benches are plain ngspice decks in `benches/`, with the source, match and loads 
 | steady | whole circuit at pin_dbm and iload from 2.5 us until settled (at most 10 us); the store and the main chain's DC nodes (vout, n2, n4, n6) are held at 1.25 V and its quarters during the operating point, every other node starts from its DC state with no RF; averages over the last 0.5 us | settle_us, vload_v, vout_v, eff_pct, vload_drift_mv, gate_drift_mv, preset_err_mv, vout_start_v, stage steps, bias above reference and drift, replica currents | out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, project rows |
 | clamp | whole circuit at +10 dBm (10 ns edge), no load, both ranges, from 2 us until settled (at most 5 us); store and chain preset 2% under the clamp level, so the shunt gate starts from its no-power state; keeps every node from 1.5 us on for `tools/devstress.py` | vout_v (largest in the window), vout_drift_mv, ishunt_ma, vref_load_na (current into vref), replica currents and the largest (irep_max_na), device voltages, preset_err_mv | clamp12, clamp18, project rows |
 | surge | whole circuit, +10 dBm onto an empty store, or after 1 us at -8 dBm from the steady presets, 10 ns edge and 1 us ramp, both ranges, until 0.4 us after the edge; keeps every node from the surge edge on | vout_peak_v, largest thin- and thick-oxide device voltages, preset_err_mv | project rows |
-| drop | whole circuit at +10 dBm from the clamp bench's presets with 10 uA on the load, 2 us, then a 10 ns step to -8 dBm, 1 us more (1.2 V range) or 2.5 us more (1.8 V range) | pg_min_v, vout_min_v, vout_pre_drift_mv (before the step), vout_fall_mv (how far vout still falls over the last 0.4 us), preset_err_mv | project rows |
+| drop | whole circuit at +10 dBm from the clamp bench's presets with 10 uA on the load, 2.5 us, then a 10 ns step to -8 dBm, 1 us more (1.2 V range) or 2.5 us more (1.8 V range) | pg_min_v, vout_min_v, vout_pre_drift_mv (before the step), vout_fall_mv (how far vout still falls over the last 0.4 us), preset_err_mv | project rows |
 | idle | divider, clamp, detector, switch, bias and limiter (no RF) with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
 | loop | divider, clamp and the limiter with rf on gnd, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
 | pg | divider, detector, switch and bias, as the top wires them (allur_power_good; the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, 5 mV steps held 5 us from 0.80 to 1.05 V, a ramp to 1.45 V (2.05 V with range18 high) and back to 1.05 V, 5 mV steps down to 0.75 V | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |

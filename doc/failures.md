@@ -17,7 +17,18 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 - **Halved gate resistors.** With 300 fF gate capacitors, 150 and 300 kohm gate resistors lost the whole 0.27 dB that the larger capacitors gained (runs/sizes). The gate networks keep 300 and 600 kohm and run at about 100 ns.
 - **Larger chain behind the old match.** The 20u chain with 300 fF adds about 0.06 pF to the pin, and behind the -8 dBm match pg_time at slow_cold read 1.357 us. Behind the match solved at the sensitivity point it reads 0.819 us (runs/match).
 - **Auxiliary pumps three times larger.** The 30 mV seen at -10 dBm came from a whole-circuit run behind a shared match, which the added pin capacitance retuned. Behind its own match the change loses 0.08 dB (runs/sizes).
-- **Model fit under the planted gate fault.** With the 20u chain the faulted block run still moved 0.23 uA at the fit's 2.5 us cap, so the bench gave no figure and the fault counted no catch. The cap is 4 us.
+- **Model fit under the planted gate fault.** With the 20u chain the faulted block run still moved 0.23 uA at the fit's 2.5 us cap, so the bench gave no figure and the fault counted no catch. The cap is 4 us. With it every faulted block run settles (runs/model-fault-20u), but the fitted chain still delivers 18.1 uA into 1.25 V at -8 dBm, above rect_current_8dbm's 12 uA, so the fault is now caught by the model's own sensitivity (row model_sens: -9.75 dBm faulted, -11.50 dBm clean, limit -10.75 dBm).
+
+## Sensitivity
+
+The specification's stretch row asks for -12 dBm or lower at tt. The chain of commit cd096cc read -10.0 dBm (CI run of 28af42b). Each attempt below is weighed behind a match of its own, and the whole-circuit figure comes from the sensitivity search (`tools/sens.py`) on the extracted rectifier.
+
+- **Attempt 1, sizes.** A sweep of width, pump and gate capacitance at -10 dBm, tt (runs/sizes): 20u transistors with 300 fF gate capacitors gained 0.42 dB on the schematic and 0.44 dB extracted; width alone peaks near 20u (+0.15 dB) and the pumps do not matter between 0.45 and 0.9 pF. Kept.
+- **Attempt 2, the first stage.** b1 fed from the first auxiliary node lifted it from 0.36 to 0.50 V but gained about 0.02 dB (runs/stage), since near sensitivity the output follows the auxiliary chain's whole height. Kept as neutral; the odd gates on the replica's gate, needed for the reverse current, are part of the same run.
+- **Attempt 3, bulks on DC nodes.** Isolated p-wells gained 0.28 dB behind their own match (runs/bulks), and the sign-off extraction cannot carry the kit's isolbox. Not taken.
+- **Attempt 4, the match at the sensitivity point.** Solved at -11.25 dBm, tt, on the extracted 20u chain (runs/match): 77.7% of the available power reaches the pin, against 52.8% behind the earlier -8 dBm match. Sensitivity -11.25 dBm (1.0138 V at 10 uA; -11.5 dBm gives 0.977 V, 0.23 V/dB there). Kept.
+
+Best figure: -11.25 dBm at tt, 0.75 dB short of the row. What is left is mostly outside the chain: the Q = 30 coil passes at most about 78% of the available power into a 2.9 kohm pin, the circuit around the rectifier takes 1.08 uA at 1.0 V (11% of the load; gating it until vout nears the clamp level is worth about 0.03 dB), and the p-well bulks' 0.28 dB needs an extraction that carries them. Open.
 
 ## Clamp
 
@@ -93,6 +104,7 @@ Each entry is a failure met while building ALLUR, with its cause and the fix tak
 
 - **Surge ramp from -8 dBm.** The surge bench passed its edge to the source as `tedge2={tedge}`, but on that instance line tedge names the source's own parameter, which the same line had set to 10 ns. Every "1 us ramp" from -8 dBm ran a 10 ns edge, and both rows of a pair gave the same figures (a four-line deck in ngspice 45 shows the shadowing). The edge now goes in under its own name, tsurge.
 - **Fixed run lengths.** A fixed window read a transient at one corner and wasted time at another: at -8 dBm the steady run settled by 4 us at tt and fast_hot, while at slow_cold vout was still rising 8 mV per 0.4 us at 5 us. The steady, start and clamp benches now pause at a first end and go on 0.5 us at a time until the figure moves less than 3 mV over 0.4 us and the clamp gate less than 10 mV, up to a cap, and print where they stopped (settle_us). The gate test came after a steady run at tt stopped at 3 us on a vout that stood still at the top of its overshoot while the gate was still coming up.
+- **Drop step at 2 us with the 20u chain.** With the stronger chain the clamp takes longer to reach its level in the 1.2 V range: vout still rose 7.9 mV at slow_cold and 6.1 mV at tt over the 0.4 us before the step at 2 us (drop_from_settled, 5 mV; run of c104cd7, `signoff run --only spec`), where the clamp bench settles by 2.5 us. The step now comes at 2.5 us.
 - **Drop from an unsettled clamp.** In the 1.8 V range the +10 dBm phase of the drop bench first sags (the limiter holds the pin while the bias nodes build up) and then overshoots 1.8 V, so at 1 us, where the step came, vout was still moving 0.5 V. The step now comes at 1.6 us in the 1.2 V range (at 1.2 us vout still moved 6 mV over the last 0.4 us at tt with the 10 uA load), where the drift before the step is a row. In the 1.8 V range the clamp settles from its start-up overshoot with a time constant of about 0.5 us at tt and longer at slow_cold (17 mV of drift at 3 us there), so the step comes at 2 us with vout still 20 to 45 mV above its level and falling; the drift is printed. Open: a faster settling of the 1.8 V range after an overshoot. The end row asks only that vout has stopped falling, since after the step it either recovers (1.2 V range) or falls towards the rectifier's own -8 dBm output (1.8 V range).
 
 ## Layout

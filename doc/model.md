@@ -106,13 +106,13 @@ From -8 dBm up every level sits at the clamp level, so those five powers compare
 | drift_low_mv | largest drift of vload over the window of either point, transistors or model (row model_low_settled) |
 | vload_low_min_v, vload_low_max_v | the transistors' lower and higher vload of the two points (rows model_low_floor and model_low_below_clamp) |
 | model_vload_8dbm_v | the model's vload at -8 dBm |
-| model_sens_dbm | the model's sensitivity, the lowest power from which every level holds 1.0 V |
+| model_sens_dbm | the model's sensitivity, the lowest power from which every level holds 1.0 V (row model_sens) |
 | model_pin_8dbm_v | the model's pin amplitude at -8 dBm |
 | voc_8dbm_v, rout_8dbm_kohm | the fitted open-circuit voltage and output resistance at that amplitude |
 | irect_8dbm_ua | the current that the fitted chain delivers into 1.25 V at that amplitude (row rect_current_8dbm) |
 | clamp12_v | the fitted clamp level in the 1.2 V range |
 
-The row rect_current_8dbm asks the fitted chain for at least 12 uA into 1.25 V at the model's -8 dBm amplitude, which covers the 10 uA load and 1.4 uA of quiescent current. The planted fault `tests/faults/rect_gate.patch` ties the second gate resistor of every even rectifier transistor to the stage's own bias node, in the schematic and in the layout script, so that the even gates sit half a stage step low. With the patch applied (the same bench at tt after `make layout`, recorded in `runs/model-fault/`), the fitted chain delivers 4.85 uA instead of 17.3 uA, its open-circuit voltage at the -8 dBm amplitude falls from 1.52 to 1.36 V and its output resistance rises from 15.7 to 22.3 kohm, so rect_current_8dbm fails. The faulted transistors no longer reach the clamp at -8 dBm (1.0747 V), and the model, fitted to the faulted blocks, gives 1.0755 V there; err_mv stays at 7.0 mV. At -6 dBm the faulted transistors do not settle within the level's 2 us, so model_settled fails as well.
+The row rect_current_8dbm asks the fitted chain for at least 12 uA into 1.25 V at the model's -8 dBm amplitude, which covers the 10 uA load and 1.4 uA of quiescent current. The planted fault `tests/faults/rect_gate.patch` ties the second gate resistor of every even rectifier transistor to the stage's own bias node, in the schematic and in the layout script, so that the even gates sit half a stage step low. With the patch applied (the same bench at tt after `make layout`, recorded in `runs/model-fault/`), the fitted chain delivers 4.85 uA instead of 17.3 uA, its open-circuit voltage at the -8 dBm amplitude falls from 1.52 to 1.36 V and its output resistance rises from 15.7 to 22.3 kohm, so rect_current_8dbm fails. The faulted transistors no longer reach the clamp at -8 dBm (1.0747 V), and the model, fitted to the faulted blocks, gives 1.0755 V there; err_mv stays at 7.0 mV. At -6 dBm the faulted transistors do not settle within the level's 2 us, so model_settled fails as well. That was the 10u chain. On the 20u chain with 300 fF gate capacitors the same patch costs less: the fitted chain still delivers 18.1 uA (22.5 uA clean), so rect_current_8dbm passes under it, and the fault is caught by the row model_sens, which asks the model's own sensitivity to be at most -10.75 dBm, the model_low point: -11.50 dBm clean, -9.75 dBm faulted (`runs/model-fault-20u/`).
 
 ## Results at tt
 
