@@ -11,11 +11,11 @@ ALLUR power drop from +10 dBm to -8 dBm with the load on
 * +10 dBm for 2.5 us, then a 10 ns step down. In the 1.2 V range the clamp and the limiter ring
 * for about 1 us after the +10 dBm edge and vout then creeps up to its level for about another
 * 1.5 us: with the 20u chain it still rose 6 to 8 mV over the 0.4 us before a step at 2 us (tt
-* and slow_cold), where the clamp bench settles by 2.5 us. In the 1.8 V range the store first sags while the limiter holds the pin and then
-* overshoots 1.8 V, so vout is still above its level and falling at the step (its drift is
-* printed). After the step vout dips and recovers in the 1.2 V range
-* within about 0.3 us; in the 1.8 V range it falls towards the rectifier's own -8 dBm output,
-* and its minimum is read once it falls less than 5 mV over the last 0.4 us.
+* and slow_cold), where the clamp bench settles by 2.5 us. In the 1.8 V range the store first
+* sags while the limiter holds the pin and then overshoots 1.8 V, so vout is still above its
+* level and falling at the step (its drift is printed). After the step vout dips and recovers
+* in the 1.2 V range within about 0.3 us; in the 1.8 V range it falls towards the rectifier's
+* own -8 dBm output, and its minimum is read once it falls less than 5 mV over the last 0.4 us.
 .param tstep = 2.5u
 .param tstop = {tstep + (range18 > 0.5 ? 2.5u : 1u)}
 .csparam tstep = {tstep}

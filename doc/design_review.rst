@@ -509,9 +509,9 @@ The plan for E2 to E9 (a match at the sensitivity point, the first stage, bulks 
    * - A3
      - with the bias nodes preset, the sensitivity row becomes "holds once biased", and a self-biased auxiliary chain could hold at a power where it cannot start
      - high
-     - taken in part: the steady rows keep bias nodes from their DC state, and only the sensitivity points preset them; the start-up from an empty store stays at -8 dBm, at tt in CI, and at slow_cold and fast_hot in runs/settle (power-good at 1.82 and 1.04 us). A sensitivity point from the specification's presets alone (store and chain) at the figure's power is not run yet
-     - runs/settle; start rows
-     - open for the start-up at the sensitivity power
+     - taken in part: the steady rows keep bias nodes from their DC state, and only the sensitivity points preset them; the start-up from an empty store stays at -8 dBm, at tt in CI, and at slow_cold and fast_hot in runs/settle (power-good at 1.82 and 1.04 us). A sensitivity point from the store and chain presets alone at the figure's power was run to 20 us (runs/sens-empty).
+     - runs/settle; start rows; runs/sens-empty
+     - the point at -11.25 dBm, tt, with the bias nodes from their DC state reads 0.9953 V at 20 us, rising 0.73 mV over 0.4 us, and approaches about 1.009 V with a time constant of about 7.6 us, where the preset point reads 1.0100 V (runs/sens-empty); a start from an empty store at the sensitivity power is not run
    * - A4
      - through the new match the -6 dBm pin could swing past the limiter's threshold (vref/0.73, about 0.82 V) and detune the operating point
      - medium

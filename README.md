@@ -76,7 +76,7 @@ Each steady figure (steady, start and clamp benches) is read over the last 0.5 u
 
 ![Layout of allur_rect](doc/img/allur_rect_layout.png)
 
-allur_rect as drawn: 137.7 by 92.7 um, with its own configuration `signoff/allur_rect.toml` (drc, lvs, extraction, one output row at three corners, and a planted missing via that lvs must catch).
+allur_rect as drawn: 173.7 by 97.7 um, with its own configuration `signoff/allur_rect.toml` (drc, lvs, extraction, one output row at three corners, and a planted missing via that lvs must catch).
 
 ## Changes since that CI run
 
@@ -90,7 +90,7 @@ From an empty 10 pF store at -8 dBm (typical corner, 10 uA behind the switch), v
 
 ## No logic
 
-ALLUR has no clocked or synthesised logic. It is the start-up supply, so at the moment it has to work nothing is powered to run a clock or hold a state, and every decision it makes (power-good, its hysteresis, the load switch, the limiter) is a comparator or a current threshold drawn as transistors. There is therefore no RTL, no OpenROAD flow and no logic fault. The planted faults are two in the circuit (`tests/faults/hys_switch.patch`, the hysteresis switch on pg instead of hys, which pg_hyst catches, and `tests/faults/rect_gate.patch`, the even rectifier gates on the wrong bias node, which the model bench's fitted chain current catches) and one in the layout (`tests/faults/layout_via.patch`, which lvs catches).
+ALLUR has no clocked or synthesised logic. It is the start-up supply, so at the moment it has to work nothing is powered to run a clock or hold a state, and every decision it makes (power-good, its hysteresis, the load switch, the limiter) is a comparator or a current threshold drawn as transistors. There is therefore no RTL, no OpenROAD flow and no logic fault. The planted faults are two in the circuit (`tests/faults/hys_switch.patch`, the hysteresis switch on pg instead of hys, which pg_hyst catches, and `tests/faults/rect_gate.patch`, the even rectifier gates on the wrong bias node, which the model's own sensitivity on the faulted fit (row model_sens) catches) and one in the layout (`tests/faults/layout_via.patch`, which lvs catches).
 
 ## Getting started
 

@@ -100,7 +100,7 @@ Benches are plain ngspice decks in `benches/`, with the source, match and loads 
 | pg | divider, detector, switch and bias, as the top wires them (allur_power_good; the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, 5 mV steps held 5 us from 0.80 to 1.05 V, a ramp to 1.45 V (2.05 V with range18 high) and back to 1.05 V, 5 mV steps down to 0.75 V | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
 | start | whole circuit from an empty store at pin_dbm from 3 us until settled (at most 8 us), 10 uA behind the switch | tpg_us, settle_us, vload_v and vload_drift_mv over the last 0.5 us, vout_max_v over the run | pg_time, start rows, project rows |
 | sens | command bench: steady runs with the store preset to 1.0 V, side by side, first at the last figure's bracket (-10.25 and -10 dBm), then stepping out by 0.5 dB or splitting the bracket, three powers a round, down to a 0.25 dB bracket | sens_dbm (lowest power that held), sens_bracket_dbm (highest that did not) | sensitivity |
-| model | command bench: block runs of the rectifier with its auxiliary chain (three pin amplitudes, vout held at 1.0 and 1.25 V) and DC sweeps of the clamp, detector and switch fit `model/allur.va`; then one transistor run and one model run step through -8, -6, -4, -2 and 0 dBm at 10 uA, each level until settled, and a model run finds the model's sensitivity. The transistor run presets the store, the chain and also the bias and top nodes during the operating point, since the rows compare settled states only and each level is read once it has settled (`doc/model.md`) | err_mv, drift_mv, preset_err_mv, the model's own figures, the fitted chain's figures at -8 dBm | model_agree, model_settled, rect_current_8dbm |
+| model | command bench: block runs of the rectifier with its auxiliary chain (three pin amplitudes, vout held at 1.0 and 1.25 V) and DC sweeps of the clamp, detector and switch fit `model/allur.va`; then one transistor run and one model run step through -8, -6, -4, -2 and 0 dBm at 10 uA, each level until settled, and a model run finds the model's sensitivity. The transistor run presets the store, the chain and also the bias and top nodes during the operating point, since the rows compare settled states only and each level is read once it has settled (`doc/model.md`) | err_mv, drift_mv, preset_err_mv, the model's own figures, the fitted chain's figures at -8 dBm | model_agree, model_settled, model_low, model_low_settled, model_low_floor, model_low_below_clamp, rect_current_8dbm, model_sens |
 
 Every steady figure is read over a window of 0.5 us at the end of its run. The run pauses at a first end and goes on 0.5 us at a time while the figure moves more than 3 mV over 0.4 us or the clamp gate more than 10 mV, up to a cap, so a fast corner ends early and a slow one runs on. The bench also prints how far the main figure moved over that window (the mean of its last 0.1 us less that of its first 0.1 us, in mV). Project rows hold that drift to 5 mV at every corner, at the same conditions as the rows it guards, so a figure read while the circuit still moves fails. A sensitivity point holds only if its vload is at least 1.0 V and its drift is within 5 mV, and a point that still moves counts as not holding.
 

@@ -2,7 +2,17 @@
 
 ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It takes 900 MHz RF power from an antenna through an external L-match and delivers the start-up supply of a power-management chip. A four-stage Dickson rectifier of thick-oxide NMOS charges a 10 pF store, and a small auxiliary chain biases each rectifying gate about one threshold above its drain, so the chain conducts at pin swings well below the 0.7 V threshold of the devices. A shunt clamp holds the output at 1.275 V or 1.80 V (range18 strap), and at high power it also closes an RF limiter that detunes the input. A power-good detector with hysteresis watches the output, and a PMOS load switch connects the load once power-good is high. Nothing in ALLUR is clocked.
 
-The headline figure is sensitivity, the lowest available power at 900 MHz that holds 1.0 V into 10 uA. It is -10 dBm at the typical corner on the extracted rectifier, against the specification's stretch goal of -12 dBm.
+The headline figure is sensitivity, the lowest available power at 900 MHz that holds 1.0 V into 10 uA, on the extracted rectifier behind the bench's L-match (59.14 nH with Q = 30, 52.2 fF), against the specification's stretch goal of -12 dBm:
+
+| Corner | Sensitivity | Next step down (vload) | Run |
+|---|---|---|---|
+| tt | -11.25 dBm | -11.5 dBm, 0.974 V | sensitivity search of the CI run (bias nodes preset) |
+| fast_hot | -10.25 dBm | -10.5 dBm, 0.996 V | `runs/sens-corners/` (bias nodes from their DC state) |
+| slow_cold | -9.25 dBm | -9.5 dBm, 0.982 V | `runs/sens-corners/` (bias nodes from their DC state) |
+
+The tt search presets the bias nodes near their settled heights. Started from their DC state, the point at -11.25 dBm reads 0.954 V at 9.5 us and 0.995 V at 20 us, still rising with a time constant of about 7.6 us towards about 1.009 V, where the preset point reads 1.010 V (`runs/sens-empty/`): near sensitivity the bias chain takes tens of microseconds to build up from its DC state.
+
+The curves and the impedance section below are from the earlier 10u chain and its -8 dBm match (CI run of 28af42b), and are not rerun on the current design yet; the rows table is from the CI run named above it.
 
 ## Pins
 
@@ -245,7 +255,7 @@ At -8 dBm the compensation gives 0.27 V more output and 4.7 points more efficien
 
 ![Layout of allur_rect](img/allur_rect_layout.png)
 
-The rectifier, allur_rect, is drawn by `layout/rect.py` and measures 137.7 by 92.7 um (0.0128 mm2). It is clean in DRC and LVS in the CI run of `signoff/allur_rect.toml`. The other blocks are not drawn yet, so the area of the whole front end is not known.
+The rectifier, allur_rect, is drawn by `layout/rect.py` and measures 173.7 by 97.7 um (0.0170 mm2). It is clean in DRC and LVS in the CI run of `signoff/allur_rect.toml`. The other blocks are not drawn yet, so the area of the whole front end is not known.
 
 ## What was run
 

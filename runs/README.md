@@ -18,6 +18,8 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `model/` | `signoff sim signoff/allur.toml model --corner tt` at commit 2788396 | the model bench at tt: the fitted model against the whole circuit on transistors at -8 to 0 dBm and 10 uA, err_mv 6.83 mV, and the fitted chain's 17.3 uA into 1.25 V at -8 dBm (`doc/model.md`, Results at tt) |
 | `model-fault/` | the same command at commit 2788396 with `tests/faults/rect_gate.patch` applied and `make layout` | the planted rectifier fault: the fitted chain delivers 4.85 uA into 1.25 V at -8 dBm, so rect_current_8dbm fails, and the faulted transistors do not settle at -6 dBm within the level's 2 us cap (model_settled, 7.35 mV); the model follows them within 7 mV at every power |
 | `model-fault-20u/` | `signoff run signoff/allur.toml --only faults` at commit c104cd7 (faulted), and the model bench at tt after b1's feed became 300 kohm (clean) | the planted rectifier fault on the 20u chain: the fitted chain still delivers 18.1 uA into 1.25 V at -8 dBm (22.5 uA clean), so rect_current_8dbm passes under it, and the model's own sensitivity moves from -11.50 to -9.75 dBm, so the fault fails model_sens |
+| `sens-empty/` | `signoff sim signoff/allur.toml steady --corner tt --at pin_dbm=-11.25 --at iload=1e-05 --at vset=1.0` on the working tree of 9948c74, then its deck by hand to 20 us | the sensitivity point at -11.25 dBm with the bias nodes from their DC state: 0.9545 V at 9.5 us, 0.9953 V at 20 us (0.73 mV over 0.4 us), approaching about 1.009 V where the preset point reads 1.0100 V |
+| `sens-corners/` | `SENS_FIRST_DBM="-11,-10.5,-10" SENS_BIAS_PRESET=0 signoff sim signoff/allur.toml sens --corner slow_cold,fast_hot -j 2` on the working tree of 9948c74 | sensitivity -9.25 dBm at slow_cold and -10.25 dBm at fast_hot, bias nodes from their DC state |
 | `datasheet/` | `make datasheet-runs` (`benches/datasheet.toml`), or at typical alone the commands in each part's `run.txt` | the sweeps behind `doc/datasheet.md`: output, efficiency and input impedance against power (`sheet/`), the rectifier with and without threshold compensation (`compare/`), power-good thresholds at the nine corners (`pg/`), and the surge waveforms (`surge/`). Every row there is a stretch row, so its status says nothing. Each part's `run.txt` names the command and commit that made it. |
 | `settle/` | `signoff sim` on the steady and start benches, one folder per run, each with its command and commit in `run.txt` and the figures that its log printed; `presets.md` for the 1 ns checks | the steady bench with the bias and top nodes preset (bias_preset=1, which the sensitivity points use). At -10 dBm, tt, store at 1.0 V and 10 uA, the bench without them (commit cd096cc) ran to its 10 us cap at 1.0094 V, still moving 2.9 mV; with them it stops at its first check, 2.5 us, at 1.0381 V (1.3 mV of drift), and a run held to 8 us gives 1.0425 V (0.09 mV), so the figure at 2.5 us reads 4.4 mV low. -10.25 dBm gives 0.9990 V at 2.5 us (0.2 mV). With the presets the steady runs at slow_cold stop at 3 us, 1.2803 V at -8 dBm and 10 uA and 1.2767 V at -6 dBm and 20 uA, where the CI run without them read 1.1183 V at -8 dBm at the 10 us cap, still rising. At tt and -8 dBm (store at 1.25 V) the presets read 1.2614 V at 2.5 us, but b2 moves 26 mV in the first ns, over the 20 mV preset check, so the steady rows keep no bias presets. The start-up from an empty store at -8 dBm gives power-good at 1.82 us and 1.0963 V at slow_cold (8 us cap, 4.98 mV of drift) and 1.04 us and 1.2233 V at fast_hot (3.5 us). The sensitivity search at tt (`sens_tt/`, commit 49c9bb6) gives -10 dBm with -10.25 dBm as its bracket, both points stopping at 2.5 us (ngspice analysis 409 and 393 s on a shared machine). The tables label every figure with the row names of the bench, whatever power the run was at. |
 | `iq/` | the idle bench at tt and 1.0 V with a 0 V source on each block's supply, in a scratch copy of the cells (`table.md` says how) | where the 1.08 uA of quiescent current goes, block by block |
