@@ -4,12 +4,17 @@ ALLUR rectifier alone: DC output into 100 kohm from a preset store
 .include benches/rf_source.sp
 
 * Start values near the settled state at slow_cold, the slowest corner, where the top
-* auxiliary stage takes microseconds to charge. The operating point holds them, then lets go.
-.param vset = 1.45
-.param n2set = 0.40 n4set = 0.85 n6set = 1.20
-.param b1set = 0.50 b2set = 1.00 b3set = 1.55 b4set = 1.90 b5set = 2.10 topset = 2.20
+* auxiliary stage charges for tens of microseconds (a 12 us run ends at vout 1.6645 V, still
+* rising 0.2 mV/us; runs/match). The operating point holds them, then lets go.
+.param vset = 1.66
+.param n2set = 0.40 n4set = 0.79 n6set = 1.28
+.param b1set = 0.57 b2set = 0.95 b3set = 1.49 b4set = 2.07 b5set = 2.35 topset = 2.54
 
-xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n
+* The rectifier alone has a match of its own. Its pin lacks the limiter's and the wiring's
+* 0.18 pF, so behind the product's match (59.14 nH, 52.2 fF) it reads 3310 ohm and 0.287 pF
+* and is detuned. Solved for this pin at -8 dBm, tt, 10 uA, the match moves under 0.2% in its
+* third round: 2495 ohm and 0.2915 pF, 55.16 nH and 0.2661 pF (runs/match).
+xsrc rfm 0 rf_source pin_dbm={pin_dbm} tedge=10n lmatch=55.16n cmatch=0.2661p
 vsense rfm rf 0
 xrect rf 0 vout b1 b2 b3 b4 b5 allur_rect
 xaux rf 0 vout b1 b2 b3 b4 b5 allur_aux
