@@ -4,8 +4,10 @@ ALLUR rectifier alone: DC output into 100 kohm from a preset store
 .include benches/rf_source.sp
 
 * Start values near the settled state at slow_cold, the slowest corner, where the top
-* auxiliary stage charges for tens of microseconds (a 12 us run ends at vout 1.6645 V, still
-* rising 0.2 mV/us; runs/match). The operating point holds them, then lets go.
+* auxiliary stage charges for tens of microseconds: the heights at the end of a 12 us run from
+* lower presets (vout 1.6645 V, still rising 0.2 mV/us). From these a 12 us run ends at 1.6945 V,
+* rising 0.07 mV/us, where the bench's window reads 1.693 V (runs/match). The operating point
+* holds them, then lets go.
 .param vset = 1.66
 .param n2set = 0.40 n4set = 0.79 n6set = 1.28
 .param b1set = 0.57 b2set = 0.95 b3set = 1.49 b4set = 2.07 b5set = 2.35 topset = 2.54

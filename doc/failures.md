@@ -111,6 +111,7 @@ Best figure: -11.25 dBm at tt, 0.75 dB short of the row. What is left is mostly 
 
 - **Straight rhigh bars.** Gate resistors of 110 and 220 um drawn straight would have set the tile height. They are bent PCells, and the schematic gives the PCell's own l and b (21.46u with b=4, 23.84u with b=8), which the kit model gives within 0.01% of the straight values.
 - **Preset of the rectifier bench.** With vout alone held, n2 to n6 and the bias nodes started empty and vout sagged to about 1.03 V, still drifting 63 to 67 mV. The bench holds n2, n4, n6, b1 to b5 and the auxiliary top node near their settled values at slow_cold during the operating point.
+- **Rectifier bench behind the product's match.** When the product's match moved to the sensitivity point (59.14 nH, 52.2 fF), the rectifier's own bench kept it through the shared source. The rectifier alone lacks the limiter's and the wiring's 0.18 pF on its pin, so behind that match it read 3310 ohm and 0.287 pF, was detuned, and gave 0.890 V at fast_hot and 1.028 V at tt at -8 dBm, with 5.6 mV of drift at slow_cold from presets of the earlier chain (CI run of 5849e2b: allur_rect SIGNOFF FAIL on rect_out and rect_settled). The source now takes the match as a parameter, and the rectifier bench has one solved for its own pin at -8 dBm, tt (55.16 nH, 0.2661 pF), with its presets at the slow_cold heights of a 12 us run behind it (runs/match).
 - **Layout picture.** A standalone LayoutView zooms to a default viewport, which left a square picture with white margins. The picture is saved with the cell's bounding box.
 - **Stale fault patch.** After the tile placement was rewritten, the patch's context lines no longer matched `layout/rect.py`. It was regenerated, and must be whenever those lines change.
 - **Plate order of the pump capacitors.** Moving the bottom plate's 4.5 fF from each pump node to rf lowered the rectifier's output from 1.5095 V to 1.5065 V at tt, because the input match is fixed, so rf stays on the top plate.

@@ -15,3 +15,15 @@ The bench's L-match (`benches/rf_source.sp`) is solved from the rf pin's large-s
 The rows at higher power were then run against this match at single corners with `signoff sim signoff/allur.toml BENCH --corner C`: steady at tt (out_8dbm 1.2694 V, eff_6dbm 12.71 %, largest reverse current 0.19 uA at -8 dBm and 0.31 uA at -6 dBm), steady at fast_hot, -6 dBm and 20 uA (12.43 %, 1.2496 V, reverse current 0.468 uA against 0.5), start at slow_cold, -6 dBm (pg_time 0.819 us, 0.970 us before), and clamp at slow_cold (1.2731 and 1.8062 V, thick-oxide 3.053 V, replica 61 nA). Nothing pulled apart, so the match was not traded between rows.
 
 The runs used a scratch command bench (the sensitivity deck with the match as a parameter), which is not kept; `benches/datasheet.toml`'s sheet bench reads the same pin at the steady bench's own presets.
+
+## The rectifier bench's own match
+
+`signoff/allur_rect.toml` runs the drawn rectifier with its auxiliary chain alone (`benches/rect.sp`, -8 dBm, 100 kohm, 10 pF). Its pin lacks the limiter's and the wiring's capacitance, so behind the product's match it is detuned: in the CI run of 5849e2b it gave 0.890 V at fast_hot and 1.028 V at tt, and allur_rect ended in SIGNOFF FAIL. The bench now has a match of its own, solved the same way on its own deck at -8 dBm, tt, on the extracted rectifier (the deck of `signoff sim signoff/allur_rect.toml rect --corner tt` with the match set and the rf pin's last 20 periods written, a scratch copy that is not kept):
+
+| Round | Match (nH, pF) | vout (V) | Drift (mV) | Pin (ohm, pF) | Next match (nH, pF) |
+|---|---|---|---|---|---|
+| 0 | 59.14, 0.0522 (the product's) | 1.0275 | 1.62 | 3310, 0.2874 | 62.53, 0.2069 |
+| 1 | 62.53, 0.2069 | 1.5780 | 0.46 | 2497, 0.2918 | 55.16, 0.2661 |
+| 2 | 55.16, 0.2661 | 1.5752 | 0.16 | 2495, 0.2915 | 55.14, 0.2666 |
+
+The third solve leaves the match within 0.2%, so the bench takes 55.16 nH and 0.2661 pF. Its presets are the node heights at slow_cold, the slowest corner, where the auxiliary chain's top nodes charge for tens of microseconds: a 12 us run from the earlier presets (vout 1.45 V) ended at 1.6146 V, still rising 0.9 mV/us; one from that run's heights ended at 1.6645 V, rising 0.2 mV/us; and one from the heights of that second run (the bench's presets now) ended at 1.6945 V, rising 0.07 mV/us and slowing by about 15% a microsecond, where the bench's 2.5 to 3 us window reads 1.693 V. With the new match `signoff sim signoff/allur_rect.toml rect --corner tt,slow_cold,fast_hot -j 3` at commit b2656f2 reads rect_out 1.5707 V at tt, 1.6930 V at slow_cold and 1.4230 V at fast_hot, with at most 0.22 mV of drift.
