@@ -558,7 +558,7 @@ The plan for E2 to E9 (a match at the sensitivity point, the first stage, bulks 
 Findings on the 20u chain
 -------------------------
 
-The CI run of commit c104cd7 and a ``signoff run --only spec`` of the same commit on this machine found two rows missed and one planted fault no longer caught. Each finding, what was done, and the run that now covers it:
+The CI run of commit c104cd7 and a ``signoff run --only spec`` of the same commit on this machine found two rows missed and one planted fault no longer caught, and the CI run of commit 5849e2b found the rectifier's own configuration failing (G4). Each finding, what was done, and the run that now covers it:
 
 .. list-table::
    :header-rows: 1
@@ -587,4 +587,10 @@ The CI run of commit c104cd7 and a ``signoff run --only spec`` of the same commi
      - high
      - a row on the model's own sensitivity, model_sens, at most -10.75 dBm (the model_low point): -11.50 dBm clean, -9.75 dBm under the fault; the fault now names that row
      - faults check; runs/model-fault-20u
+     - see the README
+   * - G4
+     - in the CI run of commit 5849e2b allur_rect ended in SIGNOFF FAIL: rect_out 0.890 V at fast_hot (1.0 V) and rect_settled 5.6 mV at slow_cold (5 mV). The rectifier bench shares the source and so the product's match, solved for a pin with the limiter's and wiring's 0.18 pF on it; the rectifier's pin alone read 3310 ohm and 0.287 pF behind it, detuned
+     - high
+     - the source takes the match as a parameter, and the rectifier bench has a match solved for its own pin at -8 dBm, tt (55.16 nH, 0.2661 pF, three rounds), with presets at the slow_cold heights of a 12 us run behind it: 1.4230 V at fast_hot, 1.5707 V at tt and 1.6930 V at slow_cold, at most 0.22 mV of drift
+     - allur_rect configuration, rect_out and rect_settled at every corner; runs/match
      - see the README

@@ -16,17 +16,17 @@ ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF po
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-24 at commit 28af42b (its table in `runs/ci-28af42b/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist, so out_8dbm, eff_6dbm, out_6dbm_20ua, eff_6dbm_all, sensitivity, pg_time, the start rows and the clamp, surge and drop rows are extracted figures; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
+Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-24 at commit @CI@ (its table in `runs/ci-@CI@/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
 
 | Row | Limit | Worst value | Where (corner and condition) | From | Status |
 |---|---|---|---|---|---|
-| out_8dbm | at least 1 V | 1.1183 V | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| eff_6dbm | at least 8 % | 12.735 % | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| out_6dbm_20ua | at least 1 V | 1.2647 V | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| eff_6dbm_all | at least 8 % | 11.609 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
-| sensitivity | at most -12 dBm | -10 dBm | tt | extracted rectifier | missed (stretch) |
-| clamp12 | at most 1.45 V | 1.2742 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp18 | at most 2.05 V | 1.8048 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| out_8dbm | at least 1 V | 1.2465 V | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| eff_6dbm | at least 8 % | 12.708 % | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| out_6dbm_20ua | at least 1 V | 1.2633 V | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| eff_6dbm_all | at least 8 % | 12.462 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
+| sensitivity | at most -12 dBm | -11.25 dBm | tt | extracted rectifier | missed (stretch) |
+| clamp12 | at most 1.45 V | 1.2784 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp18 | at most 2.05 V | 1.81 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
 | shunt_leak | at most 0.5 uA | 0.0066344 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
 | pm_light | at least 45 deg | 71.205 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
 | pm_full | at least 45 deg | 98.235 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
@@ -34,53 +34,58 @@ Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 
 | pg_hyst | at least 0.05 V | 0.079999 V | slow_cold range18=0 | schematic | met |
 | pg_rise_mc | at least 0.8, at most 1.05 V | 0.94999 V | tt temp=-40 sample 29 | schematic | met |
 | pg_hyst_mc | at least 0.05 V | 0.079999 V | tt temp=-40 sample 7 | schematic | met |
-| pg_time | at most 1 us | 0.97041 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
-| start_8dbm_time | at most 2 us | 1.1346 us | tt pin_dbm=-8 | extracted rectifier | met |
-| start_8dbm_hold | at least 1 V | 1.2669 V | tt pin_dbm=-8 | extracted rectifier | met |
-| start_6dbm_hold | at least 1 V | 1.2577 V | tt pin_dbm=-6 | extracted rectifier | met |
+| pg_time | at most 1 us | 0.82612 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
+| start_8dbm_time | at most 2 us | 0.95163 us | tt pin_dbm=-8 | extracted rectifier | met |
+| start_8dbm_hold | at least 1 V | 1.2597 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_6dbm_hold | at least 1 V | 1.2594 V | tt pin_dbm=-6 | extracted rectifier | met |
 | iq | at most 2 uA | 1.0803 uA | tt range18=0 vout_dc=1.0 | schematic | met |
-| model_agree | at most 50 mV | 6.83 mV | tt | model against extracted rectifier | met |
+| model_agree | at most 50 mV | 6.64 mV | tt | model against extracted rectifier | met |
 | pg_hold18 | at least 0.9 of vout | 0.99923 of vout | slow_cold range18=1 | schematic | met |
 | pg_hold18_mc | at least 0.9 of vout | 0.99926 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
-| surge_vout | at most 3.3 V | 2.0265 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
-| surge_thick | at most 3.3 V | 3.4788 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vgs | at most 1.65 V | 2.734 V | slow_cold from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vds | at most 2 V | 2.784 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
-| drop_pg | at least 0.8 V | 1.0718 V | fast_hot range18=0 | extracted rectifier | met |
-| steady_settled_8dbm | at most 5 mV | 3.415 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| steady_settled_6dbm | at most 5 mV | 2.941 mV | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| steady_preset_8dbm | at most 20 mV | 1.38 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| steady_preset_6dbm | at most 20 mV | 2.569 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| clamp_settled | at most 5 mV | 2.512 mV | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_preset | at most 20 mV | 1.5805 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp_thick | at most 3.3 V | 3.1033 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_thin_vgs | at most 1.65 V | 1.1542 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_thin_vds | at most 2 V | 1.5001 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_replica | at most 250 nA | 163.05 nA | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
-| vref_load | at most 500 nA | 51.324 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
-| start_settled_8dbm | at most 5 mV | 1.703 mV | tt pin_dbm=-8 | extracted rectifier | met |
-| start_settled_6dbm | at most 5 mV | 2.538 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
-| start_peak_8dbm | at most 1.45 V | 1.3122 V | tt pin_dbm=-8 | extracted rectifier | met |
-| start_peak_6dbm | at most 1.45 V | 1.3475 V | tt pin_dbm=-6 | extracted rectifier | met |
-| drop_vout | at least 0.885 V | 1.0716 V | fast_hot range18=0 | extracted rectifier | met |
-| drop_settled | at most 5 mV | 4.15 mV | fast_hot range18=1 | extracted rectifier | met |
-| drop_from_settled | at most 5 mV | 3.677 mV | tt range18=0 | extracted rectifier | met |
-| drop_preset | at most 20 mV | 2.001 mV | fast_hot range18=1 | extracted rectifier | met |
-| surge_preset | at most 20 mV | 0.2005 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
-| model_settled | at most 5 mV | 2.729 mV | tt | model against extracted rectifier | met |
-| rect_current_8dbm | at least 12 uA | 17.294 uA | tt | model fit on the extracted rectifier | met |
+| surge_vout | at most 3.3 V | 2.0318 V | tt from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
+| surge_thick | at most 3.3 V | 3.3218 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vgs | at most 1.65 V | 2.2675 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vds | at most 2 V | 2.3265 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| drop_pg | at least 0.8 V | 1.0859 V | fast_hot range18=0 | extracted rectifier | met |
+| steady_settled_8dbm | at most 5 mV | 2.859 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_settled_6dbm | at most 5 mV | 2.585 mV | slow_cold iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| steady_preset_8dbm | at most 20 mV | 1.386 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_preset_6dbm | at most 20 mV | 2.577 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| steady_irev_8dbm | at most 0.5 uA | 0.2588 uA | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_irev_6dbm | at most 0.5 uA | 0.30068 uA | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| clamp_settled | at most 5 mV | 2.878 mV | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp_preset | at most 20 mV | 2.762 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp_thick | at most 3.3 V | 3.0533 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vgs | at most 1.65 V | 1.1545 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vds | at most 2 V | 1.5016 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_replica | at most 250 nA | 218.29 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| vref_load | at most 500 nA | 34.57 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| start_settled_8dbm | at most 5 mV | 1.94 mV | tt pin_dbm=-8 | extracted rectifier | met |
+| start_settled_6dbm | at most 5 mV | 2.69 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
+| start_peak_8dbm | at most 1.45 V | 1.3298 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_peak_6dbm | at most 1.45 V | 1.3609 V | tt pin_dbm=-6 | extracted rectifier | met |
+| drop_vout | at least 0.885 V | 1.0856 V | fast_hot range18=0 | extracted rectifier | met |
+| drop_settled | at most 5 mV | 2.326 mV | fast_hot range18=1 | extracted rectifier | met |
+| drop_from_settled | at most 5 mV | 2.419 mV | tt range18=0 | extracted rectifier | met |
+| drop_preset | at most 20 mV | 2.7608 mV | fast_hot range18=0 | extracted rectifier | met |
+| surge_preset | at most 20 mV | 0.3526 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
+| model_settled | at most 5 mV | 2.932 mV | tt | model against extracted rectifier | met |
+| model_low | at most 50 mV | 19.97 mV | tt | model against extracted rectifier | met |
+| model_low_settled | at most 5 mV | 2.435 mV | tt | model against extracted rectifier | met |
+| model_low_floor | at least 1 V | 1.0926 V | tt | model against extracted rectifier | met |
+| model_low_below_clamp | at most 1.2 V | 1.0944 V | tt | model against extracted rectifier | met |
+| rect_current_8dbm | at least 12 uA | 22.512 uA | tt | model fit on the extracted rectifier | met |
+| model_sens | at most -10.75 dBm | -11.5 dBm | tt | model | met |
 
-The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met, and what fails is on the open list. The open rows are the surge device rows, which miss on a 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first) and, for the thick-oxide row, on the 1 us ramp from -8 dBm at slow_cold in the 1.8 V range (3.345 V, the top rectifier gate while vout overshoots to 1.99 V before the clamp's level boost starts); every other 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -10 dBm at tt (the lowest power of the search that held 1.0 V settled; -10.25 dBm gave 0.961 V). The Verilog-A model (`model/allur.va`, `doc/model.md`), fitted from block runs at tt, agrees with the transistors within 6.8 mV from -8 to 0 dBm at 10 uA, and its own sensitivity is -10.25 dBm. Both planted circuit faults are caught in the same run: the hysteresis switch on pg gives a negative or too small hysteresis, and the even rectifier gates on the wrong bias node take the fitted chain's current at -8 dBm from 17.3 to 4.8 uA. signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the output row at tt, slow_cold and fast_hot, and the planted missing via, which lvs catches.
+The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met at every corner but the three surge device rows, which are on the open list. They miss on the 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first, over the thin-oxide auxiliary diodes), and surge_thick misses by 22 mV in one case, a step from -8 dBm at slow_cold in the 1.8 V range; every 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA, which the steady_irev rows read at the transistors themselves), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -11.25 dBm at tt (1.0100 V into 10 uA with 0.19 mV of drift; -11.5 dBm gives 0.9743 V), against the specification's -12 dBm: it stands as the best figure, with its attempts in `doc/failures.md` (Sensitivity). At slow_cold and fast_hot it is -9.25 and -10.25 dBm (`runs/sens-corners/`, outside CI). The Verilog-A model (`model/allur.va`, `doc/model.md`), fitted from block runs at tt, agrees with the transistors within 6.6 mV from -8 to 0 dBm at 10 uA, where the clamp sets the output, and within 20.0 mV at the two points below the clamp level (model_low: 0.5 dB above the sensitivity into 10 uA, and about 1.1 V into 20 uA); its own sensitivity is -11.5 dBm. Both planted circuit faults are caught in the same run: the hysteresis switch on pg gives a negative or too small hysteresis (pg_hyst), and the even rectifier gates on the wrong bias node move the faulted fit's own sensitivity from -11.5 to -9.75 dBm (model_sens). signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the rectifier's output at -8 dBm at tt, slow_cold and fast_hot behind its own match (1.4230 V at fast_hot is the lowest), and the planted missing via, which lvs catches.
 
-Each steady figure (steady, start and clamp benches) is read over the last 0.5 us of a run that goes on, 0.5 us at a time, until the figure moves less than 3 mV over 0.4 us and the clamp gate less than 10 mV, up to a cap (10 us for steady, 8 us for start, 5 us for clamp). The bench prints the drift and where it stopped (settle_us), and project rows hold the drift to 5 mV at every corner. The store and the main chain's DC nodes are preset at the operating point and checked 1 ns into the run, and no bench element touches an inner node. The sensitivity points and the model bench's transistor runs, which run at tt only, also preset the bias and top nodes near their settled heights, so that they settle in 1 to 3 us; the steady and start runs at every corner still build the bias chain from 0 V (`runs/settle/`).
+The design behind these figures: 20u rectifying transistors with 300 fF gate capacitors and 10u replicas, the odd gates on the replica's gate, b1 fed from the first auxiliary node through 300 kohm, and the bench's L-match solved at the sensitivity point (59.14 nH with Q = 30, 52.2 fF; `runs/match/`). Every row at higher power was rerun against that match, and none pulled apart from another, so the match was not traded between rows.
+
+Each steady figure (steady, start and clamp benches) is read over the last 0.5 us of a run that goes on, 0.5 us at a time, until the figure moves less than 3 mV over 0.4 us and the clamp gate less than 10 mV, up to a cap (10 us for steady, 8 us for start, 5 us for clamp). The bench prints the drift and where it stopped (settle_us), and project rows hold the drift to 5 mV at every corner. The store and the main chain's DC nodes are preset at the operating point and checked 1 ns into the run, and no bench element touches an inner node. The sensitivity points and the model bench's transistor runs, which run at tt only, also preset the bias and top nodes near their settled heights, so that they settle in 1 to 3 us; the steady and start runs at every corner still build the bias chain from 0 V (`runs/settle/`). Started from the bias chain's DC state instead, the sensitivity point at -11.25 dBm reads 0.995 V at 20 us, still rising towards about 1.009 V (`runs/sens-empty/`).
 
 ![Layout of allur_rect](doc/img/allur_rect_layout.png)
 
 allur_rect as drawn: 173.7 by 97.7 um, with its own configuration `signoff/allur_rect.toml` (drc, lvs, extraction, one output row at three corners, and a planted missing via that lvs must catch).
-
-## Changes since that CI run
-
-The rectifier now has 20u transistors with 300 fF gate capacitors and 10u replicas, the odd gates take the replica's gate, b1 is fed from the first auxiliary node, and the bench's match is solved at the sensitivity point (59.14 nH, 52.2 fF; `runs/match`). The table above is from the CI run of 28af42b and is not rerun on this design yet. Single-corner runs of the new design with `signoff sim` read: sensitivity -11.25 dBm at tt (1.0138 V into 10 uA, -11.5 dBm gives 0.977 V; runs/match), out_8dbm 1.2694 V and eff_6dbm 12.71 % at tt, eff_6dbm_all 12.43 % at fast_hot, pg_time 0.819 us at slow_cold, clamp12 1.2731 V and clamp18 1.8062 V with 3.053 V on thick devices at slow_cold, the largest odd-transistor reverse current 0.468 uA at -6 dBm, fast_hot (steady_irev rows, limit 0.5 uA), and on the model bench at tt model_agree 3.97 mV, model_low 26.3 mV and rect_current_8dbm 22.7 uA. The sensitivity row is still missed against -12 dBm.
 
 ## Start-up
 

@@ -7,6 +7,7 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `pgramp/` | `make pgramp` | the pg bench on a 0.05 V/us ramp at slow_cold. Its thresholds carry the detector's delay, so they are not the sign-off figures, which come from the stepped supply. The row verdicts in `table.md` apply to the stepped bench only. |
 | `ci-2026-12-23/` | `.ci/run` on a clean clone of commit 2956560 (`signoff run signoff/allur.toml`) | every row at every corner; the figures in the README's results table |
 | `ci-28af42b/` | `.ci/run` on a clean clone of commit 28af42b with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the model bench and both planted circuit faults; the figures in the README's results table and the datasheet. The CI run of a51db65 gave every figure the same |
+| `ci-5849e2b/` | `.ci/run` on a clean clone of commit 5849e2b with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner on the 20u chain and the match at the sensitivity point: only the three surge device rows open. In the same run allur_rect ended in SIGNOFF FAIL (rect_out 0.890 V at fast_hot, rect_settled 5.6 mV at slow_cold), its bench detuned behind the product's match; fixed in b2656f2 (`match/README.md`) |
 | `ci-0db38b2/` | `.ci/run` on a clean clone of commit 0db38b2 with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the clamp's shunt copy closing the limiter; the figures in the README's results table |
 | `ci-f420b3e/` | `.ci/run` on a clean clone of commit f420b3e with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner after the clamp's boost dead zone and the benches that run until settled |
 | `presets/` | `make presets` | vout 1 ps and 2 ns into a run at -8 dBm with the store preset to 1.08 V, under uic with `.ic` on the outer nodes (use_uic=1, as the steady bench started before) and from an operating point with the same nodes held (use_uic=0), at sf, slow_cold and fast_hot. Under uic the store reads 0.06 to 0.07 V after 1 ps. At tt the uic run stops at t = 0 with 'timestep too small', so tt is left out. |
@@ -27,4 +28,4 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `stage/` | `signoff sim signoff/allur.toml steady --corner C --at pin_dbm=P --at iload=I --out ...` for the steady points, and `SIGNOFF_POWER=-10 signoff sim runs/stage/point.toml point --corner tt` for the sensitivity point (tools/sens.py's deck, store preset 1.0 V, 10 uA); each folder's `command.txt` names its command and commit, and `figures.txt` holds every figure the run printed | the odd rectifier transistors' reverse current (irev1_ua to irev4_ua, a probe copy with the window's gate and drain voltages and 1 V across) before and after the odd gates moved to the replica's gate and b1 was fed from the first auxiliary stage through 1.2 Mohm. At fast_hot the bias nodes from bk put the largest at 1.30 uA at -6 dBm, 20 uA (0.35 uA at -8 dBm); from the replica's gate it is 0.44 uA at -6 dBm and 0.36 uA at -8 dBm, and at tt 0.40 uA and 0.25 uA, with vload within 0.6 mV of the CI run of 28af42b at tt. At -10 dBm, tt, b1 stands 0.50 V above gnd instead of 0.36 V and the first stage gives 0.214 V instead of 0.151 V, but the second gives 0.248 V instead of 0.304 V, so vload reads 1.0128 V against 1.009 V (the run reached its 10 us cap with 2.9 mV of drift). At slow_cold, -8 dBm, vload reads 1.1229 V (1.1183 V in the CI run of 28af42b, both at the 10 us cap) and the largest reverse current 0.15 uA. The start bench gives power-good at 1.154 us at tt, -8 dBm (1.135 us before) and at 0.971 us at slow_cold, -6 dBm (0.970 us before, limit 1 us). `stage/rect_signoff/` holds `signoff run signoff/allur_rect.toml` on the new layout: SIGNOFF PASS, drc, lvs, extraction, the output row at three corners and the planted missing via. |
 | `bulks/` | `python3 runs/bulks/block.py ...` (commands and table in `bulks/results.md`), and `signoff run signoff/allur_rect.toml --only drawn` with the bulk version as the schematic (`bulks/signoff_isolbox.txt`) | the rectifier block at -10 dBm, tt, 10 uA with every bulk on gnd against the bulks of D3 to D8 and their replicas on the lower DC node in isolated p-wells, each behind its own match: 1.1870 V against 1.2349 V, about 0.28 dB at the block's own slope. Magic cannot extract the isolbox and lvs does not know it, so the bulks stay on gnd; the bulk version is kept as `bulks/allur_rect_bulks.sp`. |
 | `sizes/` | `python3 -m tools.sizes` once a point, as its `README.md` lists | allur_rect with allur_aux at tt, -10 and -11 dBm, 10 uA, each size behind a match solved from its own pin: transistor width, pumps, gate capacitors and auxiliary pumps on the schematic, and the drawn chain against the one of commit cd096cc on their extracted layouts; in `checks/` the whole-circuit start and clamp runs of that chain and one surge attempt in the auxiliary chain |
-| `match/` | the sensitivity deck behind a given match, at tt, on the extracted rectifier of commit d520453 (`match/README.md`) | the match solved at the sensitivity point, round by round, and the higher-power rows checked against it |
+| `match/` | the sensitivity deck behind a given match, at tt, on the extracted rectifier of commit d520453, and the rectifier bench's deck of commit b2656f2 (`match/README.md`) | the match solved at the sensitivity point, round by round, and the higher-power rows checked against it; the rectifier bench's own match at -8 dBm and its presets at slow_cold |
