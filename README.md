@@ -125,20 +125,20 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 
 ## CPU time
 
-The last CI run (2026-12-24, commit a51db65, clean clone, empty HOME) took 43.6 minutes on 8 cores and 253.9 CPU-minutes in all (251.2 user, 2.7 system), as `time` reported for `.ci/run`; every figure equalled that of the run of 28af42b above (46.4 minutes and 270.0 CPU-minutes on the same machine). That is over the 30 minute aim and 60 CPU-minutes more than the run before the rectifier was drawn (193.5), and it is on the open list as ci_time. signoff's spec check took 32.3 minutes of it, the two planted circuit faults 9.5 minutes (the rectifier fault reruns the model bench, whose transistor run goes on for 7 us of 900 MHz under the fault), and the allur_rect configuration about 2 minutes. Per bench, ngspice's own analysis time (its `rusage time`, summed over the runs by `make cputime`) was:
+The CI run of 5849e2b (2026-12-24, clean clone, empty HOME, 8 cores, nothing else running) took 29.3 minutes and 178.2 CPU-minutes in all (175.5 user, 2.7 system), as `time` reported for `.ci/run`. The run of a51db65 (the circuit of cd096cc, whose commit changed only the README and the open list), measured the same way on this machine, took 43.6 minutes and 253.9 CPU-minutes, so the whole run now costs 75.7 CPU-minutes less, and its wall time is under the 30 minute aim, by 0.7 minutes. A landing machine twice as slow would take about an hour. signoff's spec check took 21.9 minutes of it (32.3 before), the two planted circuit faults 5.9 minutes (9.5 before), and the allur_rect configuration about 1.3 minutes. Per bench, ngspice's own analysis time (its `rusage time`, summed over the runs by `make cputime`) was:
 
 | Bench | ngspice runs | analysis time (min) |
 |---|---|---|
-| clamp | 6 | 27.2 |
-| drop | 6 | 34.7 |
+| clamp | 6 | 22.7 |
+| drop | 6 | 30.1 |
 | idle | 4 | 0.2 |
 | loop | 12 | 0.2 |
-| model | 10 | 14.9 |
-| pg | 166 | 4.9 |
-| sens | 2 | 31.0 |
-| start | 4 | 28.8 |
-| steady | 6 | 53.4 |
-| surge | 24 | 56.9 |
-| all | 240 | 252.5 |
+| model | 14 | 15.0 |
+| pg | 166 | 3.3 |
+| sens | 2 | 6.4 |
+| start | 4 | 18.0 |
+| steady | 6 | 26.1 |
+| surge | 24 | 45.3 |
+| all | 244 | 167.3 |
 
-The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. The pg bench now takes steps of up to 200 ns (14.5 minutes before, `runs/pgstep/`). The longest runs are the steady runs at slow_cold (10 us at -8 dBm, 8.5 us at -6 dBm) and the two sensitivity points (10 us each). From a store preset near its settled value the bias nodes start from their DC state and need about 1 us to build up, so with the load on the store first drops and then recharges on the little current that the chain has to spare, and the settling loop reaches its cap. The attempts to shorten these runs are in `doc/failures.md` (Benches, CI time). The sensitivity points now preset the bias and top nodes too and stop at their first check, 2.5 us (`runs/settle/`); the table above is from the CI run before that change.
+The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. Against the run of a51db65 the sensitivity search fell from 31.0 to 6.4 minutes (two points from the new bracket, each stopping at its first check, 2.5 us, with the bias nodes preset), the steady runs from 53.4 to 26.1 and the start runs from 28.8 to 18.0 (the stronger chain settles the slow_cold steady runs at 3.5 and 4 us instead of their 10 us cap, and every start run stops by 3.5 us), and the surge runs from 56.9 to 45.3 minutes. The pg bench takes steps of up to 200 ns (`runs/pgstep/`).
