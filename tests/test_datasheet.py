@@ -369,10 +369,19 @@ def test_product_match_from_the_source_deck():
     assert inductance == pytest.approx(59.14e-9) and capacitance == pytest.approx(0.0522e-12)
 
 
+def test_product_match_reads_the_rf_source_line_only(tmp_path):
+    path = tmp_path / "rf_source.sp"
+    path.write_text(".subckt sheet_source rf gnd lmatch=10n cmatch=1p\n"
+                    ".subckt rf_source rf gnd pin_dbm=-8 cmatch=0.2p lmatch=51.2n\n")
+    assert datasheet.product_match(path) == pytest.approx((51.2e-9, 0.2e-12))
+
+
 @pytest.mark.parametrize("text, reason", [
-    (".param lmatch = 51.2n\n", "0 lines of .param cmatch"),
-    (".param lmatch = 51.2n\n.param cmatch = 0.2p\n.param cmatch = 0.3p\n", "2 lines"),
-    (".param lmatch = 51.2q\n.param cmatch = 0.2p\n", "not a SPICE number"),
+    (".subckt rf_source rf gnd lmatch=51.2n\n", "cmatch given 0 times"),
+    (".subckt rf_source rf gnd lmatch=51.2n cmatch=0.2p cmatch=0.3p\n", "cmatch given 2 times"),
+    (".subckt rf_source rf gnd lmatch=51.2q cmatch=0.2p\n", "not a SPICE number"),
+    (".param lmatch = 51.2n\n.param cmatch = 0.2p\n", "0 lines of .subckt rf_source"),
+    (".subckt rf_source a b lmatch=1n cmatch=1p\n.subckt rf_source a b lmatch=2n cmatch=2p\n", "2 lines"),
 ])
 def test_product_match_garbled(tmp_path, text, reason):
     path = tmp_path / "rf_source.sp"

@@ -375,16 +375,19 @@ def spice_number(text):
 
 
 def product_match(path):
-    """(L, C) of the product's match, from the .param lines of the bench's source deck."""
+    """(L, C) of the product's match: the defaults on the rf_source line of the bench's source deck."""
     try:
         text = Path(path).read_text()
     except OSError as err:
         raise SheetError(f"{path}: {err.strerror}")
+    headers = re.findall(r"^\.subckt\s+rf_source\s.*$", text, re.M | re.I)
+    if len(headers) != 1:
+        raise SheetError(f"{path}: {len(headers)} lines of .subckt rf_source, expected one")
     values = []
     for name in ("lmatch", "cmatch"):
-        found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.M | re.I)
+        found = re.findall(rf"\s{name}\s*=\s*(\S+)", headers[0], re.I)
         if len(found) != 1:
-            raise SheetError(f"{path}: {len(found)} lines of .param {name}, expected one")
+            raise SheetError(f"{path}: {name} given {len(found)} times on the rf_source line, expected once")
         values.append(spice_number(found[0]))
     return tuple(values)
 
