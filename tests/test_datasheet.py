@@ -177,7 +177,7 @@ def sheet_values(drifts=None):
     values = []
     for power, vload in ((-12, 0.9), (-10, 1.0), (-8, 1.2)):
         figures = {"vload": vload, "vout": vload + 0.01, "eff": 5.0, "drift": drifts.get(power, 1.0),
-                   "settle": 4.0, "preset": 1.0, "rp": 2000.0, "cp": 0.37}
+                   "settle": 4.0, "preset": 1.0, "low": vload - 0.05, "rp": 2000.0, "cp": 0.37}
         for name, value in figures.items():
             values.append(Value(f"sheet_{name}_10ua", "tt", (("iload", 1e-5), ("pin_dbm", float(power))),
                                 None, value, ""))
@@ -230,6 +230,26 @@ def test_switch_open_is_not_settled():
     assert not open_switch.settled and open_switch.state == "no, switch open"
     closed = Point("tt", "10ua", -10, {"vload": 1.011, "vout": 1.013, "drift": 0.1, "preset": 1.0})
     assert closed.settled and closed.state == "yes"
+
+
+def test_switch_that_opened_during_the_run_is_not_settled():
+    # closed over the window, but vload had fallen to 0 V when pg let go earlier in the run
+    cycled = Point("tt", "10ua", -12, {"vload": 0.816, "vout": 0.822, "drift": 2.2, "preset": 1.0,
+                                       "low": -0.046})
+    assert not cycled.settled and cycled.state == "no, switch opened during the run"
+    dipped = Point("tt", "10ua", -10, {"vload": 1.169, "vout": 1.173, "drift": 2.9, "preset": 1.0,
+                                       "low": 1.10})
+    assert dipped.settled and dipped.state == "yes"
+    # a switch open over the window is named as such, whatever its lowest point
+    still_open = Point("tt", "10ua", -12, {"vload": 0.0005, "vout": 0.9, "drift": 0.1, "preset": 1.0,
+                                           "low": -0.05})
+    assert still_open.state == "no, switch open"
+
+
+def test_sweep_needs_the_lowest_vload():
+    values = [v for v in sheet_values() if not v.row.startswith("sheet_low_")]
+    with pytest.raises(SheetError, match="no low"):
+        sweep_points(values, "sheet", datasheet.SHEET_FIGURES, ("10ua",))
 
 
 def points(pairs, unsettled=()):

@@ -296,18 +296,28 @@ class Point:
         return "vload" in self.figures and self.figures["vload"] < SWITCH_SHARE * self.figures["vout"]
 
     @property
+    def switch_cycled(self):
+        """The switch closed over the window but had let go of the load earlier in the run: vout
+        fell through the falling threshold, rose unloaded past the rising one, and the point can
+        repeat that cycle, so it is no steady state either."""
+        return ("low" in self.figures and not self.switch_open
+                and self.figures["low"] < SWITCH_SHARE * self.figures["vout"])
+
+    @property
     def settled(self):
         return (self.figures["drift"] <= DRIFT_MV and self.figures["preset"] <= PRESET_MV
-                and not self.switch_open)
+                and not self.switch_open and not self.switch_cycled)
 
     @property
     def state(self):
         if self.switch_open:
             return "no, switch open"
+        if self.switch_cycled:
+            return "no, switch opened during the run"
         return "yes" if self.settled else "no"
 
 
-SHEET_FIGURES = ("vload", "vout", "eff", "drift", "settle", "preset", "rp", "cp")
+SHEET_FIGURES = ("vload", "vout", "eff", "drift", "settle", "preset", "low", "rp", "cp")
 COMPARE_FIGURES = ("vout", "eff", "drift", "settle", "preset", "rp", "cp")
 
 
