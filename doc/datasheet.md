@@ -34,27 +34,27 @@ The integrator supplies the parts below. Every figure of the whole circuit in th
 
 | Part | Value | Note |
 |---|---|---|
-| series coil of the L-match | 51.2 nH, Q = 30 at 900 MHz | from the 50 ohm source to rf |
-| shunt capacitor of the L-match | 0.233 pF | from rf to gnd |
+| series coil of the L-match | 59.14 nH, Q = 30 at 900 MHz | from the 50 ohm source to rf |
+| shunt capacitor of the L-match | 52.2 fF | from rf to gnd |
 | store | 10 pF (cap_cmim, 81.6 um square) | from vout to gnd |
 | reference | vref = 0.6 V, ibias = 50 nA | |
 
-The match was set once, at -8 dBm, typical corner and 10 uA, from the pin's large-signal impedance, and is never retuned for a corner or a power. The input impedance section below gives the pin at other powers and the match that would fit each of them.
+The match was set once, at the sensitivity point (-11.25 dBm, typical corner, 10 uA on vload with pg high), from the pin's large-signal impedance there (2918 ohm and 0.4695 pF), and is never retuned for a corner or a power (`runs/match/`). The pin's own capacitance leaves only 52 fF for the shunt capacitor. The input impedance section below gives the pin at other powers and the match that would fit each of them.
 
 ## Characteristics
 
-Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 28af42b (`runs/ci-28af42b/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). This table is written by `tools/datasheet.py` from the record.
+Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 5849e2b (`runs/ci-5849e2b/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). This table is written by `tools/datasheet.py` from the record.
 
 <!-- begin rows -->
 | Row | Limit | Value | Corner and condition | From | Status |
 |---|---|---|---|---|---|
-| out_8dbm | at least 1 V | 1.1183 V | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| eff_6dbm | at least 8 % | 12.735 % | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| out_6dbm_20ua | at least 1 V | 1.2647 V | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| eff_6dbm_all | at least 8 % | 11.609 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
-| sensitivity | at most -12 dBm | -10 dBm | tt | extracted rectifier | missed (stretch) |
-| clamp12 | at most 1.45 V | 1.2742 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp18 | at most 2.05 V | 1.8048 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| out_8dbm | at least 1 V | 1.2465 V | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| eff_6dbm | at least 8 % | 12.708 % | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| out_6dbm_20ua | at least 1 V | 1.2633 V | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| eff_6dbm_all | at least 8 % | 12.462 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
+| sensitivity | at most -12 dBm | -11.25 dBm | tt | extracted rectifier | missed (stretch) |
+| clamp12 | at most 1.45 V | 1.2784 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp18 | at most 2.05 V | 1.81 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
 | shunt_leak | at most 0.5 uA | 0.0066344 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
 | pm_light | at least 45 deg | 71.205 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
 | pm_full | at least 45 deg | 98.235 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
@@ -62,41 +62,48 @@ Every row of the specification and every project row, as recorded by the CI run 
 | pg_hyst | at least 0.05 V | 0.079999 V | slow_cold range18=0 | schematic | met |
 | pg_rise_mc | at least 0.8, at most 1.05 V | 0.94999 V | tt temp=-40 sample 29 | schematic | met |
 | pg_hyst_mc | at least 0.05 V | 0.079999 V | tt temp=-40 sample 7 | schematic | met |
-| pg_time | at most 1 us | 0.97041 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
-| start_8dbm_time | at most 2 us | 1.1346 us | tt pin_dbm=-8 | extracted rectifier | met |
-| start_8dbm_hold | at least 1 V | 1.2669 V | tt pin_dbm=-8 | extracted rectifier | met |
-| start_6dbm_hold | at least 1 V | 1.2577 V | tt pin_dbm=-6 | extracted rectifier | met |
+| pg_time | at most 1 us | 0.82612 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
+| start_8dbm_time | at most 2 us | 0.95163 us | tt pin_dbm=-8 | extracted rectifier | met |
+| start_8dbm_hold | at least 1 V | 1.2597 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_6dbm_hold | at least 1 V | 1.2594 V | tt pin_dbm=-6 | extracted rectifier | met |
 | iq | at most 2 uA | 1.0803 uA | tt range18=0 vout_dc=1.0 | schematic | met |
-| model_agree | at most 50 mV | 6.83 mV | tt | model | met |
+| model_agree | at most 50 mV | 6.64 mV | tt | model | met |
 | pg_hold18 | at least 0.9 of vout | 0.99923 of vout | slow_cold range18=1 | schematic | met |
 | pg_hold18_mc | at least 0.9 of vout | 0.99926 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
-| surge_vout | at most 3.3 V | 2.0265 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
-| surge_thick | at most 3.3 V | 3.4788 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vgs | at most 1.65 V | 2.734 V | slow_cold from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vds | at most 2 V | 2.784 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
-| drop_pg | at least 0.8 V | 1.0718 V | fast_hot range18=0 | extracted rectifier | met |
-| steady_settled_8dbm | at most 5 mV | 3.415 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| steady_settled_6dbm | at most 5 mV | 2.941 mV | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| steady_preset_8dbm | at most 20 mV | 1.38 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| steady_preset_6dbm | at most 20 mV | 2.569 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| clamp_settled | at most 5 mV | 2.512 mV | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_preset | at most 20 mV | 1.5805 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp_thick | at most 3.3 V | 3.1033 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_thin_vgs | at most 1.65 V | 1.1542 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_thin_vds | at most 2 V | 1.5001 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_replica | at most 250 nA | 163.05 nA | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
-| vref_load | at most 500 nA | 51.324 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
-| start_settled_8dbm | at most 5 mV | 1.703 mV | tt pin_dbm=-8 | extracted rectifier | met |
-| start_settled_6dbm | at most 5 mV | 2.538 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
-| start_peak_8dbm | at most 1.45 V | 1.3122 V | tt pin_dbm=-8 | extracted rectifier | met |
-| start_peak_6dbm | at most 1.45 V | 1.3475 V | tt pin_dbm=-6 | extracted rectifier | met |
-| drop_vout | at least 0.885 V | 1.0716 V | fast_hot range18=0 | extracted rectifier | met |
-| drop_settled | at most 5 mV | 4.15 mV | fast_hot range18=1 | extracted rectifier | met |
-| drop_from_settled | at most 5 mV | 3.677 mV | tt range18=0 | extracted rectifier | met |
-| drop_preset | at most 20 mV | 2.001 mV | fast_hot range18=1 | extracted rectifier | met |
-| surge_preset | at most 20 mV | 0.2005 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
-| model_settled | at most 5 mV | 2.729 mV | tt | model | met |
-| rect_current_8dbm | at least 12 uA | 17.294 uA | tt | model | met |
+| surge_vout | at most 3.3 V | 2.0318 V | tt from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
+| surge_thick | at most 3.3 V | 3.3218 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vgs | at most 1.65 V | 2.2675 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vds | at most 2 V | 2.3265 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| drop_pg | at least 0.8 V | 1.0859 V | fast_hot range18=0 | extracted rectifier | met |
+| steady_settled_8dbm | at most 5 mV | 2.859 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_settled_6dbm | at most 5 mV | 2.585 mV | slow_cold iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| steady_preset_8dbm | at most 20 mV | 1.386 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_preset_6dbm | at most 20 mV | 2.577 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| steady_irev_8dbm | at most 0.5 uA | 0.2588 uA | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_irev_6dbm | at most 0.5 uA | 0.30068 uA | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| clamp_settled | at most 5 mV | 2.878 mV | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp_preset | at most 20 mV | 2.762 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp_thick | at most 3.3 V | 3.0533 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vgs | at most 1.65 V | 1.1545 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vds | at most 2 V | 1.5016 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_replica | at most 250 nA | 218.29 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| vref_load | at most 500 nA | 34.57 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| start_settled_8dbm | at most 5 mV | 1.94 mV | tt pin_dbm=-8 | extracted rectifier | met |
+| start_settled_6dbm | at most 5 mV | 2.69 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
+| start_peak_8dbm | at most 1.45 V | 1.3298 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_peak_6dbm | at most 1.45 V | 1.3609 V | tt pin_dbm=-6 | extracted rectifier | met |
+| drop_vout | at least 0.885 V | 1.0856 V | fast_hot range18=0 | extracted rectifier | met |
+| drop_settled | at most 5 mV | 2.326 mV | fast_hot range18=1 | extracted rectifier | met |
+| drop_from_settled | at most 5 mV | 2.419 mV | tt range18=0 | extracted rectifier | met |
+| drop_preset | at most 20 mV | 2.7608 mV | fast_hot range18=0 | extracted rectifier | met |
+| surge_preset | at most 20 mV | 0.3526 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
+| model_settled | at most 5 mV | 2.932 mV | tt | model | met |
+| model_low | at most 50 mV | 19.97 mV | tt | model | met |
+| model_low_settled | at most 5 mV | 2.435 mV | tt | model | met |
+| model_low_floor | at least 1 V | 1.0926 V | tt | model | met |
+| model_low_below_clamp | at most 1.2 V | 1.0944 V | tt | model | met |
+| rect_current_8dbm | at least 12 uA | 22.512 uA | tt | model | met |
+| model_sens | at most -10.75 dBm | -11.5 dBm | tt | model | met |
 <!-- end -->
 
 ## Output and efficiency against power
@@ -114,18 +121,18 @@ Typical corner, 10 uA:
 <!-- begin sweep-tt-10ua -->
 | Available power (dBm) | vload (V) | vout (V) | Efficiency (%) | Drift (mV) | Run (us) | Settled |
 |---|---|---|---|---|---|---|
-| -12 | 0.001 | 0.759 | 0.00 | 0.99 | 4.5 | no, switch open |
-| -10 | 1.011 | 1.015 | 10.22 | 2.79 | 9.5 | yes |
-| -8 | 1.267 | 1.270 | 10.13 | 0.04 | 4.5 | yes |
-| -6 | 1.268 | 1.272 | 6.41 | 0.29 | 2.5 | yes |
-| -4 | 1.265 | 1.268 | 4.02 | 2.75 | 2.5 | yes |
-| -2 | 1.267 | 1.270 | 2.54 | 1.52 | 3.0 | yes |
-| 0 | 1.267 | 1.270 | 1.61 | 1.42 | 3.0 | yes |
-| 2 | 1.265 | 1.268 | 1.01 | 2.84 | 2.5 | yes |
-| 4 | 1.266 | 1.269 | 0.64 | 2.15 | 2.5 | yes |
-| 6 | 1.266 | 1.269 | 0.40 | 2.08 | 2.5 | yes |
-| 8 | 1.267 | 1.270 | 0.25 | 1.99 | 2.5 | yes |
-| 10 | 1.267 | 1.270 | 0.16 | 1.51 | 2.5 | yes |
+| -12 | 0.816 | 0.822 | 10.54 | 2.18 | 5.5 | yes |
+| -10 | 1.169 | 1.173 | 13.67 | 2.91 | 5.5 | yes |
+| -8 | 1.269 | 1.272 | 10.16 | 1.17 | 2.5 | yes |
+| -6 | 1.266 | 1.269 | 6.38 | 1.55 | 2.5 | yes |
+| -4 | 1.265 | 1.269 | 4.02 | 2.25 | 3.0 | yes |
+| -2 | 1.265 | 1.268 | 2.54 | 2.67 | 3.0 | yes |
+| 0 | 1.265 | 1.269 | 1.60 | 2.39 | 3.0 | yes |
+| 2 | 1.266 | 1.269 | 1.01 | 2.20 | 3.0 | yes |
+| 4 | 1.266 | 1.270 | 0.64 | 1.96 | 3.0 | yes |
+| 6 | 1.267 | 1.270 | 0.40 | 1.67 | 3.0 | yes |
+| 8 | 1.267 | 1.271 | 0.25 | 1.39 | 3.0 | yes |
+| 10 | 1.266 | 1.269 | 0.16 | 2.42 | 2.5 | yes |
 <!-- end -->
 
 Typical corner, 20 uA:
@@ -133,11 +140,11 @@ Typical corner, 20 uA:
 <!-- begin sweep-tt-20ua -->
 | Available power (dBm) | vload (V) | vout (V) | Efficiency (%) | Drift (mV) | Run (us) | Settled |
 |---|---|---|---|---|---|---|
-| -8 | 0.999 | 1.008 | 12.60 | 2.68 | 3.5 | yes |
-| -6 | 1.265 | 1.271 | 12.73 | 2.94 | 4.0 | yes |
-| -4 | 1.264 | 1.271 | 8.03 | 0.52 | 2.5 | yes |
-| 0 | 1.261 | 1.267 | 3.18 | 2.39 | 2.5 | yes |
-| 4 | 1.262 | 1.268 | 1.27 | 2.00 | 2.5 | yes |
+| -8 | 1.120 | 1.127 | 15.83 | 2.66 | 4.5 | yes |
+| -6 | 1.263 | 1.270 | 12.71 | 0.25 | 3.0 | yes |
+| -4 | 1.263 | 1.269 | 8.01 | 1.36 | 3.0 | yes |
+| 0 | 1.263 | 1.270 | 3.19 | 1.64 | 3.5 | yes |
+| 4 | 1.262 | 1.269 | 1.27 | 2.38 | 3.0 | yes |
 <!-- end -->
 
 ## Input impedance and matching
@@ -153,25 +160,25 @@ Typical corner, 10 uA:
 <!-- begin impedance-tt -->
 | Available power (dBm) | Rp (ohm) | Cp (pF) | L for this power (nH) | C for this power (pF) | Into the pin through the product's match (%) |
 |---|---|---|---|---|---|
-| -12 (switch open) | 7989 | 0.402 | none | none | 39.2 |
-| -10 | 2987 | 0.407 | 59.8 | 0.110 | 67.9 |
-| -8 | 2193 | 0.409 | 52.0 | 0.181 | 74.6 |
-| -6 | 1415 | 0.419 | 42.5 | 0.295 | 78.1 |
-| -4 | 941 | 0.430 | 34.9 | 0.425 | 75.2 |
-| -2 | 665 | 0.445 | 29.4 | 0.549 | 68.1 |
-| 0 | 487 | 0.469 | 25.0 | 0.664 | 59.4 |
-| 2 | 367 | 0.510 | 21.5 | 0.764 | 50.3 |
-| 4 | 282 | 0.576 | 18.5 | 0.835 | 41.7 |
-| 6 | 221 | 0.685 | 16.0 | 0.856 | 33.8 |
-| 8 | 177 | 0.866 | 13.8 | 0.787 | 26.6 |
-| 10 | 147 | 1.163 | 12.2 | 0.571 | 20.2 |
+| -12 | 3685 | 0.466 | 65.5 | 0.006 | 73.1 |
+| -10 | 2764 | 0.468 | 57.7 | 0.066 | 78.7 |
+| -8 | 1921 | 0.475 | 49.0 | 0.151 | 81.2 |
+| -6 | 1276 | 0.485 | 40.4 | 0.263 | 77.8 |
+| -4 | 901 | 0.495 | 34.2 | 0.376 | 70.4 |
+| -2 | 658 | 0.510 | 29.2 | 0.488 | 61.5 |
+| 0 | 492 | 0.533 | 25.2 | 0.596 | 52.3 |
+| 2 | 375 | 0.569 | 21.7 | 0.693 | 43.6 |
+| 4 | 290 | 0.629 | 18.8 | 0.767 | 35.7 |
+| 6 | 228 | 0.728 | 16.3 | 0.797 | 28.7 |
+| 8 | 182 | 0.893 | 14.1 | 0.746 | 22.5 |
+| 10 | 151 | 1.166 | 12.4 | 0.559 | 17.1 |
 <!-- end -->
 
 ## Power-good thresholds
 
 ![Power-good thresholds over mismatch](img/sheet_pg_mc.png)
 
-The thresholds are read on the pg bench, which steps vout in 5 mV steps. The histogram holds the 80 mismatch samples of the CI run of commit 28af42b (40 seeds at -40 C and 40 at 85 C, typical process, untrimmed). The dashed lines are the specification's window for the rising threshold, 0.80 to 1.05 V.
+The thresholds are read on the pg bench, which steps vout in 5 mV steps. The histogram holds the 80 mismatch samples of the CI run of commit 5849e2b (40 seeds at -40 C and 40 at 85 C, typical process, untrimmed). The dashed lines are the specification's window for the rising threshold, 0.80 to 1.05 V.
 
 <!-- begin pg-mc -->
 | Threshold | Samples | Mean (V) | Sigma (mV) | Lowest (V) | Highest (V) |
@@ -212,7 +219,7 @@ Over the nine corners the rising threshold moves by one 5 mV step and the fallin
 
 ![Start-up at -8 dBm](img/start_8dbm.png)
 
-From an empty 10 pF store at -8 dBm, typical corner, with 10 uA behind the switch, vout passes the rising threshold at about 0.97 us, pg rises at 1.13 us and the switch connects the load. vout then climbs to about 1.31 V and settles at the clamp level, 1.27 V, by 4.5 us. This plot is drawn by `make start` from the start bench, in the run of commit 0db38b2 that the README shows. The start-up rows above (start_8dbm_time, pg_time and the holds) give the other powers and corners.
+From an empty 10 pF store at -8 dBm, typical corner, with 10 uA behind the switch, vout passes the rising threshold at 0.83 us, pg rises at 0.95 us and the switch connects the load. vout then climbs to 1.33 V at 2.2 us and settles at the clamp level, 1.26 V, by 2.5 us. This plot is drawn by `make start` from the start bench, at commit c28c768. The start-up rows above (start_8dbm_time, pg_time and the holds) give the other powers and corners.
 
 ![Surge to +10 dBm](img/sheet_surge.png)
 
@@ -227,16 +234,16 @@ The clamp bench (`benches/clamp.sp`) runs the whole circuit with no load, so the
 <!-- begin clamp -->
 | Corner | Available power (dBm) | 1.2 V range (V) | 1.8 V range (V) |
 |---|---|---|---|
-| tt | -4 | 1.271 | 1.808 |
-| tt | 3 | 1.272 | 1.803 |
-| tt | 10 | 1.273 | 1.802 |
+| tt | -4 | 1.272 | 1.805 |
+| tt | 3 | 1.271 | 1.805 |
+| tt | 10 | 1.273 | 1.804 |
 <!-- end -->
 
 At the typical corner the level is 1.271 to 1.273 V in the 1.2 V range and 1.802 to 1.808 V in the 1.8 V range from -4 to +10 dBm, so it moves by less than 10 mV over 14 dB. Every run settled within 4 us with at most 2.9 mV of drift. The clamp rows above (clamp12, clamp18) give the worst level at +10 dBm over the three corners, 1.2742 and 1.8049 V at slow_cold. The sweep at slow_cold and fast_hot is not run yet.
 
 ## What the threshold compensation buys
 
-The compensation is judged on the rectifier alone, into 10 uA and the 10 pF store with no clamp (`benches/compare.sp`). The chain is run once as built (allur_rect biased by allur_aux) and once with the same transistors, pumps and storage but each gate tied to its own drain and no bias chain. The plain chain exists only in that testbench. Each chain sits behind a match of its own: the pin was measured with `tools/impedance.py` at -8 dBm, typical, 10 uA, the match was solved with `tools/lmatch.py`, and the run was repeated until the match moved by less than 1%. This took three rounds for the plain chain, because its pin changes completely once the match lets power in. Behind the product's match the plain pin read 186 kohm and 0.074 pF and took 0.4% of the available power, so a shared match would make the comparison meaningless.
+The compensation is judged on the rectifier alone, into 10 uA and the 10 pF store with no clamp (`benches/compare.sp`). These runs (commit 42593ce) are of the earlier chain, with 10u rectifying transistors, and are not rerun on the current one. The current chain's gain over it, each behind a match of its own, is in `runs/sizes/`. The chain is run once as built (allur_rect biased by allur_aux) and once with the same transistors, pumps and storage but each gate tied to its own drain and no bias chain. The plain chain exists only in that testbench. Each chain sits behind a match of its own: the pin was measured with `tools/impedance.py` at -8 dBm, typical, 10 uA, the match was solved with `tools/lmatch.py`, and the run was repeated until the match moved by less than 1%. This took three rounds for the plain chain, because its pin changes completely once the match lets power in. Behind the product's match the plain pin read 186 kohm and 0.074 pF and took 0.4% of the available power, so a shared match would make the comparison meaningless.
 
 <!-- begin compare -->
 | Chain | Sensitivity (dBm) | Output at -8 dBm (V) | Efficiency at -8 dBm (%) | Pin at -8 dBm | Match that fits this pin |
@@ -266,8 +273,8 @@ The rectifier, allur_rect, is drawn by `layout/rect.py` and measures 173.7 by 97
 | output, efficiency and input impedance against power | `runs/datasheet/sheet/` | typical: 12 powers at 10 uA, 5 at 20 uA | slow_cold and fast_hot |
 | compensated against plain chain | `runs/datasheet/compare/` | typical, the specification's corner for sensitivity | |
 | power-good thresholds at the corners | `runs/datasheet/pg/` | the three sign-off corners and the six crossings, both ranges | |
-| power-good thresholds over mismatch | `runs/ci-28af42b/` | 80 samples in CI | |
-| start-up | `make start` at commit 0db38b2 | typical, -8 dBm | |
+| power-good thresholds over mismatch | `runs/ci-5849e2b/` | 80 samples in CI | |
+| start-up | `make start` at commit c28c768 | typical, -8 dBm | |
 | surge | `runs/datasheet/surge/` | typical, 1.2 V range, four cases | 1.8 V range, other corners |
 | clamp level against power | `runs/datasheet/clamp/` | typical, -4, +3 and +10 dBm, both ranges | slow_cold and fast_hot |
 | model curve | | | the model (`model/allur.va`, `doc/model.md`) exists, but no sweep of it has been run for this plot |
