@@ -232,18 +232,47 @@ def test_switch_open_is_not_settled():
     assert closed.settled and closed.state == "yes"
 
 
-def test_switch_that_opened_during_the_run_is_not_settled():
-    # closed over the window, but vload had fallen to 0 V when pg let go earlier in the run
+def test_switch_that_opened_under_the_falling_threshold_cycles():
+    # closed over the window, but vload had fallen to 0 V when pg let go, and vout now sits
+    # under the highest falling threshold, so pg must let go again
     cycled = Point("tt", "10ua", -12, {"vload": 0.816, "vout": 0.822, "drift": 2.2, "preset": 1.0,
-                                       "low": -0.046})
-    assert not cycled.settled and cycled.state == "no, switch opened during the run"
+                                       "low": -0.046}, 0.860)
+    assert not cycled.settled and cycled.state == "no, switch opens and closes"
+    # the same switch above the threshold: it opened once during the run and then held
+    once = Point("slow_cold", "20ua", -6, {"vload": 1.281, "vout": 1.288, "drift": 2.6, "preset": 1.0,
+                                           "low": 0.01}, 0.860)
+    assert once.settled and once.state == "yes, after vload dipped under half of vout"
+    # with no threshold given, every switch that opened counts as cycling
+    unknown = Point("slow_cold", "20ua", -6, {"vload": 1.281, "vout": 1.288, "drift": 2.6, "preset": 1.0,
+                                              "low": 0.01})
+    assert not unknown.settled
     dipped = Point("tt", "10ua", -10, {"vload": 1.169, "vout": 1.173, "drift": 2.9, "preset": 1.0,
-                                       "low": 1.10})
+                                       "low": 1.10}, 0.860)
     assert dipped.settled and dipped.state == "yes"
     # a switch open over the window is named as such, whatever its lowest point
     still_open = Point("tt", "10ua", -12, {"vload": 0.0005, "vout": 0.9, "drift": 0.1, "preset": 1.0,
-                                           "low": -0.05})
+                                           "low": -0.05}, 0.860)
     assert still_open.state == "no, switch open"
+
+
+def pg_value(row, corner, value, sample=None):
+    return Value(row, corner, (("range18", 0.0),), sample, value, "V")
+
+
+def test_highest_falling_over_corners_and_samples():
+    values = [pg_value("pg_rise", "tt", 0.935), pg_value("pg_hyst", "tt", 0.090),
+              pg_value("pg_rise", "slow_cold", 0.935), pg_value("pg_hyst", "slow_cold", 0.080),
+              pg_value("pg_rise_mc", "tt", 0.950, 7), pg_value("pg_hyst_mc", "tt", 0.095, 7),
+              pg_value("pg_rise_mc", "tt", 0.940, 8), pg_value("pg_hyst_mc", "tt", 0.070, 8)]
+    assert datasheet.highest_falling(values) == pytest.approx(0.870)
+    assert datasheet.highest_falling(list(reversed(values))) == pytest.approx(0.870)
+
+
+def test_highest_falling_needs_both_rows():
+    with pytest.raises(SheetError, match="not on the same runs"):
+        datasheet.highest_falling([pg_value("pg_rise", "tt", 0.935)])
+    with pytest.raises(SheetError, match="no pg_rise"):
+        datasheet.highest_falling([pg_value("iq", "tt", 1.0)])
 
 
 def test_sweep_needs_the_lowest_vload():

@@ -288,6 +288,7 @@ class Point:
     group: str
     power: float
     figures: dict
+    falling: float | None = None
 
     @property
     def switch_open(self):
@@ -297,31 +298,39 @@ class Point:
 
     @property
     def switch_cycled(self):
-        """The switch closed over the window but had let go of the load earlier in the run: vout
-        fell through the falling threshold, rose unloaded past the rising one, and the point can
-        repeat that cycle, so it is no steady state either."""
+        """The switch is closed over the window, but vload fell under half of vout earlier in the
+        run: pg let go of the load, or the store sagged while the bias chain built up."""
         return ("low" in self.figures and not self.switch_open
                 and self.figures["low"] < SWITCH_SHARE * self.figures["vout"])
 
     @property
+    def must_cycle(self):
+        """A switch that opened once and holds vout under the highest falling threshold must open
+        again, so the window is one turn of an open-close cycle. Without the threshold, every
+        switch that opened counts."""
+        return self.switch_cycled and (self.falling is None or self.figures["vout"] <= self.falling)
+
+    @property
     def settled(self):
         return (self.figures["drift"] <= DRIFT_MV and self.figures["preset"] <= PRESET_MV
-                and not self.switch_open and not self.switch_cycled)
+                and not self.switch_open and not self.must_cycle)
 
     @property
     def state(self):
         if self.switch_open:
             return "no, switch open"
-        if self.switch_cycled:
-            return "no, switch opened during the run"
-        return "yes" if self.settled else "no"
+        if self.must_cycle:
+            return "no, switch opens and closes"
+        if not self.settled:
+            return "no"
+        return "yes, after vload dipped under half of vout" if self.switch_cycled else "yes"
 
 
 SHEET_FIGURES = ("vload", "vout", "eff", "drift", "settle", "preset", "low", "rp", "cp")
 COMPARE_FIGURES = ("vout", "eff", "drift", "settle", "preset", "rp", "cp")
 
 
-def sweep_points(values, prefix, figures, groups):
+def sweep_points(values, prefix, figures, groups, falling=None):
     """Points of a sweep whose rows are PREFIX_FIGURE_GROUP, each with every figure once.
 
     A point's group comes from its own conditions (iload, or plain for the comparison), not
@@ -348,7 +357,7 @@ def sweep_points(values, prefix, figures, groups):
         missing = [name for name in figures if name not in found]
         if missing:
             raise SheetError(f"{prefix} {group} at {corner}, {power:g} dBm: no {', '.join(missing)}")
-        points.append(Point(corner, group, power, found))
+        points.append(Point(corner, group, power, found, falling))
     if not points:
         raise SheetError(f"no {prefix} rows")
     return points
@@ -493,6 +502,21 @@ def pg_corner_table(values, corners):
     return "\n".join(lines) + "\n"
 
 
+def highest_falling(values):
+    """The highest falling threshold of power-good in a CI record, over its corners and its
+    mismatch samples, each the rising threshold less the hysteresis of the same run."""
+    falls = []
+    for rise_row, hyst_row in (("pg_rise", "pg_hyst"), ("pg_rise_mc", "pg_hyst_mc")):
+        rise = {(v.corner, v.conditions, v.sample): v.value for v in values if v.row == rise_row}
+        hyst = {(v.corner, v.conditions, v.sample): v.value for v in values if v.row == hyst_row}
+        if set(rise) != set(hyst):
+            raise SheetError(f"{rise_row} and {hyst_row} are not on the same runs")
+        falls += [rise[key] - hyst[key] for key in rise]
+    if not falls:
+        raise SheetError("no pg_rise values")
+    return max(falls)
+
+
 def mc_thresholds(values):
     """Rising and falling thresholds of each mismatch sample, keyed by (temp, sample)."""
     rise = {(v.at("temp"), v.sample): v.value for v in values if v.row == "pg_rise_mc"}
@@ -579,7 +603,9 @@ def build_blocks(ci, runs, root):
     pending = read_pending(root / "signoff/pending")
     blocks["rows"] = rows_table(ci, root / "signoff/allur.toml", root, pending)
 
-    sheet = sweep_points(part_values(runs / "sheet"), "sheet", SHEET_FIGURES, ("10ua", "20ua"))
+    ci_values = read_values(ci / "values.csv")
+    sheet = sweep_points(part_values(runs / "sheet"), "sheet", SHEET_FIGURES, ("10ua", "20ua"),
+                         highest_falling(ci_values))
     match = product_match(root / SOURCE_DECK)
     for corner in sorted({p.corner for p in sheet}):
         for load in ("10ua", "20ua"):
@@ -587,7 +613,6 @@ def build_blocks(ci, runs, root):
                 blocks[f"sweep-{corner}-{load}"] = sweep_table(sheet, corner, load)
         blocks[f"impedance-{corner}"] = impedance_table(sheet, corner, "10ua", match)
 
-    ci_values = read_values(ci / "values.csv")
     blocks["pg-mc"] = mc_table(mc_thresholds(ci_values))
     pg = part_values(runs / "pg")
     corners = list(dict.fromkeys(v.corner for v in pg if v.row == "pg_rise"))

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.datasheet import (SHEET_FIGURES, SheetError, clamp_levels, compare_points, mc_thresholds,
-                             part_values, read_values, sweep_points)
+from tools.datasheet import (SHEET_FIGURES, SheetError, clamp_levels, compare_points, highest_falling,
+                             mc_thresholds, part_values, read_values, sweep_points)
 from tools.devstress import InputError, read_raw
 
 CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
@@ -83,9 +83,9 @@ def read_model(path):
         raise SheetError(f"{path}: a value is not a number")
 
 
-def curves(runs, png, model=None):
+def curves(runs, png, falling, model=None):
     folder = runs / "sheet"
-    points = sweep_points(part_values(folder), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES))
+    points = sweep_points(part_values(folder), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES), falling)
     plt = pyplot()
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     for corner in CORNER_COLOURS:
@@ -116,9 +116,9 @@ def curves(runs, png, model=None):
     finish(fig, run_label(folder), png)
 
 
-def impedance(runs, png):
+def impedance(runs, png, falling):
     folder = runs / "sheet"
-    points = sweep_points(part_values(folder), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES))
+    points = sweep_points(part_values(folder), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES), falling)
     plt = pyplot()
     fig, left = plt.subplots(figsize=SIZE)
     right = left.twinx()
@@ -248,8 +248,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         model = read_model(args.model) if args.model else None
-        curves(args.runs, args.img / "sheet_output.png", model)
-        impedance(args.runs, args.img / "sheet_impedance.png")
+        falling = highest_falling(read_values(args.ci / "values.csv"))
+        curves(args.runs, args.img / "sheet_output.png", falling, model)
+        impedance(args.runs, args.img / "sheet_impedance.png", falling)
         pg_histogram(args.ci, args.img / "sheet_pg_mc.png")
         if (args.runs / "compare").is_dir():
             compare(args.runs, args.img / "sheet_compare.png")
