@@ -12,8 +12,6 @@ The headline figure is sensitivity, the lowest available power at 900 MHz that h
 
 The tt search presets the bias nodes near their settled heights. Started from their DC state, the point at -11.25 dBm reads 0.954 V at 9.5 us and 0.995 V at 20 us, still rising with a time constant of about 7.6 us towards about 1.009 V, where the preset point reads 1.010 V (`runs/sens-empty/`): near sensitivity the bias chain takes tens of microseconds to build up from its DC state.
 
-The curves and the impedance section below are from the earlier 10u chain and its -8 dBm match (CI run of 28af42b), and are not rerun on the current design yet; the rows table is from the CI run named above it.
-
 ## Pins
 
 | Pin | Direction | Function |
@@ -112,9 +110,9 @@ Every row of the specification and every project row, as recorded by the CI run 
 
 Each point is a run of the steady bench (`benches/steady.sp`, with the rf pin's last 20 periods written for the impedance) on the whole circuit with the extracted rectifier, the 10 pF store preset to 1.25 V and the load behind the switch. A run goes on until vload has settled, up to 10 us, and its figures are read over the last 0.5 us. A point is shown as settled when vload moved by at most 5 mV over that window and the presets held. Efficiency is load power over available power, so it includes the match.
 
-At the typical corner with 10 uA, the output sits at the clamp level (1.265 to 1.268 V) from -8 to +10 dBm and at 1.011 V at -10 dBm, where the rectifier alone sets it. At -12 dBm the rectifier cannot carry the load: vout fell through the falling threshold, pg went low and the switch let go of the load, and the run stopped at 4.5 us with vload still at 0 V and the unloaded store at 0.76 V. That point (a cross in the plot) is no steady state. The sensitivity search of the CI run puts the limit at -10 dBm (-10.25 dBm gave 0.961 V). Efficiency is highest near sensitivity (10.2% at -10 dBm) and falls as the power rises, because the clamp holds the output and the limiter and the shunt take the rest. With 20 uA the output is 0.999 V at -8 dBm, just short of 1.0 V, and at the clamp level from -6 dBm, where the sweep repeats the eff_6dbm row exactly (1.2647 V, 12.735%).
+At the typical corner with 10 uA, the output sits at the clamp level (1.265 to 1.269 V) from -8 to +10 dBm and at 1.169 V at -10 dBm, where the rectifier alone sets it. At -12 dBm the rectifier cannot carry the load. vout falls through the falling threshold, pg lets go of the load (vload is at -0.05 V at 4.0 us), the unloaded store recovers past the rising threshold and the switch closes again, so the window at 5 to 5.5 us (vload 0.816 V) is one turn of that cycle and no steady state. The sensitivity search of the CI run puts the limit at -11.25 dBm. Efficiency is highest near sensitivity (13.7% at -10 dBm) and falls as the power rises, because the clamp holds the output and the limiter and the shunt take the rest. With 20 uA the output is 1.120 V at -8 dBm (15.8%) and at the clamp level from -6 dBm, where the sweep gives the eff_6dbm row's 12.71%.
 
-The sweeps at slow_cold and fast_hot are not run yet. `make datasheet` runs them, but at about 1.5 CPU-minutes per simulated microsecond for the whole circuit they take several CPU-hours (see below). Until then, the rows above give those corners at -8 and -6 dBm.
+At slow_cold the rectifier is weakest. With 10 uA it gives 0.905 V at -10 dBm (its sensitivity is -9.25 dBm, `runs/sens-corners/`), and at -12 dBm pg stays low and the store stands unloaded at 0.83 V. With 20 uA, -8 dBm gives 0.970 V. The -8 and -6 dBm points at 20 uA start with the bias chain at its DC state, so vload dips to 0.46 and 0.58 V in the first 0.4 us before the chain builds up, and both points then settle above the thresholds (marked "yes, after vload dipped under half of vout"). At fast_hot -10 dBm gives 1.068 V into 10 uA, -12 dBm cycles as at tt, and 20 uA at -8 dBm gives 1.030 V. From -6 dBm up every corner sits at the clamp level with 10 uA (at -8 dBm fast_hot gives 1.246 V), and from -4 dBm with 20 uA (at -6 dBm fast_hot gives 1.251 V).
 
 Typical corner, 10 uA:
 
@@ -218,7 +216,7 @@ Corner fast_hot, 20 uA:
 
 The pin's large-signal impedance is the ratio of the fundamental Fourier terms of v(rf) and i(rf) over the last 20 periods of each steady run (`tools/impedance.py`), given as a parallel R and C. For each power, `tools/lmatch.py` gives the L-match that would fit the pin there (series coil of Q = 30, shunt capacitor at the pin), and the last column gives the share of the available power that reaches the pin through the product's fixed match. The rest is lost in the coil or reflected.
 
-The pin falls from about 3 kohm near sensitivity to 147 ohm at +10 dBm, and its capacitance rises from 0.41 to 1.16 pF. Above -4 dBm this is mostly the limiter, whose detuning capacitor is switched in as the clamp's shunt current rises. At -8 dBm, the match point, the extracted pin reads 2193 ohm and 0.409 pF. The product's match was solved from 2117 ohm and 0.366 pF, read on an earlier state of the circuit (`benches/rf_source.sp` gives the run), so it now passes 74.6% of the available power to the pin where a match for this pin (52.0 nH, 0.181 pF) would pass 80.4%, a loss of 0.33 dB. At -12 dBm the pin's own capacitance is already more than an L-match of this form can take, which the table shows as "none".
+At the typical corner the pin falls from 2.8 kohm at -10 dBm to 151 ohm at +10 dBm, and its capacitance rises from 0.47 to 1.17 pF. Above -4 dBm this is mostly the limiter, whose detuning capacitor is switched in as the clamp's shunt current rises. The product's match was solved at the sensitivity point, -11.25 dBm, from 2918 ohm and 0.4695 pF (`runs/match/`), and passes 78.7% of the available power to the pin at -10 dBm and 81.2% at -8 dBm, about what a match solved for each of those pins passes (78.2% and 81.5%, `tools/lmatch.py`), so near sensitivity the fixed match costs almost nothing. At slow_cold the pin stands at 4.2 kohm at -10 dBm, more than an L-match of this form can take at its 0.47 pF (the table shows "none"), and the product's match still passes 69.1%. The -12 dBm rows read the window of a run that is no steady state (marked).
 
 Typical corner, 10 uA:
 
@@ -326,7 +324,7 @@ From an empty 10 pF store at -8 dBm, typical corner, with 10 uA behind the switc
 
 ![Surge to +10 dBm](img/sheet_surge.png)
 
-The surge runs step the source to +10 dBm in the 1.2 V range with no load, onto an empty store or after 1 us at -8 dBm from the steady presets, with a 10 ns edge or a 1 us envelope ramp. Each run ends 0.4 us after the edge. The peak of vout is 1.37 V (from -8 dBm, 1 us ramp) to 1.44 V (empty store, 1 us ramp), and the clamp has caught vout by the end of every run. The device voltages of the same cases are the surge rows above: with a 10 ns edge the thin-oxide devices of the auxiliary chain see more than their budget before the limiter closes, which is on the open list. The 1.8 V range is not run here.
+The surge runs step the source to +10 dBm in the 1.2 V range with no load, onto an empty store or after 1 us at -8 dBm from the steady presets, with a 10 ns edge or a 1 us envelope ramp. Each run ends 0.4 us after the edge. The peak of vout is 1.380 V (from -8 dBm, 1 us ramp) to 1.469 V (from -8 dBm, 10 ns edge). After the peak the clamp loop rings at about 6 MHz and settles at its level in the cases that start from -8 dBm and on the 1 us ramp onto an empty store. The 10 ns edge onto an empty store ends its 0.4 us while vout still swings (1.10 V at the end, after a 1.43 V peak), so that run shows the peak and not the settling. The device voltages of the same cases are the surge rows above: with a 10 ns edge the thin-oxide devices of the auxiliary chain see more than their budget before the limiter closes, which is on the open list. The 1.8 V range is not run here.
 
 ## Clamp level
 
@@ -348,7 +346,7 @@ The clamp bench (`benches/clamp.sp`) runs the whole circuit with no load, so the
 | tt | 10 | 1.273 | 1.804 |
 <!-- end -->
 
-At the typical corner the level is 1.271 to 1.273 V in the 1.2 V range and 1.802 to 1.808 V in the 1.8 V range from -4 to +10 dBm, so it moves by less than 10 mV over 14 dB. Every run settled within 4 us with at most 2.9 mV of drift. The clamp rows above (clamp12, clamp18) give the worst level at +10 dBm over the three corners, 1.2742 and 1.8049 V at slow_cold. The sweep at slow_cold and fast_hot is not run yet.
+The level moves by at most 8 mV in the 1.2 V range (1.270 to 1.278 V) and 28 mV in the 1.8 V range (1.792 to 1.820 V) over the three corners from -4 to +10 dBm. Every run settled within 5 us with at most 2.9 mV of drift, except slow_cold at -4 dBm in the 1.8 V range, which reached the bench's 5 us cap with 5.1 mV of drift at 1.820 V. The clamp rows above (clamp12, clamp18) are the worst levels at +10 dBm in the CI run, 1.2784 and 1.8100 V at slow_cold.
 
 ## What the threshold compensation buys
 
@@ -379,13 +377,13 @@ The rectifier, allur_rect, is drawn by `layout/rect.py` and measures 173.7 by 97
 
 | Part | Record | Run | Not run yet |
 |---|---|---|---|
-| output, efficiency and input impedance against power | `runs/datasheet/sheet/` | typical: 12 powers at 10 uA, 5 at 20 uA | slow_cold and fast_hot |
-| compensated against plain chain | `runs/datasheet/compare/` | typical, the specification's corner for sensitivity | |
-| power-good thresholds at the corners | `runs/datasheet/pg/` | the three sign-off corners and the six crossings, both ranges | |
+| output, efficiency and input impedance against power | `runs/datasheet/sheet/` | tt, slow_cold and fast_hot: 12 powers at 10 uA, 6 at 20 uA (commit c28c768) | |
+| compensated against plain chain | `runs/datasheet/compare/` | typical, the specification's corner for sensitivity, on the earlier 10u chain (commit 42593ce) | the current chain |
+| power-good thresholds at the corners | `runs/datasheet/pg/` | the three sign-off corners and the six crossings, both ranges (commit a275f1b) | |
 | power-good thresholds over mismatch | `runs/ci-5849e2b/` | 80 samples in CI | |
 | start-up | `make start` at commit c28c768 | typical, -8 dBm | |
-| surge | `runs/datasheet/surge/` | typical, 1.2 V range, four cases | 1.8 V range, other corners |
-| clamp level against power | `runs/datasheet/clamp/` | typical, -4, +3 and +10 dBm, both ranges | slow_cold and fast_hot |
+| surge | `runs/datasheet/surge/` | typical, 1.2 V range, four cases (commit b2656f2) | 1.8 V range, other corners |
+| clamp level against power | `runs/datasheet/clamp/` | tt (commit b2656f2), slow_cold and fast_hot (commit 986153b): -4, +3 and +10 dBm, both ranges | |
 | model curve | | | the model (`model/allur.va`, `doc/model.md`) exists, but no sweep of it has been run for this plot |
 
-The records above took 166 minutes of ngspice analysis time in all (the sum of each run's `rusage` time, which ngspice measures as elapsed time while the runs share the cores): 92 for the typical sweep, 31 for the clamp levels, 19 for the comparison, 9 for the surge runs, under 1 for the power-good corners, and 15 for the runs that set the comparison's matches and tried the testbench. The steady runs of the whole circuit cost about 1.6 minutes per simulated microsecond, and the runs near sensitivity go on to their 10 us cap. The remaining corners of `make datasheet` (the sweep and the clamp levels at slow_cold and fast_hot) should take another four to five CPU-hours, longer at slow_cold, where the bias chain settles slowest, so the whole target needs about three hours at `SHEET_JOBS=2`.
+The records of the current chain took 307 minutes of ngspice analysis time (the sum of each run's `rusage` time, which ngspice measures as elapsed time while the runs share the cores): 228 for the sweep at three corners (54 runs), 72 for the clamp levels (18 runs) and 7 for the surge runs. The steady runs of the whole circuit cost about 1.6 minutes per simulated microsecond, and the points near sensitivity and at -12 dBm run longest, 4 to 6 us. `make datasheet` runs every part again, the comparison included, which the current chain would first need new matches for, since `benches/compare.sp` still holds the earlier chain's. These records were made part by part with the commands in each `run.txt`, not by one run of `make datasheet`.
