@@ -16,7 +16,7 @@ ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF po
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-24 at commit 5849e2b (its table in `runs/ci-5849e2b/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
+Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-24 at commit 0ac34b8, which gave every figure exactly as the CI run of 5849e2b (its table in `runs/ci-5849e2b/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
 
 | Row | Limit | Worst value | Where (corner and condition) | From | Status |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 
 | rect_current_8dbm | at least 12 uA | 22.512 uA | tt | model fit on the extracted rectifier | met |
 | model_sens | at most -10.75 dBm | -11.5 dBm | tt | model | met |
 
-The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met at every corner but the three surge device rows, which are on the open list. They miss on the 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first, over the thin-oxide auxiliary diodes), and surge_thick misses by 22 mV in one case, a step from -8 dBm at slow_cold in the 1.8 V range; every 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA, which the steady_irev rows read at the transistors themselves), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -11.25 dBm at tt (1.0100 V into 10 uA with 0.19 mV of drift; -11.5 dBm gives 0.9743 V), against the specification's -12 dBm: it stands as the best figure, with its attempts in `doc/failures.md` (Sensitivity). At slow_cold and fast_hot it is -9.25 and -10.25 dBm (`runs/sens-corners/`, outside CI). The Verilog-A model (`model/allur.va`, `doc/model.md`), fitted from block runs at tt, agrees with the transistors within 6.6 mV from -8 to 0 dBm at 10 uA, where the clamp sets the output, and within 20.0 mV at the two points below the clamp level (model_low: 0.5 dB above the sensitivity into 10 uA, and about 1.1 V into 20 uA); its own sensitivity is -11.5 dBm. Both planted circuit faults are caught in the same run: the hysteresis switch on pg gives a negative or too small hysteresis (pg_hyst), and the even rectifier gates on the wrong bias node move the faulted fit's own sensitivity from -11.5 to -9.75 dBm (model_sens). signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the rectifier's output at -8 dBm at tt, slow_cold and fast_hot behind its own match (1.4230 V at fast_hot is the lowest), and the planted missing via, which lvs catches.
+The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met at every corner but the three surge device rows, which are on the open list. They miss on the 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first, over the thin-oxide auxiliary diodes), and surge_thick misses by 22 mV in one case, a step from -8 dBm at slow_cold in the 1.8 V range; every 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA, which the steady_irev rows read at the transistors themselves), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -11.25 dBm at tt (1.0100 V into 10 uA with 0.19 mV of drift; -11.5 dBm gives 0.9743 V), against the specification's -12 dBm: it stands as the best figure, with its attempts in `doc/failures.md` (Sensitivity). At slow_cold and fast_hot it is -9.25 and -10.25 dBm (`runs/sens-corners/`, outside CI). The Verilog-A model (`model/allur.va`, `doc/model.md`), fitted from block runs at tt, agrees with the transistors within 6.6 mV from -8 to 0 dBm at 10 uA, where the clamp sets the output, and within 20.0 mV at the two points below the clamp level (model_low: 0.5 dB above the sensitivity into 10 uA, and about 1.1 V into 20 uA); its own sensitivity is -11.5 dBm. Both planted circuit faults are caught in the same run: the hysteresis switch on pg gives a negative or too small hysteresis (pg_hyst), and the even rectifier gates on the wrong bias node move the faulted fit's own sensitivity from -11.5 to -9.75 dBm (model_sens). signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the rectifier's output at -8 dBm at tt, slow_cold and fast_hot behind its own match (1.4230 V at fast_hot is the lowest, `runs/ci-0ac34b8/`), and the planted missing via, which lvs catches. In the CI run of 5849e2b that bench still sat behind the product's match, which detunes the rectifier's pin alone, and allur_rect failed (doc/failures.md, Layout).
 
 The design behind these figures: 20u rectifying transistors with 300 fF gate capacitors and 10u replicas, the odd gates on the replica's gate, b1 fed from the first auxiliary node through 300 kohm, and the bench's L-match solved at the sensitivity point (59.14 nH with Q = 30, 52.2 fF; `runs/match/`). Every row at higher power was rerun against that match, and none pulled apart from another, so the match was not traded between rows.
 
@@ -125,7 +125,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 
 ## CPU time
 
-The CI run of 5849e2b (2026-12-24, clean clone, empty HOME, 8 cores, nothing else running) took 29.3 minutes and 178.2 CPU-minutes in all (175.5 user, 2.7 system), as `time` reported for `.ci/run`. The run of a51db65 (the circuit of cd096cc, whose commit changed only the README and the open list), measured the same way on this machine, took 43.6 minutes and 253.9 CPU-minutes, so the whole run now costs 75.7 CPU-minutes less, and its wall time is under the 30 minute aim, by 0.7 minutes. A landing machine twice as slow would take about an hour. signoff's spec check took 21.9 minutes of it (32.3 before), the two planted circuit faults 5.9 minutes (9.5 before), and the allur_rect configuration about 1.3 minutes. Per bench, ngspice's own analysis time (its `rusage time`, summed over the runs by `make cputime`) was:
+The CI run of 0ac34b8 (2026-12-24, clean clone, empty HOME, 8 cores, with only a few seconds of other work on the machine) took 30.1 minutes and 181.2 CPU-minutes in all (178.7 user, 2.5 system), as `time` reported for `.ci/run`, and the run of 5849e2b, with nothing else running, 29.3 minutes and 178.2 CPU-minutes (175.5 user, 2.7 system). The run of a51db65 (the circuit of cd096cc, whose commit changed only the README and the open list), measured the same way on this machine, took 43.6 minutes and 253.9 CPU-minutes, so the whole run now costs about 73 CPU-minutes less, and its wall time stands at the 30 minute aim. A landing machine twice as slow would take about an hour. In the run of 0ac34b8 signoff's spec check took 22.2 minutes (32.3 before), the two planted circuit faults 6.5 minutes (9.5 before), and the allur_rect configuration about 1.4 minutes. Per bench, ngspice's own analysis time in the run of 5849e2b (its `rusage time`, summed over the runs by `make cputime`; the run of 0ac34b8 gave 168.4 minutes in all) was:
 
 | Bench | ngspice runs | analysis time (min) |
 |---|---|---|
