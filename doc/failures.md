@@ -28,7 +28,7 @@ The specification's stretch row asks for -12 dBm or lower at tt. The chain of co
 - **Attempt 3, bulks on DC nodes.** Isolated p-wells gained 0.28 dB behind their own match (runs/bulks), and the sign-off extraction cannot carry the kit's isolbox. Not taken.
 - **Attempt 4, the match at the sensitivity point.** Solved at -11.25 dBm, tt, on the extracted 20u chain (runs/match): 77.7% of the available power reaches the pin, against 52.8% behind the earlier -8 dBm match. Sensitivity -11.25 dBm (1.0138 V at 10 uA; -11.5 dBm gives 0.977 V, 0.23 V/dB there). Kept.
 
-Best figure: -11.25 dBm at tt, 0.75 dB short of the row. What is left is mostly outside the chain: the Q = 30 coil passes at most about 78% of the available power into a 2.9 kohm pin, the circuit around the rectifier takes 1.08 uA at 1.0 V (11% of the load; gating it until vout nears the clamp level is worth about 0.03 dB), and the p-well bulks' 0.28 dB needs an extraction that carries them. Open.
+Best figure: -11.25 dBm at tt, 0.75 dB short of the row, in the CI runs of 5849e2b and 0ac34b8 with b1 fed through 300 kohm (1.0100 V into 10 uA; -11.5 dBm gives 0.9743 V). What is left is mostly outside the chain: the Q = 30 coil passes at most about 78% of the available power into a 2.9 kohm pin, the circuit around the rectifier takes 1.08 uA at 1.0 V (11% of the load; gating it until vout nears the clamp level is worth about 0.03 dB), and the p-well bulks' 0.28 dB needs an extraction that carries them. Open.
 
 ## Clamp
 
