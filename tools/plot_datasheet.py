@@ -83,9 +83,12 @@ def read_model(path):
         raise SheetError(f"{path}: a value is not a number")
 
 
-def curves(runs, png, falling, model=None):
+def sheet_points(runs, falling):
+    return sweep_points(part_values(runs / "sheet"), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES), falling)
+
+
+def curves(runs, png, points, model=None):
     folder = runs / "sheet"
-    points = sweep_points(part_values(folder), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES), falling)
     plt = pyplot()
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     for corner in CORNER_COLOURS:
@@ -116,9 +119,8 @@ def curves(runs, png, falling, model=None):
     finish(fig, run_label(folder), png)
 
 
-def impedance(runs, png, falling):
+def impedance(runs, png, points):
     folder = runs / "sheet"
-    points = sweep_points(part_values(folder), "sheet", SHEET_FIGURES, tuple(LOAD_STYLES), falling)
     plt = pyplot()
     fig, left = plt.subplots(figsize=SIZE)
     right = left.twinx()
@@ -248,9 +250,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         model = read_model(args.model) if args.model else None
-        falling = highest_falling(read_values(args.ci / "values.csv"))
-        curves(args.runs, args.img / "sheet_output.png", falling, model)
-        impedance(args.runs, args.img / "sheet_impedance.png", falling)
+        points = sheet_points(args.runs, highest_falling(read_values(args.ci / "values.csv")))
+        curves(args.runs, args.img / "sheet_output.png", points, model)
+        impedance(args.runs, args.img / "sheet_impedance.png", points)
         pg_histogram(args.ci, args.img / "sheet_pg_mc.png")
         if (args.runs / "compare").is_dir():
             compare(args.runs, args.img / "sheet_compare.png")
