@@ -125,7 +125,7 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 
 ## CPU time
 
-The CI run of 0ac34b8 (2026-12-24, clean clone, empty HOME, 8 cores, with only a few seconds of other work on the machine) took 30.1 minutes and 181.2 CPU-minutes in all (178.7 user, 2.5 system), as `time` reported for `.ci/run`, and the run of 5849e2b, with nothing else running, 29.3 minutes and 178.2 CPU-minutes (175.5 user, 2.7 system). The run of a51db65 (the circuit of cd096cc, whose commit changed only the README and the open list), measured the same way on this machine, took 43.6 minutes and 253.9 CPU-minutes, so the whole run now costs about 73 CPU-minutes less, and its wall time stands at the 30 minute aim. A landing machine twice as slow would take about an hour. In the run of 0ac34b8 signoff's spec check took 22.2 minutes (32.3 before), the two planted circuit faults 6.5 minutes (9.5 before), and the allur_rect configuration about 1.4 minutes. Per bench, ngspice's own analysis time in the run of 5849e2b (its `rusage time`, summed over the runs by `make cputime`; the run of 0ac34b8 gave 168.4 minutes in all) was:
+The CI run of 0ac34b8 (2026-12-24, clean clone, empty HOME, 8 cores, with only a few seconds of other work on the machine) took 30.1 minutes and 181.2 CPU-minutes in all (178.7 user, 2.5 system), as `time` reported for `.ci/run`, the run of 5849e2b, with nothing else running, 29.3 minutes and 178.2 CPU-minutes (175.5 user, 2.7 system), and the run of 2b1f48f, also alone on the machine and with every figure the same, 31.9 minutes and 193.7 CPU-minutes (190.8 user, 2.9 system). The run of a51db65 (the circuit of cd096cc, whose commit changed only the README and the open list), measured the same way on this machine, took 43.6 minutes and 253.9 CPU-minutes, so the whole run now costs 60 to 76 CPU-minutes less, and its wall time stands at the 30 minute aim, 0.7 minutes under it to 1.9 minutes over. A landing machine twice as slow would take about an hour. In the run of 0ac34b8 signoff's spec check took 22.2 minutes (32.3 before), the two planted circuit faults 6.5 minutes (9.5 before), and the allur_rect configuration about 1.4 minutes. Per bench, ngspice's own analysis time in the run of 5849e2b (its `rusage time`, summed over the runs by `make cputime`; the run of 0ac34b8 gave 168.4 minutes in all) was:
 
 | Bench | ngspice runs | analysis time (min) |
 |---|---|---|
