@@ -1,4 +1,6 @@
 ALLUR start-up from an empty store
+* The run starts from the operating point with the RF off and vref and ibias on, which is the
+* chip's state before power arrives, so no uic and no presets.
 .include cells/allur.sp
 .include benches/rf_source.sp
 
@@ -29,7 +31,7 @@ setplot const
 let tend = tmin
 let rounds = 0
 stop when time > $&tend
-tran 25p $&tmax 0 25p uic
+tran 25p $&tmax 0 25p
 let busy = 1
 while busy > 0
   let te0 = tend - 0.5u
