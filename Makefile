@@ -21,8 +21,8 @@ layout-png: layout
 signoff: layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-# --at puts the -6 dBm rows (pg_time among them) on this -8 dBm run, where pg_time reads 1.12 us
-# against its -6 dBm limit, so signoff sim exits 1; the wave file is there all the same
+# --at also puts the -6 dBm rows on this -8 dBm run, so signoff sim may exit 1 on a row that is
+# not this run's; the wave file is there all the same
 start: layout
 	-signoff sim signoff/allur.toml start --corner tt --at pin_dbm=-8 --out build/signoff/start_plot
 	$(PYTHON) tools/plot_start.py $(START_RUN)/start_wave.txt doc/img/start_8dbm.png

@@ -60,6 +60,16 @@ XPBB gate pb vout vout sg13_hv_pmos w=40u l=0.45u $ 20 times XPB
 * gate hold while pg is low
 XMH gate hys gnd gnd sg13_hv_nmos w=1u l=0.45u $ sinks the Miller current of a start-up ramp, loses to the boost
 
+* gate bleed
+* Before the RF arrives vout is at 0 V with the reference on, and leakage from vref floats the
+* gate to about 0.19 V at slow_cold, from where the start-up ramp lifts it into conduction. These
+* stacks on nbias hold the gate and mir at gnd in that state. The sink on mir matches the one on
+* the gate, so the OTA needs no offset to supply the bleed.
+XMB1 gate nbias gmid gnd sg13_hv_nmos w=0.5u l=8u $ two in series, 2 to 3 nA, each inside the model's length range
+XMB2 gmid nbias gnd gnd sg13_hv_nmos w=0.5u l=8u
+XMM1 mir nbias mmid gnd sg13_hv_nmos w=0.5u l=8u $ matches XMB1 and XMB2
+XMM2 mmid nbias gnd gnd sg13_hv_nmos w=0.5u l=8u
+
 * shunt
 XMSH vout gate gnds gnd sg13_hv_nmos w=1500u l=0.45u $ 5 mA at 0.9 V of gate, slow_cold
 

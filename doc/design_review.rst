@@ -594,3 +594,49 @@ The CI run of commit c104cd7 and a ``signoff run --only spec`` of the same commi
      - the source takes the match as a parameter, and the rectifier bench has a match solved for its own pin at -8 dBm, tt (55.16 nH, 0.2661 pF, three rounds), with presets at the slow_cold heights of a 12 us run behind it: 1.4230 V at fast_hot, 1.5707 V at tt and 1.6930 V at slow_cold, at most 0.22 mV of drift
      - allur_rect configuration, rect_out and rect_settled at every corner; runs/match
      - see the README
+
+Review of the gate bleed
+------------------------
+
+Started from the RF-off operating point instead of from 0 V, the start bench found F1, and the plan gained a nanoamp gate bleed from nbias. One more reviewer, with only the specification and that plan, hunted for faults with small decks of its own on the kit's models and found B1 to B4. It found none in the hold with the RF off, the charge through the shunt on the ramp, the bleed's load on nbias, the surge, the power drop, leakage, quiescent current or sensitivity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Now
+   * - F1
+     - slow_cold, -6 dBm, RF-off operating point: shunt gate at 0.19 V rises to 0.67 V, pg_time 1.091 us
+     - high
+     - 2 to 3 nA gate bleed from nbias, balanced on mir
+     - pg_time
+     - see the README
+   * - B1
+     - -6 dBm from the RF-off point: the 216 fF kick lifts an nbias line that is already settled, so the limiter detector and every nbias mirror run high while the store charges
+     - high
+     - none: whole-circuit starts from that state meet every start row. nbias peaks 0.14 to 0.15 V above its level and det reaches 0.77 V at slow_cold, and pg rises at 0.780 us there, against 0.903 us from 0 V
+     - start bench at every corner; runs/start-op
+     - see the README
+   * - B2
+     - the limiter's text puts its threshold near 1.1 V, but k = 0.73 puts it near 0.82 V, inside the -6 dBm swing
+     - medium
+     - none in this change, which leaves the limiter and its text as they were; every -6 dBm row holds at every corner
+     - steady and start rows at -6 dBm
+     - the limiter's text is unchanged
+   * - B3
+     - the OTA must hold an offset to supply the bleed, 4 to 9 mV at vout in the 1.2 V range and 6 to 13 mV in the 1.8 V range
+     - low
+     - a matching sink on mir: pm_light at fast_hot 71.0 deg, against 71.2 deg without a bleed and 64.0 deg with the bleed on the gate alone
+     - loop bench; clamp12 and clamp18
+     - see the README
+   * - B4
+     - a 16 um channel lies outside the kit's model range for sg13_hv_nmos (0.45 to 10 um)
+     - low
+     - two 0.5u by 8u in series on each node
+     - idle, loop and start benches
+     - see the README

@@ -25,7 +25,7 @@ Every block is one hand-written SPICE subcircuit in `cells/NAME.sp`, with its po
 | allur_rect | rf gnd vout b1 b2 b3 b4 b5 | D1 to D8 (sg13_hv_nmos, bulk on gnd), pump capacitors from rf to the odd nodes, storage on n2, n4, n6 and vout, gate resistors and capacitors, one replica diode per bias node behind its current limit |
 | allur_aux | rf gnd vout b1 b2 b3 b4 b5 | auxiliary Dickson chain of small self-compensated thin-oxide diodes, feeding b1 to b5 |
 | allur_divider | vout gnd tap t12 t18 hys | two rhigh strings, the detector string with the hysteresis switch and the clamp string with the range taps; capacitors across the clamp string's sections make its taps follow vout at all frequencies |
-| allur_clamp | vout gnd gnds t12 t18 range18 vref nbias pbias hys det | five-transistor OTA with an adaptive tail, range switch, wide sg13_hv_nmos shunt from vout to gnds, compensation, gate hold while pg is low, and a copy of the shunt current into the limiter's switch gate det |
+| allur_clamp | vout gnd gnds t12 t18 range18 vref nbias pbias hys det | five-transistor OTA with an adaptive tail, range switch, wide sg13_hv_nmos shunt from vout to gnds, compensation, a nanoamp gate bleed from nbias and a gate hold while pg is low, and a copy of the shunt current into the limiter's switch gate det |
 | allur_limit | rf gnd vout vref nbias det | RF limiter: a detuning capacitor to gnd through a thick NMOS switch whose gate det is driven by a vref-referenced amplitude detector and by the clamp's shunt current |
 | allur_pgdet | vout gnd tap vref nbias pg | five-transistor comparator on one fixed tap, ratioed output inverter |
 | allur_switch | vout gnd pg vload hys | inverter driver (its output, high while pg is low, is hys) and sg13_hv_pmos switch, bulk on vout |
@@ -62,7 +62,7 @@ The clamp OTA has a thin-oxide PMOS input pair, a grounded NMOS mirror and a thi
 - A level boost. A flipped follower holds a node one VGS below vref, and a copy of its input device on t12 carries e-fold more current for every 35 mV that t12 rises above vref. Past a dead zone (four 90 nA units in the 1.2 V range, six in the 1.8 V range, where the copy's higher drain voltage gives it 1.45 to 1.58 times the follower's current at balance) the excess is mirrored 20 times into the shunt gate. It pushes the gate up fast once vout is about 15 to 25 mV above its level and is off at balance.
 - A small copy of the shunt (a tenth of its width) adds a tenth of the shunt current to the tail, so that the loop's unity-gain frequency follows the second pole, which the shunt's own transconductance sets, and the OTA has microamps to pull the gate down whenever the shunt carries current. It carries nothing while the shunt is off.
 
-At balance both parts are small, so the small-signal loop and the quiescent current are those of the class-A OTA. While pg is low, a small NMOS driven by hys holds the shunt gate at gnd, so that the vout ramp of a start-up cannot couple the gate up through the Miller capacitor before the OTA works. The shunt (1500u by 0.45u) is sized for the 5 mA of the stability row at slow_cold. The compensation is a Miller network from vout to the shunt gate, chosen by the loop bench at 1 uA and 5 mA in both ranges.
+At balance both parts are small, so the small-signal loop and the quiescent current are those of the class-A OTA. Before the RF arrives, vout sits at 0 V while the reference is already on, so nothing drives the shunt gate, and leakage from the OTA's vref-driven input device floats it to about 0.19 V at ss and -40 C. Two long thick NMOS in series on nbias bleed 2 to 3 nA from the gate to gnd and hold it within microvolts of gnd in that state, since nbias exists whenever ibias flows. A matching stack sinks the same current from the mirror node, so the OTA supplies the bleed without an offset. During a start-up ramp the Miller capacitor still couples the gate up, and a small NMOS driven by hys sinks that current once hys passes its threshold. hys trails vout, so before power-good at -6 dBm the gate peaks at 0.51 V at slow_cold and 0.34 V at fast_hot, and the shunt passes 0.03 to 1.1 pC of the 9.4 pC that the store holds at the rising threshold (runs/start-op). The shunt (1500u by 0.45u) is sized for the 5 mA of the stability row at slow_cold. The compensation is a Miller network from vout to the shunt gate, chosen by the loop bench at 1 uA and 5 mA in both ranges.
 
 The earlier fast-case elements are removed: the RC-triggered crowbar, the four-diode limiter, the hand-over mirror and the 3 pF gate capacitor. The crowbar's trigger cannot see the first 10 ns of a surge, and the limiter and hand-over either never acted or cost phase margin.
 
@@ -98,13 +98,13 @@ Benches are plain ngspice decks in `benches/`, with the source, match and loads 
 | idle | divider, clamp, detector, switch, bias and limiter (no RF) with vout held at vout_dc, no RF | iq_ua, ishunt_ua | iq, shunt_leak |
 | loop | divider, clamp and the limiter with rf on gnd, vout fed by a current source, 10 pF store, loop broken at the OTA input | pm_deg, ugf_hz | pm_light, pm_full |
 | pg | divider, detector, switch and bias, as the top wires them (allur_power_good; the clamp has its own string and is left out, so that the source can reach the top); vout from 0 V, 5 mV steps held 5 us from 0.80 to 1.05 V, a ramp to 1.45 V (2.05 V with range18 high) and back to 1.05 V, 5 mV steps down to 0.75 V | rise_v, fall_v, hyst_v, pg_hold_ratio (lowest pg over vout from the rising threshold to the top) | pg_rise, pg_hyst, their mismatch rows, project row |
-| start | whole circuit from an empty store at pin_dbm from 3 us until settled (at most 8 us), 10 uA behind the switch | tpg_us, settle_us, vload_v and vload_drift_mv over the last 0.5 us, vout_max_v over the run | pg_time, start rows, project rows |
+| start | whole circuit from an empty store and the RF-off operating point at pin_dbm, from 3 us until settled (at most 8 us), 10 uA behind the switch | tpg_us, settle_us, vload_v and vload_drift_mv over the last 0.5 us, vout_max_v over the run | pg_time, start rows, project rows |
 | sens | command bench: steady runs with the store preset to 1.0 V, side by side, first at the last figure's bracket (-10.25 and -10 dBm), then stepping out by 0.5 dB or splitting the bracket, three powers a round, down to a 0.25 dB bracket | sens_dbm (lowest power that held), sens_bracket_dbm (highest that did not) | sensitivity |
 | model | command bench: block runs of the rectifier with its auxiliary chain (three pin amplitudes, vout held at 1.0 and 1.25 V) and DC sweeps of the clamp, detector and switch fit `model/allur.va`; then one transistor run and one model run step through -8, -6, -4, -2 and 0 dBm at 10 uA, each level until settled, and a model run finds the model's sensitivity. The transistor run presets the store, the chain and also the bias and top nodes during the operating point, since the rows compare settled states only and each level is read once it has settled (`doc/model.md`) | err_mv, drift_mv, preset_err_mv, the model's own figures, the fitted chain's figures at -8 dBm | model_agree, model_settled, model_low, model_low_settled, model_low_floor, model_low_below_clamp, rect_current_8dbm, model_sens |
 
 Every steady figure is read over a window of 0.5 us at the end of its run. The run pauses at a first end and goes on 0.5 us at a time while the figure moves more than 3 mV over 0.4 us or the clamp gate more than 10 mV, up to a cap, so a fast corner ends early and a slow one runs on. The bench also prints how far the main figure moved over that window (the mean of its last 0.1 us less that of its first 0.1 us, in mV). Project rows hold that drift to 5 mV at every corner, at the same conditions as the rows it guards, so a figure read while the circuit still moves fails. A sensitivity point holds only if its vload is at least 1.0 V and its drift is within 5 mV, and a point that still moves counts as not holding.
 
-Presets are made at the operating point: `.ic` on the preset nodes without `uic`, so each capacitor, inner plates included, is charged for real and every other node starts from its own DC state. `.options rshunt=1e11` (about 10 pA per node at 1 V) lets gmin stepping converge with the presets held. An operating point that fails falls back to a transient one without the presets, so each bench prints preset_err_mv, the largest distance of vout, n2, n4 and n6 from their presets 1 ns into the run, and a project row holds it to 20 mV. Only the store and n2, n4, n6 are preset, which are net names that stay when the rectifier is extracted, and no bench element touches an inner node. The start bench and the empty-store surge case start with every node at 0 V.
+Presets are made at the operating point: `.ic` on the preset nodes without `uic`, so each capacitor, inner plates included, is charged for real and every other node starts from its own DC state. `.options rshunt=1e11` (about 10 pA per node at 1 V) lets gmin stepping converge with the presets held. An operating point that fails falls back to a transient one without the presets, so each bench prints preset_err_mv, the largest distance of vout, n2, n4 and n6 from their presets 1 ns into the run, and a project row holds it to 20 mV. Only the store and n2, n4, n6 are preset, which are net names that stay when the rectifier is extracted, and no bench element touches an inner node. The start bench starts from the operating point with the RF off and vref and ibias on, which is the chip's state before power arrives, and the empty-store surge case starts with every node at 0 V.
 
 Runs kept out of CI (the crossings and the preset check) use `benches/records.toml`, which adds their corners to the sign-off configuration.
 

@@ -56,6 +56,8 @@ Best figure: -11.25 dBm at tt, 0.75 dB short of the row, in the CI runs of 5849e
 
 - **Boost dead zone at light load.** With a dead zone of twice XF1's current in both ranges, the boost started about 22 mV of t12 (47 mV of vout) above the level in the 1.2 V range, where XFS carries only 1.07 times XF1's current at balance. At -8 dBm the rectifier has a few uA to spare at the level, so vout sat 45 to 60 mV above it while the 50 nA class-A tail moved the gate at about 4 mV/us: the steady run at -8 dBm, tt drifted 11 mV per 0.4 us at 3 us and was still 17 mV above the level at 8 us. The dead zone is now four units in the 1.2 V range and six in the 1.8 V range (XFS carries 1.45 to 1.58 times XF1 at balance there), and the gate reaches its operating point about 1.5 us after vout passes the level. The light-load phase margin stays at 70 degrees or more. A 40 times boost mirror was also tried: the approach was faster, but vout undershot to 1.259 V at tt and its tail back to the level was slower, so 20 times was kept.
 
+- **Shunt gate before the RF arrives.** With the RF off and the reference on, vout sits at 0 V and leakage from the OTA's vref-driven gate floated the shunt gate to 0.19 V at slow_cold. On the -6 dBm ramp the Miller capacitor lifted it to 0.67 V before hys could drive the hold NMOS (0.46 V of hys at 0.66 V of vout), and the shunt drew 10.9 pC before power-good, more than the store holds at the rising threshold. pg_time read 1.091 us at slow_cold and 1.005 us at tt and -40 C, and at fs and -40 C vout stood at 0.6 V with no power-good. The start bench had run under uic, where the gate starts at 0 V, and read 0.826 us. It now starts from the RF-off operating point. A bleed from nbias on the gate alone held it at gnd, but the OTA then needs an offset to supply the bleed, and pm_light at fast_hot fell from 71.2 to 64.0 degrees. The bleed is two 0.5u by 8u in series, inside the model's length range, with a matching sink on mir: pg at 0.780 us at slow_cold, 0.650 us at tt and -40 C and 0.625 us at fs and -40 C, 0.03 pC through the shunt before power-good at slow_cold, and pm_light 71.0 degrees (runs/start-op).
+
 ## Limiter
 
 - **Stacked thin-oxide auxiliary diodes.** Two thin diodes in series in each auxiliary position, both gates on the compensation node, gave 2.669 V of thin-oxide VGS against 2.690 V, but 2.988 V of VDS against 2.763 V and 3.474 V on thick devices against 3.409 V (tt, empty store, 10 ns edge, 1.2 V range), because the midpoint follows the low terminal. Dropped before a start-up run (runs/sizes/checks).
