@@ -91,7 +91,7 @@ allur_rect as drawn: 173.7 by 97.7 um, with its own configuration `signoff/allur
 
 ![Start-up at -8 dBm](doc/img/start_8dbm.png)
 
-From an empty 10 pF store at -8 dBm (typical corner, 10 uA behind the switch), vout passes the rising threshold of 0.935 V at 0.83 us, power-good rises at 0.95 us and the load switch closes, and vout then climbs with the load connected to 1.33 V at 2.2 us, where the clamp's boost brings the shunt gate up and vout settles at its level, 1.26 V, by 2.5 us; the run stops at 3 us, once vload and the clamp gate have stopped moving (`make start` at commit c28c768, which draws this plot from the start bench).
+From an empty 10 pF store at -8 dBm (typical corner, 10 uA behind the switch), starting from the operating point with the RF off and the reference on, vout passes the rising threshold of 0.935 V at 0.86 us, power-good rises at 0.99 us and the load switch closes. vout then climbs with the load connected to 1.33 V at 2.2 us, where the clamp's boost brings the shunt gate up, and settles at its level, 1.26 V, by 2.5 us. The run stops at 3 us, once vload and the clamp gate have stopped moving (`make start` at commit c8c9ab5, which draws this plot from the start bench).
 
 ## No logic
 

@@ -320,7 +320,7 @@ Over the nine corners the rising threshold moves by one 5 mV step and the fallin
 
 ![Start-up at -8 dBm](img/start_8dbm.png)
 
-From an empty 10 pF store at -8 dBm, typical corner, with 10 uA behind the switch, vout passes the rising threshold at 0.83 us, pg rises at 0.95 us and the switch connects the load. vout then climbs to 1.33 V at 2.2 us and settles at the clamp level, 1.26 V, by 2.5 us. This plot is drawn by `make start` from the start bench, at commit c28c768. The start-up rows above (start_8dbm_time, pg_time and the holds) give the other powers and corners.
+From an empty 10 pF store at -8 dBm, typical corner, with 10 uA behind the switch and the reference on before the RF arrives, vout passes the rising threshold at 0.86 us, pg rises at 0.99 us and the switch connects the load. vout then climbs to 1.33 V at 2.2 us and settles at the clamp level, 1.26 V, by 2.5 us. This plot is drawn by `make start` from the start bench, at commit c8c9ab5. The start-up rows above (start_8dbm_time, pg_time and the holds) give the other powers and corners.
 
 ![Surge to +10 dBm](img/sheet_surge.png)
 
@@ -381,7 +381,7 @@ The rectifier, allur_rect, is drawn by `layout/rect.py` and measures 173.7 by 97
 | compensated against plain chain | `runs/datasheet/compare/` | typical, the specification's corner for sensitivity, on the earlier 10u chain (commit 42593ce) | the current chain |
 | power-good thresholds at the corners | `runs/datasheet/pg/` | the three sign-off corners and the six crossings, both ranges (commit a275f1b) | |
 | power-good thresholds over mismatch | `runs/ci-5849e2b/` | 80 samples in CI | |
-| start-up | `make start` at commit c28c768 | typical, -8 dBm | |
+| start-up | `make start` at commit c8c9ab5 | typical, -8 dBm | |
 | surge | `runs/datasheet/surge/` | typical, 1.2 V range, four cases (commit b2656f2) | 1.8 V range, other corners |
 | clamp level against power | `runs/datasheet/clamp/` | tt (commit b2656f2), slow_cold and fast_hot (commit 986153b): -4, +3 and +10 dBm, both ranges | |
 | model curve | | | the model (`model/allur.va`, `doc/model.md`) exists, but no sweep of it has been run for this plot |

@@ -28,7 +28,7 @@ Two 0.5u by 8u NMOS in series from the gate to gnd on nbias, without the sink on
 
 ## With the gate bleed (`bleed/`)
 
-The clamp of the commit after a52f40e (its message names this folder): two 0.5u by 8u in series on the gate and the same on mir. The runs other than `fs_-40/` were made on a working copy whose clamp differs from the committed one only in the names of the mir stack (XMC1, XMC2) and of the two middle nodes.
+The clamp of commit c8c9ab5: two 0.5u by 8u in series on the gate and the same on mir. The runs other than `fs_-40/` were made on a working copy whose clamp differs from the committed one only in the names of the mir stack (XMC1, XMC2) and of the two middle nodes.
 
     signoff sim signoff/allur.toml start --corner tt,slow_cold,fast_hot --at pin_dbm=-6 -j 3     # start6/
     signoff sim signoff/allur.toml start --corner tt --at pin_dbm=-8                             # start8_tt/
