@@ -16,7 +16,7 @@ ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF po
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-24 at commit 0ac34b8, which gave every figure exactly as the CI run of 5849e2b (its table in `runs/ci-5849e2b/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
+Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-24 at commit 0ac34b8, which gave every figure exactly as the CI run of 5849e2b (its table in `runs/ci-5849e2b/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. The load named by iload is a resistor of 1.0 V over iload on vload (50 kohm for 20 uA), which at the clamp level draws about a quarter more than iload, so the efficiency figures are for that load. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
 
 | Row | Limit | Worst value | Where (corner and condition) | From | Status |
 |---|---|---|---|---|---|

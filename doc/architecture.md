@@ -66,7 +66,7 @@ At balance both parts are small, so the small-signal loop and the quiescent curr
 
 The earlier fast-case elements are removed: the RC-triggered crowbar, the four-diode limiter, the hand-over mirror and the 3 pF gate capacitor. The crowbar's trigger cannot see the first 10 ns of a surge, and the limiter and hand-over either never acted or cost phase margin.
 
-The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (at least 0.25 V of VGS at ff and 85 C), thin-oxide PMOS mirror loads and a 250 nA tail from nbias. The output is taken at the tap-side drain (cout), whose low level sits near vref less the pair's VGS (about 0.25 V) at every vout. A thick PMOS cascode with its gate on gnd sits between the mirror output and cout, and a thick NMOS with its gate on vout sits in series with the tail, so that the tail stays off until vout can drive the thick devices and pg stays low at low vout. The output stage is a 6u thick PMOS from vout to pg, driven by cout, against a 12 nA pull-down from nbias, with 37 fF on pg to hold it low on fast ramps. A capacitor pair on the tap (to vout and to gnd, a little under the 18/28 ratio) keeps the tap from lagging on its 4 Mohm string.
+The comparator works from 0.8 V with a thin-oxide long-channel NMOS pair (at least 0.25 V of VGS at ff and 85 C), thin-oxide PMOS mirror loads and a 250 nA tail from nbias. The output is taken at the tap-side drain (cout), whose low level sits near vref less the pair's VGS (about 0.25 V) at every vout. A thick PMOS cascode with its gate on gnd sits between the mirror output and cout, and a thick NMOS with its gate on vout sits in series with the tail, so that the tail stays off until vout can drive the thick devices and pg stays low at low vout, although at fs and 85 C pg was seen to go high far below the rising threshold on a slow rise of vout. The output stage is a 6u thick PMOS from vout to pg, driven by cout, against a 12 nA pull-down from nbias, with 37 fF on pg to hold it low on fast ramps. A capacitor pair on the tap (to vout and to gnd, a little under the 18/28 ratio) keeps the tap from lagging on its 4 Mohm string.
 
 nbias is a single line from the 50 nA reference, and its mirror gates hold about 0.3 pF, which the reference alone would charge in microseconds. A 216 fF capacitor from vout charges the line while vout rises during start-up, through a PMOS switch that pg opens. After power-good the capacitor is off the line, so that a falling vout (a power drop) cannot pull nbias down and starve every tail at the moment the shunt must let go.
 

@@ -21,7 +21,7 @@ The tt search presets the bias nodes near their settled heights. Started from th
 | gnds | supply | return of the shunt clamp. Tie it to gnd. It is a separate pin so that the clamp's sink current can be measured apart from the quiescent current. |
 | vout | output | rectifier output and store node, to the 10 pF store |
 | vload | output | switched output to the load, connected to vout while pg is high |
-| pg | output | power-good, high (at vout) once vout has passed the rising threshold, low below the falling threshold |
+| pg | output | power-good, high (at vout) once a slowly rising vout has passed the rising threshold, low once a slowly falling vout is below the falling threshold (see Power-good thresholds for faster changes) |
 | range18 | input | range strap: to vout for the 1.8 V clamp level, to gnd for 1.275 V |
 | vref | input | 0.6 V from the chip's nanopower reference |
 | ibias | input | 50 nA into the pin, from the same reference |
@@ -41,7 +41,7 @@ The match was set once, at the sensitivity point (-11.25 dBm, typical corner, 10
 
 ## Characteristics
 
-Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 5849e2b (`runs/ci-5849e2b/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). This table is written by `tools/datasheet.py` from the record.
+Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 5849e2b (`runs/ci-5849e2b/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). The load named by iload is a resistor of 1.0 V over iload on vload (100 kohm for 10 uA, 50 kohm for 20 uA). At the clamp level, about 1.26 V, it draws about a quarter more than iload, and the efficiency figures are for that load. This table is written by `tools/datasheet.py` from the record.
 
 <!-- begin rows -->
 | Row | Limit | Value | Corner and condition | From | Status |
@@ -108,7 +108,7 @@ Every row of the specification and every project row, as recorded by the CI run 
 
 ![Output and efficiency against available power](img/sheet_output.png)
 
-Each point is a run of the steady bench (`benches/steady.sp`, with the rf pin's last 20 periods written for the impedance) on the whole circuit with the extracted rectifier, the 10 pF store preset to 1.25 V and the load behind the switch. A run goes on until vload has settled, up to 10 us, and its figures are read over the last 0.5 us. A point is shown as settled when vload moved by at most 5 mV over that window and the presets held. Efficiency is load power over available power, so it includes the match.
+Each point is a run of the steady bench (`benches/steady.sp`, with the rf pin's last 20 periods written for the impedance) on the whole circuit with the extracted rectifier, the 10 pF store preset to 1.25 V and the load behind the switch. A run goes on until vload has settled, up to 10 us, and its figures are read over the last 0.5 us. A point is shown as settled when vload moved by at most 5 mV over that window and the presets held. Efficiency is load power over available power, so it includes the match. The 10 uA and 20 uA loads are resistors of 1.0 V over that current, 100 kohm and 50 kohm, so at the clamp level they draw about a quarter more than their names, and the efficiency figures are for those resistors.
 
 At the typical corner with 10 uA, the output sits at the clamp level (1.265 to 1.269 V) from -8 to +10 dBm and at 1.169 V at -10 dBm, where the rectifier alone sets it. At -12 dBm the rectifier cannot carry the load. vout falls through the falling threshold, pg lets go of the load (vload is at -0.05 V at 4.0 us), the unloaded store recovers past the rising threshold and the switch closes again, so the window at 5 to 5.5 us (vload 0.816 V) is one turn of that cycle and no steady state. The sensitivity search of the CI run puts the limit at -11.25 dBm. Efficiency is highest near sensitivity (13.7% at -10 dBm) and falls as the power rises, because the clamp holds the output and the limiter and the shunt take the rest. With 20 uA the output is 1.120 V at -8 dBm (15.8%) and at the clamp level from -6 dBm, where the sweep gives the eff_6dbm row's 12.71%.
 
@@ -314,7 +314,7 @@ At every corner, including the six crossings of `benches/records.toml`, without 
 | ff_hot_slow_passives | 1.8 V | 0.935 | 0.845 | 90 |
 <!-- end -->
 
-Over the nine corners the rising threshold moves by one 5 mV step and the falling threshold by 15 mV, so the hysteresis stays between 80 and 90 mV in both ranges. Over mismatch the rising threshold spreads over 35 mV, well inside its window, and the hysteresis never falls under 80 mV. Both thresholds are resolved to the bench's 5 mV step, which is part of the sigma above.
+Over the nine corners the rising threshold moves by one 5 mV step and the falling threshold by 15 mV, so the hysteresis stays between 80 and 90 mV in both ranges. Over mismatch the rising threshold spreads over 35 mV, well inside its window, and the hysteresis never falls under 80 mV. Both thresholds are resolved to the bench's 5 mV step, which is part of the sigma above. pg lags a falling vout by microseconds because its pull-down is about 12 nA, so on a fast discharge it falls well below the falling threshold, and at fs and 85 C, which is not among these corners, pg was seen to go high far below the rising threshold on a slow rise of vout.
 
 ## Start-up and surge
 
