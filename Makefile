@@ -57,7 +57,7 @@ crossings: layout
 # Every part runs at the corners in DATASHEET_CORNERS, the comparison at typical only. A part
 # that cannot start leaves no table, and its copy then fails. DATASHEET_CI is the CI record
 # whose rows the datasheet lists.
-DATASHEET_CI ?= runs/ci-5849e2b
+DATASHEET_CI ?= runs/ci-87b4e21
 DATASHEET_CORNERS ?= tt,slow_cold,fast_hot
 SHEET_JOBS ?= 2
 SHEET := build/signoff/datasheet

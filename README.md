@@ -16,68 +16,68 @@ ALLUR is a UHF energy-harvesting front end in IHP SG13G2. It turns 900 MHz RF po
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-24 at commit 0ac34b8, which gave every figure exactly as the CI run of 5849e2b (its table in `runs/ci-5849e2b/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. The load named by iload is a resistor of 1.0 V over iload on vload (50 kohm for 20 uA), which at the clamp level draws about a quarter more than iload, so the efficiency figures are for that load. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
+Every figure below comes from the CI run of `signoff run signoff/allur.toml` on 2026-12-25 at commit 87b4e21 (its table in `runs/ci-87b4e21/`), on transistors except where the From column names the model. The rectifier is drawn (`layout/rect.py`, picture below), and every bench that holds it (steady, start, clamp, surge, drop and sens) runs on its extracted netlist; the other blocks run on their schematics with estimated wire loads. The worst value over the row's corners and conditions is given. The load named by iload is a resistor of 1.0 V over iload on vload (50 kohm for 20 uA), which at the clamp level draws about a quarter more than iload, so the efficiency figures are for that load. Rows marked pending are on the open list, `signoff/pending`, with their reasons.
 
 | Row | Limit | Worst value | Where (corner and condition) | From | Status |
 |---|---|---|---|---|---|
-| out_8dbm | at least 1 V | 1.2465 V | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| out_8dbm | at least 1 V | 1.2466 V | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
 | eff_6dbm | at least 8 % | 12.708 % | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
 | out_6dbm_20ua | at least 1 V | 1.2633 V | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| eff_6dbm_all | at least 8 % | 12.462 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
+| eff_6dbm_all | at least 8 % | 12.461 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
 | sensitivity | at most -12 dBm | -11.25 dBm | tt | extracted rectifier | missed (stretch) |
-| clamp12 | at most 1.45 V | 1.2784 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp18 | at most 2.05 V | 1.81 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| shunt_leak | at most 0.5 uA | 0.0066344 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
-| pm_light | at least 45 deg | 71.205 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
-| pm_full | at least 45 deg | 98.235 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
+| clamp12 | at most 1.45 V | 1.2785 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp18 | at most 2.05 V | 1.8031 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| shunt_leak | at most 0.5 uA | 0.0066417 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
+| pm_light | at least 45 deg | 71.003 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
+| pm_full | at least 45 deg | 98.234 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
 | pg_rise | at least 0.8, at most 1.05 V | 0.93499 V | slow_cold range18=0 | schematic | met |
 | pg_hyst | at least 0.05 V | 0.079999 V | slow_cold range18=0 | schematic | met |
 | pg_rise_mc | at least 0.8, at most 1.05 V | 0.94999 V | tt temp=-40 sample 29 | schematic | met |
 | pg_hyst_mc | at least 0.05 V | 0.079999 V | tt temp=-40 sample 7 | schematic | met |
-| pg_time | at most 1 us | 0.82612 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
-| start_8dbm_time | at most 2 us | 0.95163 us | tt pin_dbm=-8 | extracted rectifier | met |
-| start_8dbm_hold | at least 1 V | 1.2597 V | tt pin_dbm=-8 | extracted rectifier | met |
-| start_6dbm_hold | at least 1 V | 1.2594 V | tt pin_dbm=-6 | extracted rectifier | met |
+| pg_time | at most 1 us | 0.7797 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
+| start_8dbm_time | at most 2 us | 0.99015 us | tt pin_dbm=-8 | extracted rectifier | met |
+| start_8dbm_hold | at least 1 V | 1.2594 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_6dbm_hold | at least 1 V | 1.258 V | slow_cold pin_dbm=-6 | extracted rectifier | met |
 | iq | at most 2 uA | 1.0803 uA | tt range18=0 vout_dc=1.0 | schematic | met |
-| model_agree | at most 50 mV | 6.64 mV | tt | model against extracted rectifier | met |
+| model_agree | at most 50 mV | 3.9 mV | tt | model against extracted rectifier | met |
 | pg_hold18 | at least 0.9 of vout | 0.99923 of vout | slow_cold range18=1 | schematic | met |
 | pg_hold18_mc | at least 0.9 of vout | 0.99926 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
-| surge_vout | at most 3.3 V | 2.0318 V | tt from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
-| surge_thick | at most 3.3 V | 3.3218 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vgs | at most 1.65 V | 2.2675 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vds | at most 2 V | 2.3265 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_vout | at most 3.3 V | 2.03 V | tt from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
+| surge_thick | at most 3.3 V | 3.3211 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vgs | at most 1.65 V | 2.2666 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vds | at most 2 V | 2.3245 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
 | drop_pg | at least 0.8 V | 1.0859 V | fast_hot range18=0 | extracted rectifier | met |
-| steady_settled_8dbm | at most 5 mV | 2.859 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| steady_settled_6dbm | at most 5 mV | 2.585 mV | slow_cold iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| steady_settled_8dbm | at most 5 mV | 2.572 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_settled_6dbm | at most 5 mV | 2.586 mV | slow_cold iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
 | steady_preset_8dbm | at most 20 mV | 1.386 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
 | steady_preset_6dbm | at most 20 mV | 2.577 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| steady_irev_8dbm | at most 0.5 uA | 0.2588 uA | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| steady_irev_6dbm | at most 0.5 uA | 0.30068 uA | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| clamp_settled | at most 5 mV | 2.878 mV | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| steady_irev_8dbm | at most 0.5 uA | 0.25889 uA | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_irev_6dbm | at most 0.5 uA | 0.30074 uA | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| clamp_settled | at most 5 mV | 2.813 mV | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
 | clamp_preset | at most 20 mV | 2.762 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp_thick | at most 3.3 V | 3.0533 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_thin_vgs | at most 1.65 V | 1.1545 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_thin_vds | at most 2 V | 1.5016 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_replica | at most 250 nA | 218.29 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
-| vref_load | at most 500 nA | 34.57 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
-| start_settled_8dbm | at most 5 mV | 1.94 mV | tt pin_dbm=-8 | extracted rectifier | met |
-| start_settled_6dbm | at most 5 mV | 2.69 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
-| start_peak_8dbm | at most 1.45 V | 1.3298 V | tt pin_dbm=-8 | extracted rectifier | met |
-| start_peak_6dbm | at most 1.45 V | 1.3609 V | tt pin_dbm=-6 | extracted rectifier | met |
+| clamp_thick | at most 3.3 V | 3.0434 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vgs | at most 1.65 V | 1.1543 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vds | at most 2 V | 1.4999 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_replica | at most 250 nA | 218.14 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| vref_load | at most 500 nA | 35.963 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| start_settled_8dbm | at most 5 mV | 1.797 mV | tt pin_dbm=-8 | extracted rectifier | met |
+| start_settled_6dbm | at most 5 mV | 2.72 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
+| start_peak_8dbm | at most 1.45 V | 1.3308 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_peak_6dbm | at most 1.45 V | 1.3631 V | tt pin_dbm=-6 | extracted rectifier | met |
 | drop_vout | at least 0.885 V | 1.0856 V | fast_hot range18=0 | extracted rectifier | met |
-| drop_settled | at most 5 mV | 2.326 mV | fast_hot range18=1 | extracted rectifier | met |
-| drop_from_settled | at most 5 mV | 2.419 mV | tt range18=0 | extracted rectifier | met |
+| drop_settled | at most 5 mV | 2.339 mV | fast_hot range18=1 | extracted rectifier | met |
+| drop_from_settled | at most 5 mV | 2.433 mV | tt range18=0 | extracted rectifier | met |
 | drop_preset | at most 20 mV | 2.7608 mV | fast_hot range18=0 | extracted rectifier | met |
 | surge_preset | at most 20 mV | 0.3526 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
-| model_settled | at most 5 mV | 2.932 mV | tt | model against extracted rectifier | met |
-| model_low | at most 50 mV | 19.97 mV | tt | model against extracted rectifier | met |
-| model_low_settled | at most 5 mV | 2.435 mV | tt | model against extracted rectifier | met |
+| model_settled | at most 5 mV | 2.84 mV | tt | model against extracted rectifier | met |
+| model_low | at most 50 mV | 19.94 mV | tt | model against extracted rectifier | met |
+| model_low_settled | at most 5 mV | 2.428 mV | tt | model against extracted rectifier | met |
 | model_low_floor | at least 1 V | 1.0926 V | tt | model against extracted rectifier | met |
 | model_low_below_clamp | at most 1.2 V | 1.0944 V | tt | model against extracted rectifier | met |
-| rect_current_8dbm | at least 12 uA | 22.512 uA | tt | model fit on the extracted rectifier | met |
+| rect_current_8dbm | at least 12 uA | 22.519 uA | tt | model fit on the extracted rectifier | met |
 | model_sens | at most -10.75 dBm | -11.5 dBm | tt | model | met |
 
-The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met at every corner but the three surge device rows, which are on the open list. They miss on the 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first, over the thin-oxide auxiliary diodes), and surge_thick misses by 22 mV in one case, a step from -8 dBm at slow_cold in the 1.8 V range; every 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA, which the steady_irev rows read at the transistors themselves), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -11.25 dBm at tt (1.0100 V into 10 uA with 0.19 mV of drift; -11.5 dBm gives 0.9743 V), against the specification's -12 dBm: it stands as the best figure, with its attempts in `doc/failures.md` (Sensitivity). At slow_cold and fast_hot it is -9.25 and -10.25 dBm (`runs/sens-corners/`, outside CI). The Verilog-A model (`model/allur.va`, `doc/model.md`), fitted from block runs at tt, agrees with the transistors within 6.6 mV from -8 to 0 dBm at 10 uA, where the clamp sets the output, and within 20.0 mV at the two points below the clamp level (model_low: 0.5 dB above the sensitivity into 10 uA, and about 1.1 V into 20 uA); its own sensitivity is -11.5 dBm. Both planted circuit faults are caught in the same run: the hysteresis switch on pg gives a negative or too small hysteresis (pg_hyst), and the even rectifier gates on the wrong bias node move the faulted fit's own sensitivity from -11.5 to -9.75 dBm (model_sens). signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the rectifier's output at -8 dBm at tt, slow_cold and fast_hot behind its own match (1.4230 V at fast_hot is the lowest, `runs/ci-0ac34b8/`), and the planted missing via, which lvs catches. In the CI run of 5849e2b that bench still sat behind the product's match, which detunes the rectifier's pin alone, and allur_rect failed (doc/failures.md, Layout).
+The run of `signoff/allur.toml` ends in SIGNOFF OPEN: every row of the specification that has a bench is met at every corner but the three surge device rows, which are on the open list. They miss on the 10 ns edge (the limiter's detector needs 6 to 8 ns to close the switch, and the pin swings to about 2 V first, over the thin-oxide auxiliary diodes), and surge_thick misses by 21 mV in one case, a step from -8 dBm at slow_cold in the 1.8 V range; every 1 us ramp case is met. The surge, clamp device and replica rows are the project's own budgets (3.3 V across any thick-oxide device, 1.65 V of VGS and 2.0 V of VDS on thin oxide, and the replica current that keeps each odd transistor's reverse current under 0.5 uA, which the steady_irev rows read at the transistors themselves), and vref_load holds the current returned into the reference to the plan's 0.5 uA. Sensitivity, a stretch row, reads -11.25 dBm at tt (1.0101 V into 10 uA with 0.19 mV of drift; -11.5 dBm gives 0.9744 V), against the specification's -12 dBm: it stands as the best figure, with its attempts in `doc/failures.md` (Sensitivity). At slow_cold and fast_hot it is -9.25 and -10.25 dBm (`runs/sens-corners/`, outside CI). The Verilog-A model (`model/allur.va`, `doc/model.md`), fitted from block runs at tt, agrees with the transistors within 3.9 mV from -8 to 0 dBm at 10 uA, where the clamp sets the output, and within 19.9 mV at the two points below the clamp level (model_low: 0.5 dB above the sensitivity into 10 uA, and about 1.1 V into 20 uA); its own sensitivity is -11.5 dBm. Both planted circuit faults are caught in the same run: the hysteresis switch on pg gives a negative or too small hysteresis (pg_hyst), and the even rectifier gates on the wrong bias node move the faulted fit's own sensitivity from -11.5 to -9.75 dBm (model_sens). signoff's values.csv labels every figure "schematic"; the From column above says which benches run on the extracted rectifier. The run of `signoff/allur_rect.toml` ends in SIGNOFF PASS: drc, lvs, extraction, the rectifier's output at -8 dBm at tt, slow_cold and fast_hot behind its own match (1.4230 V at fast_hot is the lowest, `runs/ci-87b4e21/allur_rect/`), and the planted missing via, which lvs catches. In the CI run of 5849e2b that bench still sat behind the product's match, which detunes the rectifier's pin alone, and allur_rect failed (doc/failures.md, Layout).
 
 The design behind these figures: 20u rectifying transistors with 300 fF gate capacitors and 10u replicas, the odd gates on the replica's gate, b1 fed from the first auxiliary node through 300 kohm, and the bench's L-match solved at the sensitivity point (59.14 nH with Q = 30, 52.2 fF; `runs/match/`). Every row at higher power was rerun against that match, and none pulled apart from another, so the match was not traded between rows.
 
@@ -125,20 +125,20 @@ The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 
 ## CPU time
 
-The CI run of 0ac34b8 (2026-12-24, clean clone, empty HOME, 8 cores, with only a few seconds of other work on the machine) took 30.1 minutes and 181.2 CPU-minutes in all (178.7 user, 2.5 system), as `time` reported for `.ci/run`, the run of 5849e2b, with nothing else running, 29.3 minutes and 178.2 CPU-minutes (175.5 user, 2.7 system), and the run of 2b1f48f, also alone on the machine and with every figure the same, 31.9 minutes and 193.7 CPU-minutes (190.8 user, 2.9 system). The run of a51db65 (the circuit of cd096cc, whose commit changed only the README and the open list), measured the same way on this machine, took 43.6 minutes and 253.9 CPU-minutes, so the whole run now costs 60 to 76 CPU-minutes less, and its wall time stands at the 30 minute aim, 0.7 minutes under it to 1.9 minutes over. A landing machine twice as slow would take about an hour. In the run of 0ac34b8 signoff's spec check took 22.2 minutes (32.3 before), the two planted circuit faults 6.5 minutes (9.5 before), and the allur_rect configuration about 1.4 minutes. Per bench, ngspice's own analysis time in the run of 5849e2b (its `rusage time`, summed over the runs by `make cputime`; the run of 0ac34b8 gave 168.4 minutes in all) was:
+The CI run of 87b4e21 (2026-12-25, clean clone, empty HOME, 8 cores, nothing else running) took 44.8 minutes and 260.9 CPU-minutes (257.5 user, 3.4 system), as `time` reported for `.ci/run`. signoff's spec check took 32.8 minutes, the two planted circuit faults 10.0 minutes and the allur_rect configuration about 2 minutes. The run of 2b1f48f, before the start bench began from the RF-off operating point, had taken 31.9 minutes and 193.7 CPU-minutes on the machine of that day. Most of the rise came with the machine: the pg bench, whose circuit did not change, took 4.6 analysis-minutes against 3.3 in the run of 5849e2b, and the surge runs, which the change touches only through the nanoamp bleed, 64.1 against 45.3. The rest is the start bench. Run side by side on one machine, its four runs took 27.1 analysis-minutes against 20.5 for the start under uic, mostly at slow_cold, which now settles at 3.5 us instead of 3 us and costs 175 s per simulated microsecond instead of 102 s (`runs/start-op/cpu/`). A landing machine twice as slow would take about 90 minutes. Per bench, ngspice's own analysis time in the run of 87b4e21 (its `rusage time`, summed over the runs by `make cputime`) was:
 
 | Bench | ngspice runs | analysis time (min) |
 |---|---|---|
-| clamp | 6 | 22.7 |
-| drop | 6 | 30.1 |
+| clamp | 6 | 36.1 |
+| drop | 6 | 44.7 |
 | idle | 4 | 0.2 |
 | loop | 12 | 0.2 |
-| model | 14 | 15.0 |
-| pg | 166 | 3.3 |
-| sens | 2 | 6.4 |
-| start | 4 | 18.0 |
-| steady | 6 | 26.1 |
-| surge | 24 | 45.3 |
-| all | 244 | 167.3 |
+| model | 14 | 21.0 |
+| pg | 166 | 4.6 |
+| sens | 2 | 7.5 |
+| start | 4 | 32.6 |
+| steady | 6 | 33.0 |
+| surge | 24 | 64.1 |
+| all | 244 | 243.9 |
 
-The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores; the faults' reruns are not in the table. Every 900 MHz run costs about 1.6 to 1.8 minutes of analysis per simulated microsecond with the extracted rectifier. Against the run of a51db65 the sensitivity search fell from 31.0 to 6.4 minutes (two points from the new bracket, each stopping at its first check, 2.5 us, with the bias nodes preset), the steady runs from 53.4 to 26.1 and the start runs from 28.8 to 18.0 (the stronger chain settles the slow_cold steady runs at 3.5 and 4 us instead of their 10 us cap, and every start run stops by 3.5 us), and the surge runs from 56.9 to 45.3 minutes. The pg bench takes steps of up to 200 ns (`runs/pgstep/`).
+The analysis times add up to about the CPU total, although ngspice measures them as elapsed time while the runs share the cores, and the faults' reruns are not in the table. In this run a steady run with the extracted rectifier cost 1.6 to 1.8 minutes of analysis per simulated microsecond, a clamp run 1.8 to 2.6, and the slow_cold start 3.5. The pg bench takes steps of up to 200 ns (`runs/pgstep/`).

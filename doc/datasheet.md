@@ -41,66 +41,66 @@ The match was set once, at the sensitivity point (-11.25 dBm, typical corner, 10
 
 ## Characteristics
 
-Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 5849e2b (`runs/ci-5849e2b/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). The load named by iload is a resistor of 1.0 V over iload on vload (100 kohm for 10 uA, 50 kohm for 20 uA). At the clamp level, about 1.26 V, it draws about a quarter more than iload, and the efficiency figures are for that load. This table is written by `tools/datasheet.py` from the record.
+Every row of the specification and every project row, as recorded by the CI run of `signoff run signoff/allur.toml` at commit 87b4e21 (`runs/ci-87b4e21/`). The value is the worst over the row's corners and conditions, and "Corner and condition" says where it was found. "From" gives the netlist behind the figure: benches that contain the rectifier run on its extracted netlist, the other blocks on their schematics with estimated wire loads. Rows marked pending are on the open list, `signoff/pending`. The three corners are tt (27 C), slow_cold (ss, -40 C, wcs resistors and capacitors) and fast_hot (ff, 85 C, bcs resistors and capacitors). The load named by iload is a resistor of 1.0 V over iload on vload (100 kohm for 10 uA, 50 kohm for 20 uA). At the clamp level, about 1.26 V, it draws about a quarter more than iload, and the efficiency figures are for that load. This table is written by `tools/datasheet.py` from the record.
 
 <!-- begin rows -->
 | Row | Limit | Value | Corner and condition | From | Status |
 |---|---|---|---|---|---|
-| out_8dbm | at least 1 V | 1.2465 V | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| out_8dbm | at least 1 V | 1.2466 V | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
 | eff_6dbm | at least 8 % | 12.708 % | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
 | out_6dbm_20ua | at least 1 V | 1.2633 V | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| eff_6dbm_all | at least 8 % | 12.462 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
+| eff_6dbm_all | at least 8 % | 12.461 % | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met (stretch) |
 | sensitivity | at most -12 dBm | -11.25 dBm | tt | extracted rectifier | missed (stretch) |
-| clamp12 | at most 1.45 V | 1.2784 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp18 | at most 2.05 V | 1.81 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| shunt_leak | at most 0.5 uA | 0.0066344 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
-| pm_light | at least 45 deg | 71.205 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
-| pm_full | at least 45 deg | 98.235 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
+| clamp12 | at most 1.45 V | 1.2785 V | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| clamp18 | at most 2.05 V | 1.8031 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| shunt_leak | at most 0.5 uA | 0.0066417 uA | fast_hot range18=0 vout_dc=1.1 | schematic | met |
+| pm_light | at least 45 deg | 71.003 deg | fast_hot ishunt=1e-06 range18=0 | schematic | met |
+| pm_full | at least 45 deg | 98.234 deg | fast_hot ishunt=0.005 range18=0 | schematic | met |
 | pg_rise | at least 0.8, at most 1.05 V | 0.93499 V | slow_cold range18=0 | schematic | met |
 | pg_hyst | at least 0.05 V | 0.079999 V | slow_cold range18=0 | schematic | met |
 | pg_rise_mc | at least 0.8, at most 1.05 V | 0.94999 V | tt temp=-40 sample 29 | schematic | met |
 | pg_hyst_mc | at least 0.05 V | 0.079999 V | tt temp=-40 sample 7 | schematic | met |
-| pg_time | at most 1 us | 0.82612 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
-| start_8dbm_time | at most 2 us | 0.95163 us | tt pin_dbm=-8 | extracted rectifier | met |
-| start_8dbm_hold | at least 1 V | 1.2597 V | tt pin_dbm=-8 | extracted rectifier | met |
-| start_6dbm_hold | at least 1 V | 1.2594 V | tt pin_dbm=-6 | extracted rectifier | met |
+| pg_time | at most 1 us | 0.7797 us | slow_cold pin_dbm=-6 | extracted rectifier | met |
+| start_8dbm_time | at most 2 us | 0.99015 us | tt pin_dbm=-8 | extracted rectifier | met |
+| start_8dbm_hold | at least 1 V | 1.2594 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_6dbm_hold | at least 1 V | 1.258 V | slow_cold pin_dbm=-6 | extracted rectifier | met |
 | iq | at most 2 uA | 1.0803 uA | tt range18=0 vout_dc=1.0 | schematic | met |
-| model_agree | at most 50 mV | 6.64 mV | tt | model | met |
+| model_agree | at most 50 mV | 3.9 mV | tt | model | met |
 | pg_hold18 | at least 0.9 of vout | 0.99923 of vout | slow_cold range18=1 | schematic | met |
 | pg_hold18_mc | at least 0.9 of vout | 0.99926 of vout | tt range18=1 temp=-40 sample 23 | schematic | met |
-| surge_vout | at most 3.3 V | 2.0318 V | tt from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
-| surge_thick | at most 3.3 V | 3.3218 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vgs | at most 1.65 V | 2.2675 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
-| surge_thin_vds | at most 2 V | 2.3265 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_vout | at most 3.3 V | 2.03 V | tt from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | met |
+| surge_thick | at most 3.3 V | 3.3211 V | slow_cold from_dbm=-8 range18=1 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vgs | at most 1.65 V | 2.2666 V | slow_cold from_dbm=-99 range18=0 tedge=1e-08 | extracted rectifier | pending |
+| surge_thin_vds | at most 2 V | 2.3245 V | fast_hot from_dbm=-99 range18=1 tedge=1e-08 | extracted rectifier | pending |
 | drop_pg | at least 0.8 V | 1.0859 V | fast_hot range18=0 | extracted rectifier | met |
-| steady_settled_8dbm | at most 5 mV | 2.859 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| steady_settled_6dbm | at most 5 mV | 2.585 mV | slow_cold iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| steady_settled_8dbm | at most 5 mV | 2.572 mV | slow_cold iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_settled_6dbm | at most 5 mV | 2.586 mV | slow_cold iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
 | steady_preset_8dbm | at most 20 mV | 1.386 mV | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
 | steady_preset_6dbm | at most 20 mV | 2.577 mV | fast_hot iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| steady_irev_8dbm | at most 0.5 uA | 0.2588 uA | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
-| steady_irev_6dbm | at most 0.5 uA | 0.30068 uA | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
-| clamp_settled | at most 5 mV | 2.878 mV | slow_cold pin_dbm=10 range18=0 | extracted rectifier | met |
+| steady_irev_8dbm | at most 0.5 uA | 0.25889 uA | fast_hot iload=1e-05 pin_dbm=-8 | extracted rectifier | met |
+| steady_irev_6dbm | at most 0.5 uA | 0.30074 uA | tt iload=2e-05 pin_dbm=-6 | extracted rectifier | met |
+| clamp_settled | at most 5 mV | 2.813 mV | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
 | clamp_preset | at most 20 mV | 2.762 mV | fast_hot pin_dbm=10 range18=0 | extracted rectifier | met |
-| clamp_thick | at most 3.3 V | 3.0533 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_thin_vgs | at most 1.65 V | 1.1545 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_thin_vds | at most 2 V | 1.5016 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
-| clamp_replica | at most 250 nA | 218.29 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
-| vref_load | at most 500 nA | 34.57 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
-| start_settled_8dbm | at most 5 mV | 1.94 mV | tt pin_dbm=-8 | extracted rectifier | met |
-| start_settled_6dbm | at most 5 mV | 2.69 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
-| start_peak_8dbm | at most 1.45 V | 1.3298 V | tt pin_dbm=-8 | extracted rectifier | met |
-| start_peak_6dbm | at most 1.45 V | 1.3609 V | tt pin_dbm=-6 | extracted rectifier | met |
+| clamp_thick | at most 3.3 V | 3.0434 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vgs | at most 1.65 V | 1.1543 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_thin_vds | at most 2 V | 1.4999 V | slow_cold pin_dbm=10 range18=1 | extracted rectifier | met |
+| clamp_replica | at most 250 nA | 218.14 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| vref_load | at most 500 nA | 35.963 nA | fast_hot pin_dbm=10 range18=1 | extracted rectifier | met |
+| start_settled_8dbm | at most 5 mV | 1.797 mV | tt pin_dbm=-8 | extracted rectifier | met |
+| start_settled_6dbm | at most 5 mV | 2.72 mV | fast_hot pin_dbm=-6 | extracted rectifier | met |
+| start_peak_8dbm | at most 1.45 V | 1.3308 V | tt pin_dbm=-8 | extracted rectifier | met |
+| start_peak_6dbm | at most 1.45 V | 1.3631 V | tt pin_dbm=-6 | extracted rectifier | met |
 | drop_vout | at least 0.885 V | 1.0856 V | fast_hot range18=0 | extracted rectifier | met |
-| drop_settled | at most 5 mV | 2.326 mV | fast_hot range18=1 | extracted rectifier | met |
-| drop_from_settled | at most 5 mV | 2.419 mV | tt range18=0 | extracted rectifier | met |
+| drop_settled | at most 5 mV | 2.339 mV | fast_hot range18=1 | extracted rectifier | met |
+| drop_from_settled | at most 5 mV | 2.433 mV | tt range18=0 | extracted rectifier | met |
 | drop_preset | at most 20 mV | 2.7608 mV | fast_hot range18=0 | extracted rectifier | met |
 | surge_preset | at most 20 mV | 0.3526 mV | fast_hot from_dbm=-8 range18=0 tedge=1e-08 | extracted rectifier | met |
-| model_settled | at most 5 mV | 2.932 mV | tt | model | met |
-| model_low | at most 50 mV | 19.97 mV | tt | model | met |
-| model_low_settled | at most 5 mV | 2.435 mV | tt | model | met |
+| model_settled | at most 5 mV | 2.84 mV | tt | model | met |
+| model_low | at most 50 mV | 19.94 mV | tt | model | met |
+| model_low_settled | at most 5 mV | 2.428 mV | tt | model | met |
 | model_low_floor | at least 1 V | 1.0926 V | tt | model | met |
 | model_low_below_clamp | at most 1.2 V | 1.0944 V | tt | model | met |
-| rect_current_8dbm | at least 12 uA | 22.512 uA | tt | model | met |
+| rect_current_8dbm | at least 12 uA | 22.519 uA | tt | model | met |
 | model_sens | at most -10.75 dBm | -11.5 dBm | tt | model | met |
 <!-- end -->
 
@@ -386,4 +386,4 @@ The rectifier, allur_rect, is drawn by `layout/rect.py` and measures 173.7 by 97
 | clamp level against power | `runs/datasheet/clamp/` | tt (commit b2656f2), slow_cold and fast_hot (commit 986153b): -4, +3 and +10 dBm, both ranges | |
 | model curve | | | the model (`model/allur.va`, `doc/model.md`) exists, but no sweep of it has been run for this plot |
 
-The records of the current chain took 307 minutes of ngspice analysis time (the sum of each run's `rusage` time, which ngspice measures as elapsed time while the runs share the cores): 228 for the sweep at three corners (54 runs), 72 for the clamp levels (18 runs) and 7 for the surge runs. The steady runs of the whole circuit cost about 1.6 minutes per simulated microsecond, and the points near sensitivity and at -12 dBm run longest, 4 to 6 us. `make datasheet` runs every part again, the comparison included, which the current chain would first need new matches for, since `benches/compare.sp` still holds the earlier chain's. These records were made part by part with the commands in each `run.txt`, not by one run of `make datasheet`.
+The records of the current chain took 307 minutes of ngspice analysis time (the sum of each run's `rusage` time, which ngspice measures as elapsed time while the runs share the cores): 228 for the sweep at three corners (54 runs), 72 for the clamp levels (18 runs) and 7 for the surge runs. The steady runs of the whole circuit cost about 1.6 minutes per simulated microsecond, and the points near sensitivity and at -12 dBm run longest, 4 to 6 us. `make datasheet` runs every part again, the comparison included, which the current chain would first need new matches for, since `benches/compare.sp` still holds the earlier chain's. These records were made part by part with the commands in each `run.txt`, not by one run of `make datasheet`. The sweeps, clamp levels and surge waveforms predate the clamp's gate bleed (commit c8c9ab5). Between the CI runs of 5849e2b and 87b4e21, one on each side of it, no output or clamp-level row moved by more than 7 mV (clamp18 at slow_cold, 1.810 to 1.803 V) and no efficiency row by more than 0.02 points.

@@ -7,6 +7,7 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `pgramp/` | `make pgramp` | the pg bench on a 0.05 V/us ramp at slow_cold. Its thresholds carry the detector's delay, so they are not the sign-off figures, which come from the stepped supply. The row verdicts in `table.md` apply to the stepped bench only. |
 | `ci-2026-12-23/` | `.ci/run` on a clean clone of commit 2956560 (`signoff run signoff/allur.toml`) | every row at every corner; the figures in the README's results table |
 | `ci-28af42b/` | `.ci/run` on a clean clone of commit 28af42b with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the model bench and both planted circuit faults; the figures in the README's results table and the datasheet. The CI run of a51db65 gave every figure the same |
+| `ci-87b4e21/` | `.ci/run` on a clean clone of commit 87b4e21 with an empty HOME (`signoff run` on both configurations) | every row at every corner with the clamp's gate bleed and the start bench from the RF-off operating point: only the three surge device rows open in allur, and SIGNOFF PASS in allur_rect (`allur_rect/`). The figures in the README's results table and the datasheet |
 | `ci-0ac34b8/` | `.ci/run` on a clean clone of commit 0ac34b8 with an empty HOME (`signoff run` on both configurations); the run of 2b1f48f gave the same figures in both configurations | allur's table and values equal those of `ci-5849e2b/` in every figure, so only the table of `signoff/allur_rect.toml` is kept: SIGNOFF PASS, rect_out 1.423 V at fast_hot behind the rectifier bench's own match |
 | `ci-5849e2b/` | `.ci/run` on a clean clone of commit 5849e2b with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner on the 20u chain and the match at the sensitivity point: only the three surge device rows open. In the same run allur_rect ended in SIGNOFF FAIL (rect_out 0.890 V at fast_hot, rect_settled 5.6 mV at slow_cold), its bench detuned behind the product's match; fixed in b2656f2 (`match/README.md`) |
 | `ci-0db38b2/` | `.ci/run` on a clean clone of commit 0db38b2 with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the clamp's shunt copy closing the limiter; the figures in the README's results table |

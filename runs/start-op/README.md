@@ -61,3 +61,7 @@ Every start row holds in these runs, and idle and loop meet their rows at the th
 | fast_hot | 0.14 mV | 0.338 V | 1.1 pC | 0.450 V, 0.602 V | 0.525 V |
 
 The nbias peak is the bias kick (216 fF from vout) lifting a line that the reference has already settled. The same decks under uic, where nbias starts at 0 V, give power-good at 0.903 us (slow_cold), 0.699 us (tt) and 0.645 us (fast_hot), with nbias peaking at 0.714, 0.612 and 0.532 V and det at 0.482, 0.362 and 0.435 V.
+
+## CPU time (`cpu/`)
+
+The start bench of 87b4e21 against that of 26358d2, run side by side on one machine: 27.1 against 20.5 analysis-minutes for its four runs (`cpu/README.md`).
