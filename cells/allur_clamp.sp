@@ -58,7 +58,7 @@ XPB pb pb vout vout sg13_hv_pmos w=2u l=0.45u $ small, its gate charge is what a
 XPBB gate pb vout vout sg13_hv_pmos w=40u l=0.45u $ 20 times XPB
 
 * gate hold while pg is low
-XMH gate hys gnd gnd sg13_hv_nmos w=1u l=0.45u $ sinks the Miller current of a start-up ramp, loses to the boost
+XMH gate hys gnd gnd sg13_hv_nmos w=1u l=0.45u $ sinks the Miller current of a start-up ramp once hys passes its threshold, loses to the boost
 
 * gate bleed
 * Before the RF arrives vout is at 0 V with the reference on, and leakage from vref floats the

@@ -12,7 +12,7 @@ Results of runs that are too long for CI or that serve the design review, kept w
 | `ci-5849e2b/` | `.ci/run` on a clean clone of commit 5849e2b with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner on the 20u chain and the match at the sensitivity point: only the three surge device rows open. In the same run allur_rect ended in SIGNOFF FAIL (rect_out 0.890 V at fast_hot, rect_settled 5.6 mV at slow_cold), its bench detuned behind the product's match; fixed in b2656f2 (`match/README.md`) |
 | `ci-0db38b2/` | `.ci/run` on a clean clone of commit 0db38b2 with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner with the clamp's shunt copy closing the limiter; the figures in the README's results table |
 | `ci-f420b3e/` | `.ci/run` on a clean clone of commit f420b3e with an empty HOME (`signoff run signoff/allur.toml`) | every row at every corner after the clamp's boost dead zone and the benches that run until settled |
-| `start-op/` | `signoff sim` on the start bench at -6 dBm, one folder per corner (`start-op/README.md`) | the start-up from the operating point with the RF off and vref and ibias on: pg_time 1.091 us at slow_cold and 1.005 us at tt and -40 C before the clamp's gate bleed, and no power-good at all at fs and -40 C |
+| `start-op/` | `signoff sim` on the start bench at -6 dBm, one folder per corner (`start-op/README.md`) | the start-up from the operating point with the RF off and vref and ibias on: pg_time 1.091 us at slow_cold and 1.005 us at tt and -40 C before the clamp's gate bleed, and no power-good at all at fs and -40 C; with the bleed 0.780, 0.650 and 0.625 us |
 | `presets/` | `make presets` | vout 1 ps and 2 ns into a run at -8 dBm with the store preset to 1.08 V, under uic with `.ic` on the outer nodes (use_uic=1, as the steady bench started before) and from an operating point with the same nodes held (use_uic=0), at sf, slow_cold and fast_hot. Under uic the store reads 0.06 to 0.07 V after 1 ps. At tt the uic run stops at t = 0 with 'timestep too small', so tt is left out. |
 | `crossings/` | `make crossings JOBS=8` (`benches/records.toml`) at commit 37d5a76, with the clamp's shunt copy closing the limiter. The efficiency rows that `--at pin_dbm=-8` puts on the steady run read efficiency at -8 dBm and 10 uA, not at their own -6 dBm and 20 uA, so their verdicts there do not apply | each block's shortest bench once at ss 85 C, ff -40 C, sf, fs, ss -40 C with fast passives and ff 85 C with slow passives: idle, loop, pg and clamp (both ranges) in `blocks/`, start at -6 dBm in `start/`, steady at -8 dBm and 10 uA in `steady/`. `--corner` runs every row of a bench, so rows that the specification sets at tt are listed at these corners too, and `--at pin_dbm` puts the start and steady rows of other powers on the run at the named power. Every row that applies is met: the clamp settles in both ranges at every crossing (1.8 V range at ss -40 C with fast passives: 1.802 V, top gate 3.15 V; largest replica current 211 nA at ss 85 C, 1.2 V range), and steady at -8 dBm gives at least 1.049 V (ss -40 C with fast passives, at its 10 us cap with 3.6 mV of drift). |
 | `steady-slow_cold/` | `signoff sim signoff/allur.toml steady --corner slow_cold -j 2` at commit 4f4ee03 | the steady bench at slow_cold, run until settled: at -8 dBm and 10 uA it stops at its 10 us cap with 3.4 mV of drift, vload 1.127 V; at -6 dBm and 20 uA it settles at 8 us, vload 1.214 V. Each bias node's height above its reference at -8 dBm: b1 0.495, b2 0.635, b3 0.660, b4 0.550, b5 0.537 V (in `values.csv` as bias1_v to bias5_v), so b4 and b5 still sit about 0.1 V under b2 and b3, and every row holds there. |

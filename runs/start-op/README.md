@@ -24,7 +24,7 @@ In the operating point the shunt gate sits at 0.192 V at slow_cold, 0.185 V at t
 
 ## Bleed on the gate alone (`gate-only/`)
 
-Two 0.5u by 8u NMOS in series from the gate to gnd on nbias, without the sink on mir, in a scratch copy of the clamp: `signoff sim signoff/allur.toml loop --corner fast_hot -j 2`. pm_light at fast_hot in the 1.2 V range falls to 64.0 deg, because the OTA must hold an offset to supply the bleed. A single 0.5u by 16u device gave 63.9 deg in the same run of a scratch copy (not kept).
+Two 0.5u by 8u NMOS in series from the gate to gnd on nbias, without the sink on mir, in a scratch copy of the clamp: `signoff sim signoff/allur.toml loop --corner fast_hot -j 2`. pm_light at fast_hot in the 1.2 V range falls to 64.0 deg, because the OTA must hold an offset to supply the bleed. A single 0.5u by 16u device gave 63.9 deg in a run of another scratch copy, which is not kept.
 
 ## With the gate bleed (`bleed/`)
 
